@@ -1,0 +1,69 @@
+# megsense-autotrim build
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/autotrim_cal_cosim.so
+RTL := rtl/autotrim_cal.sv rtl/autotrim_cal_cosim.sv
+
+SPICEINIT := build/spiceinit/.spiceinit
+CONFIG := signoff/autotrim.toml
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all cosim cosim-smoke logic channel test signoff clean
+
+all: cosim $(SPICEINIT)
+
+# ngspice start-up file for decks run outside signoff
+# It loads the kit's compiled PSP models, which signoff loads for its own runs.
+$(SPICEINIT):
+	mkdir -p $(dir $@)
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set numdgt=10"; \
+	  for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $@
+
+# Cosimulation library for d_cosim
+# vlnggen names its library after the first source whose name ends in .v, so the
+# wrapper is linked in under that name. Verilator reads it as SystemVerilog all the same.
+# ngspice exits with 0 even when vlnggen stops early, so the library itself is checked.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/autotrim_cal_cosim.sv $(COSIM_DIR)/autotrim_cal_cosim.v
+	cd $(COSIM_DIR) && ngspice -- vlnggen -Wall --top-module autotrim_cal_cosim \
+		../../rtl/autotrim_cal.sv autotrim_cal_cosim.v < /dev/null > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 $(COSIM_DIR)/vlnggen.log; echo "no $@ built"; exit 1; }
+
+# Smoke deck, with $ROOT put in as signoff does
+cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
+	sed 's|$$ROOT|$(CURDIR)|g' benches/blocks/cosim_smoke.sp > $(COSIM_DIR)/cosim_smoke.sp
+	cd $(COSIM_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
+		ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
+	@grep -E '^(code|cal_us|cal_to_done_ns|out_after_done) = [-+.0-9e]+$$' $(COSIM_DIR)/cosim_smoke.log \
+		| tee $(COSIM_DIR)/cosim_smoke.figures
+	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 4
+
+# Logic benches
+logic:
+	@benches/logic/run_logic.sh
+
+# Whole channel at typical: code, trip error and calibration time
+channel: all
+	signoff sim $(CONFIG) channel --corner tt --samples 0 | tee build/channel.log
+	@grep -E "^channel tt:" build/channel.log
+
+# Tests of the measurement code and the logic benches
+test: build/requirements.stamp
+	python3 -m pytest -q tests
+	$(MAKE) -s logic
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	python3 -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# Every check, as CI runs it
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(COSIM_DIR) build/logic build/spiceinit

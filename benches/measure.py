@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Figures of the megsense-autotrim benches, read from the data files that each deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def read_table(path, least_rows=2):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as columns by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 1 + least_rows:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: ragged or non-finite rows")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name} (have {', '.join(table)})")
+    return table[name]
+
+
+# waveform primitives
+
+def crossing(x, y, level, rising=True, after=None):
+    """First x where y passes level in the given direction, linearly interpolated."""
+    x = np.asarray(x, dtype=float)
+    above = np.asarray(y, dtype=float) - np.asarray(level, dtype=float)
+    start = 0 if after is None else int(np.searchsorted(x, after))
+    for index in range(max(start, 1), len(x)):
+        before, now = above[index - 1], above[index]
+        if (rising and before < 0 <= now) or (not rising and before > 0 >= now):
+            return x[index - 1] + (x[index] - x[index - 1]) * before / (before - now)
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing" + ("" if after is None else f" after {after:g}"))
+
+
+def trip_point(table, sense="v(sense)", out="v(out)", supply="v(vdd)"):
+    """Sense voltage at which the output rises through half its local supply."""
+    return crossing(column(table, sense), column(table, out), column(table, supply) / 2, rising=True)
+
+
+def propagation_delay(table, rising):
+    """Input midpoint to output at half supply, for one step of the sense input."""
+    time, sense = column(table, "time"), column(table, "v(sense)")
+    middle = (sense[0] + sense[-1]) / 2
+    if abs(sense[-1] - sense[0]) < 1e-4:
+        raise MeasureError("the input does not step")
+    if (sense[-1] > sense[0]) != rising:
+        raise MeasureError("the input steps the wrong way for this edge")
+    start = crossing(time, sense, middle, rising=rising)
+    end = crossing(time, column(table, "v(out)"), column(table, "v(vdd)") / 2, rising=rising, after=start)
+    return end - start
+
+
+def ripple_margin(table, output_high, start, stop):
+    """Least distance by which the output stays on its correct side of half the local supply."""
+    time = column(table, "time")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise MeasureError("fewer than ten samples in the ripple window")
+    distance = column(table, "v(out)")[window] - column(table, "v(vdd)")[window] / 2
+    return float(np.min(distance if output_high else -distance))
+
+
+def mean_over(table, name, start, stop):
+    """Time average of a column over a window, by the trapezoid rule."""
+    time = column(table, "time")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise MeasureError(f"no samples of {name} between {start:g} and {stop:g}")
+    values = column(table, name)[window]
+    return float(np.trapezoid(values, time[window]) / (time[window][-1] - time[window][0]))
+
+
+def value_at(table, name, when):
+    time = column(table, "time")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:g} s is outside the run")
+    return float(np.interp(when, time, column(table, name)))
+
+
+def read_code(path):
+    """The integer that a deck wrote as 'code = N'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    words = path.read_text().split()
+    if len(words) != 3 or words[:2] != ["code", "="]:
+        raise MeasureError(f"{path}: expected 'code = N'")
+    code = float(words[2])
+    if code != int(code) or not 0 <= code <= 63:
+        raise MeasureError(f"{path}: code {words[2]} is not 0 to 63")
+    return int(code)
+
+
+# bench figures
+
+def trim_figures(folder):
+    folder = Path(folder)
+    threshold = column(read_table(folder / "trip_cal.dat"), "v(thr)")[0]
+    figures = [("residual_mv", 1e3 * (trip_point(read_table(folder / "trip_cal.dat")) - threshold)),
+               ("range_low_mv", 1e3 * (trip_point(read_table(folder / "trip_code0.dat")) - threshold)),
+               ("range_high_mv", 1e3 * (trip_point(read_table(folder / "trip_code63.dat")) - threshold))]
+    for calibrated, measured in (("cold", "hot"), ("hot", "cold")):
+        at_calibration = trip_point(read_table(folder / f"drift_{calibrated}_{calibrated}.dat"))
+        moved = trip_point(read_table(folder / f"drift_{calibrated}_{measured}.dat"))
+        figures.append(("drift_mv", 1e3 * (moved - at_calibration)))
+    for level in ("low", "high"):
+        figures += headroom_figures(read_table(folder / f"headroom_{level}.dat", least_rows=1))
+    return figures
+
+
+def headroom_figures(table):
+    """Follower current-source Vsd, tail Vds and pair Vds from one operating point."""
+    node = {name: column(table, f"v(xdut.{name})")[0] for name in ("xfront.fol_p", "xfront.fol_n", "xfront.tail", "trim_p", "trim_n")}
+    supply, tail = column(table, "v(vdd)")[0], node["xfront.tail"]
+    return [("follower_vsd_mv", 1e3 * (supply - max(node["xfront.fol_p"], node["xfront.fol_n"]))),
+            ("tail_vds_mv", 1e3 * tail),
+            ("pair_vds_mv", 1e3 * (min(node["trim_p"], node["trim_n"]) - tail))]
+
+
+def delay_figures(folder):
+    folder = Path(folder)
+    return [("rise_ns", 1e9 * propagation_delay(read_table(folder / "delay_rise.dat"), rising=True)),
+            ("fall_ns", 1e9 * propagation_delay(read_table(folder / "delay_fall.dat"), rising=False))]
+
+
+def supply_figures(folder):
+    folder = Path(folder)
+    figures = []
+    for case in ("cal", "code0", "code63"):
+        files = sorted(folder.glob(f"supply_{case}_*.dat"))
+        if len(files) != 5:
+            raise MeasureError(f"expected five supply points for {case}, found {len(files)}")
+        trips = [trip_point(read_table(path)) for path in files]
+        figures.append(("shift_mv", 1e3 * (max(trips) - min(trips))))
+    return figures
+
+
+def ripple_figures(folder, start=60e-9, stop=260e-9):
+    folder = Path(folder)
+    margins = [ripple_margin(read_table(folder / "ripple_high.dat"), True, start, stop),
+               ripple_margin(read_table(folder / "ripple_low.dat"), False, start, stop)]
+    return [("margin_mv", 1e3 * min(margins))]
+
+
+def channel_figures(folder, clock_period=100e-9):
+    """Calibration time, the output check after done, idle current and the trip error of slow ramps."""
+    table = read_table(Path(folder) / "channel.dat")
+    time, supply = column(table, "time"), column(table, "v(vdd)")
+    half = supply / 2
+    release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
+    done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
+    first_edge = crossing(time, column(table, "v(clk)"), half, rising=True, after=done + 1e-12)
+    out_errors = int(value_at(table, "v(out)", first_edge) > value_at(table, "v(vdd)", first_edge) / 2)
+    idle = mean_over(table, "i(vsup)", done + 3 * clock_period, done + 8 * clock_period)
+    figures = [("cal_us", 1e6 * (done - release)), ("out_errors", out_errors), ("idd_ua", -1e6 * idle)]
+    sense, threshold, out = column(table, "v(sense)"), column(table, "v(thr)"), column(table, "v(out)")
+    ramp_start = done + 10 * clock_period
+    for rising in (True, False):
+        when = crossing(time, out, half, rising=rising, after=ramp_start)
+        figures.append(("trip_error_mv", 1e3 * float(np.interp(when, time, sense - threshold))))
+    bits = [value_at(table, f"v(code{bit})", time[-1]) > value_at(table, "v(vdd)", time[-1]) / 2 for bit in range(6)]
+    figures.append(("code", sum(int(bit) << index for index, bit in enumerate(bits))))
+    return figures
+
+
+def noise_figures(folder):
+    """Integrated output noise at the gain node over the DC gain from the sense input."""
+    table = read_table(Path(folder) / "noise.dat", least_rows=1)
+    total, gain = column(table, "onoise_total")[0], column(table, "dc_gain")[0]
+    if total <= 0 or gain <= 1:
+        raise MeasureError(f"output noise {total:g} V2 or gain {gain:g} is not physical")
+    return [("input_uv", 1e6 * math.sqrt(total) / gain), ("dc_gain_db", 20 * math.log10(gain))]
+
+
+BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,
+           "ripple": ripple_figures, "channel": channel_figures, "noise": noise_figures}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,266 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep(trip, supply=1.2, span=0.04, points=4001, threshold=0.25, rising=True):
+    sense = np.linspace(threshold - span, threshold + span, points)
+    sign = 1 if rising else -1
+    out = supply / (1 + np.exp(np.clip(-sign * (sense - trip) / 2e-5, -60, 60)))
+    return {"v-sweep": sense, "v(sense)": sense, "v(out)": out, "v(vdd)": np.full(points, supply),
+            "v(thr)": np.full(points, threshold)}
+
+
+# read_table
+
+def test_read_table_columns_by_name(tmp_path):
+    write_table(tmp_path / "a.dat", {"time": [0, 1, 2], "v(out)": [0.0, 0.5, 1.0]})
+    table = measure.read_table(tmp_path / "a.dat")
+    assert list(table) == ["time", "v(out)"]
+    assert table["v(out)"][2] == 1.0
+
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_read_table_garbled_fails():
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_table(CASES / "garbled_sweep.dat")
+
+
+def test_read_table_ragged_fails():
+    with pytest.raises(MeasureError, match="ragged"):
+        measure.read_table(CASES / "ragged_sweep.dat")
+
+
+def test_read_table_too_short_fails(tmp_path):
+    (tmp_path / "short.dat").write_text("time v(out)\n0 1\n")
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        measure.read_table(tmp_path / "short.dat")
+
+
+def test_missing_column_is_named(tmp_path):
+    write_table(tmp_path / "a.dat", {"time": [0, 1], "v(out)": [0, 1]})
+    with pytest.raises(MeasureError, match="no column v\\(sense\\)"):
+        measure.column(measure.read_table(tmp_path / "a.dat"), "v(sense)")
+
+
+# crossings and trip points
+
+def test_crossing_interpolates_both_directions():
+    x = np.array([0.0, 1.0, 2.0])
+    assert measure.crossing(x, [-1.0, 1.0, 3.0], 0.0) == pytest.approx(0.5)
+    assert measure.crossing(x, [3.0, 1.0, -1.0], 0.0, rising=False) == pytest.approx(1.5)
+
+
+def test_crossing_after_skips_earlier_edges():
+    x = np.arange(6.0)
+    y = [0, 1, 0, 1, 0, 1]
+    assert measure.crossing(x, y, 0.5, after=2.0) == pytest.approx(2.5)
+
+
+def test_crossing_absent_fails():
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.crossing([0, 1, 2], [0, 0.1, 0.2], 0.5)
+
+
+def test_trip_point_known_answer():
+    assert measure.trip_point(sweep(0.25137)) == pytest.approx(0.25137, abs=2e-6)
+    assert measure.trip_point(sweep(0.24863)) == pytest.approx(0.24863, abs=2e-6)
+
+
+def test_trip_point_wrong_polarity_fails():
+    with pytest.raises(MeasureError):
+        measure.trip_point(sweep(0.2512, rising=False))
+
+
+def test_trip_point_uses_local_supply():
+    table = sweep(0.2505, supply=1.08)
+    assert measure.trip_point(table) == pytest.approx(0.2505, abs=2e-6)
+
+
+# delay
+
+def step_run(rising, start=20e-9, delay=15e-9, supply=1.2):
+    time = np.linspace(0, 140e-9, 7001)
+    low, high = (0.22, 0.26) if rising else (0.28, 0.24)
+    sense = np.where(time < start, low, high) + 0.0
+    out_edge = start + delay
+    out = supply / (1 + np.exp(-(time - out_edge) / 0.3e-9))
+    if not rising:
+        out = supply - out
+    return {"time": time, "v(sense)": sense, "v(out)": out, "v(vdd)": np.full(time.size, supply)}
+
+
+def test_delay_known_answer_each_edge():
+    assert measure.propagation_delay(step_run(True, delay=15e-9), rising=True) == pytest.approx(15e-9, abs=0.05e-9)
+    assert measure.propagation_delay(step_run(False, delay=7e-9), rising=False) == pytest.approx(7e-9, abs=0.05e-9)
+
+
+def test_delay_wrong_edge_fails():
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.propagation_delay(step_run(True), rising=False)
+
+
+def test_delay_figures_keep_edges_apart(tmp_path):
+    write_table(tmp_path / "delay_rise.dat", step_run(True, delay=12e-9))
+    write_table(tmp_path / "delay_fall.dat", step_run(False, delay=30e-9))
+    figures = dict(measure.delay_figures(tmp_path))
+    assert figures["rise_ns"] == pytest.approx(12, abs=0.05)
+    assert figures["fall_ns"] == pytest.approx(30, abs=0.05)
+
+
+# supply shift
+
+def test_supply_shift_is_spread_in_any_order(tmp_path):
+    trips = {"cal": [0.2501, 0.2503, 0.2500, 0.2502, 0.2504],
+             "code0": [0.2304, 0.2300, 0.2301, 0.2302, 0.2303],
+             "code63": [0.2700, 0.2700, 0.2712, 0.2700, 0.2700]}
+    for case, values in trips.items():
+        for index, trip in enumerate(values):
+            write_table(tmp_path / f"supply_{case}_{index}.dat", sweep(trip, span=0.03))
+    shifts = [value for name, value in measure.supply_figures(tmp_path)]
+    assert shifts == pytest.approx([0.4, 0.4, 1.2], abs=0.01)
+
+
+def test_supply_shift_needs_five_points(tmp_path):
+    for index in range(4):
+        write_table(tmp_path / f"supply_cal_{index}.dat", sweep(0.25))
+    with pytest.raises(MeasureError, match="five supply points"):
+        measure.supply_figures(tmp_path)
+
+
+# ripple
+
+def ripple_run(level, swing=0.05, supply=1.2):
+    time = np.linspace(0, 300e-9, 3001)
+    vdd = supply + 0.03 * np.sin(2 * math.pi * 250e6 * time)
+    out = level - swing * np.sin(2 * math.pi * 250e6 * time)
+    return {"time": time, "v(out)": out, "v(vdd)": vdd}
+
+
+def test_ripple_margin_known_answer():
+    high = measure.ripple_margin(ripple_run(1.15), True, 60e-9, 260e-9)
+    assert high == pytest.approx(1.15 - 0.6 - 0.065, abs=0.003)
+    low = measure.ripple_margin(ripple_run(0.05), False, 60e-9, 260e-9)
+    assert low == pytest.approx(0.6 - 0.05 - 0.065, abs=0.003)
+
+
+def test_ripple_wrong_side_is_negative():
+    assert measure.ripple_margin(ripple_run(0.05), True, 60e-9, 260e-9) < -0.4
+
+
+def test_ripple_figure_takes_the_worse_side(tmp_path):
+    write_table(tmp_path / "ripple_high.dat", ripple_run(1.15))
+    write_table(tmp_path / "ripple_low.dat", ripple_run(0.3))
+    worse_low = dict(measure.ripple_figures(tmp_path))["margin_mv"]
+    write_table(tmp_path / "ripple_high.dat", ripple_run(0.9))
+    write_table(tmp_path / "ripple_low.dat", ripple_run(0.05))
+    worse_high = dict(measure.ripple_figures(tmp_path))["margin_mv"]
+    assert worse_low == pytest.approx(1e3 * (0.6 - 0.3 - 0.065), abs=3)
+    assert worse_high == pytest.approx(1e3 * (0.9 - 0.6 - 0.065), abs=3)
+
+
+# channel
+
+def channel_run(done_at=6.05e-6, code=37, out_after_done=0.0, trip_up=0.2513, trip_down=0.2511, idle=120e-6):
+    supply, threshold, period = 1.2, 0.25, 100e-9
+    time = np.arange(0, 15e-6, 2e-9)
+    release = 2.05e-6
+    clk = supply * ((time % period) >= period / 2)
+    rst_n = supply * (time > release)
+    done = supply * (time > done_at)
+    ramp_start = done_at + 1.2e-6
+    up = np.clip((time - ramp_start) / 3e-6, 0, 1)
+    down = np.clip((time - ramp_start - 3.2e-6) / 3e-6, 0, 1)
+    sense = threshold - 0.006 + 0.012 * up - 0.012 * down
+    rise_time = ramp_start + 3e-6 * (trip_up - threshold + 0.006) / 0.012
+    fall_time = ramp_start + 3.2e-6 + 3e-6 * (threshold + 0.006 - trip_down) / 0.012
+    out = np.where(time < ramp_start, out_after_done, 0.0)
+    out = np.where((time >= rise_time) & (time < fall_time), supply, out)
+    current = np.where(time > done_at, -idle, -400e-6)
+    columns = {"time": time, "v(vdd)": np.full(time.size, supply), "v(rst_n)": rst_n, "v(done)": done,
+               "v(clk)": clk, "v(out)": out, "v(sense)": sense, "v(thr)": np.full(time.size, threshold),
+               "i(vsup)": current}
+    for bit in range(6):
+        columns[f"v(code{bit})"] = np.full(time.size, supply * ((code >> bit) & 1))
+    return columns
+
+
+def test_channel_known_answer(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_run())
+    figures = measure.channel_figures(tmp_path)
+    values = dict(figures)
+    assert values["cal_us"] == pytest.approx(4.0, abs=0.01)
+    assert values["out_errors"] == 0
+    assert values["idd_ua"] == pytest.approx(120, abs=0.1)
+    assert values["code"] == 37
+    trips = [value for name, value in figures if name == "trip_error_mv"]
+    assert trips == pytest.approx([1.3, 1.1], abs=0.02)
+
+
+def test_channel_trip_errors_keep_their_sign(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_run(trip_up=0.2488, trip_down=0.2482))
+    trips = [value for name, value in measure.channel_figures(tmp_path) if name == "trip_error_mv"]
+    assert trips == pytest.approx([-1.2, -1.8], abs=0.02)
+
+
+def test_channel_output_high_after_done_is_an_error(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_run(out_after_done=1.2))
+    assert dict(measure.channel_figures(tmp_path))["out_errors"] == 1
+
+
+def test_channel_without_done_fails(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_run(done_at=20e-6))
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.channel_figures(tmp_path)
+
+
+# noise
+
+def test_noise_known_answer(tmp_path):
+    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n1e-6 1000\n")
+    values = dict(measure.noise_figures(tmp_path))
+    assert values["input_uv"] == pytest.approx(1.0)
+    assert values["dc_gain_db"] == pytest.approx(60.0)
+
+
+def test_noise_unphysical_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n-1e-6 1000\n")
+    with pytest.raises(MeasureError, match="not physical"):
+        measure.noise_figures(tmp_path)
+
+
+# command line
+
+def test_main_prints_figures(tmp_path, capsys):
+    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n4e-6 500\n")
+    assert measure.main(["noise", str(tmp_path)]) == 0
+    assert "input_uv = 4" in capsys.readouterr().out
+
+
+def test_main_fails_on_missing_data(tmp_path, capsys):
+    assert measure.main(["trim", str(tmp_path)]) == 1
+    assert "measure error" in capsys.readouterr().err
+
+
+def test_main_rejects_unknown_bench(capsys):
+    assert measure.main(["nobench"]) == 2
