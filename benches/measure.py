@@ -132,9 +132,9 @@ def trim_figures(folder):
 
 def headroom_figures(table):
     """Follower current-source Vsd, tail Vds and pair Vds from one operating point."""
-    node = {name: column(table, f"v(xdut.{name})")[0] for name in ("xfront.fol_p", "xfront.fol_n", "xfront.tail", "trim_p", "trim_n")}
+    node = {name: column(table, f"v(xdut.{name})")[0] for name in ("xfront.fp", "xfront.fn", "xfront.tail", "trim_p", "trim_n")}
     supply, tail = column(table, "v(vdd)")[0], node["xfront.tail"]
-    return [("follower_vsd_mv", 1e3 * (supply - max(node["xfront.fol_p"], node["xfront.fol_n"]))),
+    return [("follower_vsd_mv", 1e3 * (supply - max(node["xfront.fp"], node["xfront.fn"]))),
             ("tail_vds_mv", 1e3 * tail),
             ("pair_vds_mv", 1e3 * (min(node["trim_p"], node["trim_n"]) - tail))]
 
@@ -168,7 +168,9 @@ def channel_figures(folder, clock_period=100e-9):
     """Calibration time, the output check after done, idle current and the trip error of slow ramps."""
     table = read_table(Path(folder) / "channel.dat")
     time, supply = column(table, "time"), column(table, "v(vdd)")
-    half = supply / 2
+    # Logic levels are read against the settled rail, because during the supply ramp
+    # every buffered signal sits near half of whatever the rail has reached.
+    half = np.full(time.size, supply[-1] / 2)
     release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
     done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
     first_edge = crossing(time, column(table, "v(clk)"), half, rising=True, after=done + 1e-12)

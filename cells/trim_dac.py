@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Types out cells/trim_dac.spice, whose 73 unit rows are too regular to keep by hand."""
+
+import sys
+from pathlib import Path
+
+UNIT_WIDTH, UNIT_LENGTH = 0.5, 30.0
+CASCODE_WIDTH, CASCODE_LENGTH = 4.0, 1.0
+SWITCH_WIDTH, SWITCH_LENGTH = 0.5, 0.13
+END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
+
+
+def junctions(width, fingers):
+    """Drain and source areas and perimeters of a row of fingers, sources at both ends."""
+    finger = width / fingers
+    if fingers == 1:
+        area, perimeter = finger * END_DIFFUSION, 2 * (finger + END_DIFFUSION)
+        return f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u"
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (END_DIFFUSION + inner * SHARED_DIFFUSION)
+        perimeter = 2 * (finger * (inner + 1) + END_DIFFUSION + inner * SHARED_DIFFUSION)
+        return f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u"
+    inner = (fingers - 2) / 2
+    source_area = finger * (2 * END_DIFFUSION + inner * SHARED_DIFFUSION)
+    drain_area = finger * SHARED_DIFFUSION / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + inner) + 2 * END_DIFFUSION + inner * SHARED_DIFFUSION)
+    drain_perimeter = (finger + SHARED_DIFFUSION) * fingers
+    return (f"ad={drain_area:.4g}p as={source_area:.4g}p "
+            f"pd={drain_perimeter:.4g}u ps={source_perimeter:.4g}u")
+
+
+def nmos(name, drain, gate, source, width, length, fingers=1, note=""):
+    line = (f"X{name} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l={length:g}u "
+            f"ng={fingers} {junctions(width, fingers)}")
+    return line + (f" ; {note}" if note else "")
+
+
+def netlist():
+    lines = ["* 6-bit steered current trim DAC, typed out by cells/trim_dac.py",
+             ".subckt trim_dac vdd vss idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n",
+             "",
+             "* control complements"]
+    lines += [f"Xinv{bit} code{bit}_b code{bit} vdd vss sg13g2_inv_1" for bit in range(6)]
+    lines += ["Xinv_cal cal_b cal vdd vss sg13g2_inv_1",
+              "",
+              "* Every group sits under a wide cascode on the idac line, because a plain long sink",
+              "* reaches about 0.1 per volt of gds/I at 0.45 V in this kit. The reference diode has",
+              "* the same cascode, so every sink works at the diode's own Vds.",
+              "",
+              "* reference diode, 8 units",
+              nmos("CR", "idac", "idac", "sr", 8 * CASCODE_WIDTH, CASCODE_LENGTH, 8,
+                   "4 um per unit, sets sink Vds near 0.2 V")]
+    for index in range(1, 9):
+        lines.append(nmos(f"R{index}", "sr", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
+                          "15 um2 unit, about 1% current sigma" if index == 1 else ""))
+    lines.append("")
+
+    for bit in range(6):
+        units = 2 ** bit
+        lines.append(f"* bit {bit}")
+        for index in range(1, units + 1):
+            lines.append(nmos(f"U{bit}_{index}", f"s{bit}", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
+                              "unit sink" if bit == 0 else ""))
+        lines.append(nmos(f"C{bit}", f"d{bit}", "idac", f"s{bit}", units * CASCODE_WIDTH, CASCODE_LENGTH, units,
+                          "cascode, one finger per unit" if bit == 0 else ""))
+        switch_fingers = max(1, units // 4)
+        lines.append(nmos(f"SN{bit}", "trim_n", f"code{bit}", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH,
+                          switch_fingers, "0.5 um per unit, so every group drops the same" if bit == 0 else ""))
+        lines.append(nmos(f"SP{bit}", "trim_p", f"code{bit}_b", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH,
+                          switch_fingers))
+        lines.append("")
+
+    lines += ["* fixed unit, always on trim_p",
+              nmos("UF", "sf", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH),
+              nmos("CF", "df", "idac", "sf", CASCODE_WIDTH, CASCODE_LENGTH, 1),
+              nmos("SF", "trim_p", "vdd", "df", SWITCH_WIDTH, SWITCH_LENGTH, 1, "held on, matches the group switches"),
+              "",
+              "* centring unit, to trim_p during calibration and to vdd after it",
+              nmos("UC", "sc", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH),
+              nmos("CC", "dc", "idac", "sc", CASCODE_WIDTH, CASCODE_LENGTH, 1),
+              nmos("SC", "trim_p", "cal", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1),
+              nmos("SV", "vdd", "cal_b", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1),
+              "",
+              "* wire estimates",
+              "Cw_idac idac vss 10f",
+              "Cw_sr sr vss 2f",
+              "Cw_s4 s4 vss 3f",
+              "Cw_s5 s5 vss 5f",
+              "Cw_d4 d4 vss 2f",
+              "Cw_d5 d5 vss 3f",
+              ".ends trim_dac"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(__file__).with_suffix(".spice")
+    if sys.argv[1:] == ["--check"]:
+        sys.exit(0 if target.read_text() == netlist() else f"{target} differs from what cells/trim_dac.py types out")
+    target.write_text(netlist())
