@@ -47,7 +47,7 @@ logic:
 	@benches/logic/run_logic.sh
 
 # Whole channel at typical: code, trip error and calibration time
-channel: all
+channel: all build/requirements.stamp
 	signoff sim $(CONFIG) channel --corner tt --samples 0 | tee build/channel.log
 	@grep -E "^channel tt:" build/channel.log
 
@@ -62,7 +62,7 @@ build/requirements.stamp: requirements.txt
 	touch $@
 
 # Every check, as CI runs it
-signoff: all
+signoff: all build/requirements.stamp
 	signoff run $(CONFIG)
 
 clean:

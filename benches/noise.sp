@@ -97,7 +97,6 @@ ac dec 1 1 10
 let dc_gain = abs(v(xdut.gain)[0])
 set dc_gain = $&dc_gain
 noise v(xdut.gain) Vsense dec 20 1k 10G
-setplot noise2
 echo "onoise_total dc_gain" > noise.dat
 echo "$&onoise_total $dc_gain" >> noise.dat
 .endc

@@ -228,6 +228,15 @@ def test_channel_output_high_after_done_is_an_error(tmp_path):
     assert dict(measure.channel_figures(tmp_path))["out_errors"] == 1
 
 
+def test_channel_ignores_the_supply_ramp(tmp_path):
+    columns = channel_run()
+    ramp = np.clip(columns["time"] / 0.5e-6, 0, 1)
+    columns["v(vdd)"] = 1.2 * ramp
+    columns["v(rst_n)"] = np.where(columns["time"] < 0.15e-6, 0.6 * columns["v(vdd)"], columns["v(rst_n)"])
+    write_table(tmp_path / "channel.dat", columns)
+    assert dict(measure.channel_figures(tmp_path))["cal_us"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_channel_without_done_fails(tmp_path):
     write_table(tmp_path / "channel.dat", channel_run(done_at=20e-6))
     with pytest.raises(MeasureError, match="no rising crossing"):

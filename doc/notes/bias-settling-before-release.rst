@@ -1,0 +1,12 @@
+Calibration started before the DAC reference had settled
+========================================================
+
+The first channel bench released reset 1.5 us after the supply ramp. The DAC's
+reference node carries about 1,100 um2 of unit-sink gates, and the 1 uA copy from the
+bias mirror needs 5.5 to 7.4 us to bring it within 1% of its final value (slow_cold to
+fast_hot). A search that starts earlier decides its upper bits with too little trim
+current and can settle on a code a step or two away.
+
+The channel bench now holds `rst_n` low until 8 us, which is 7.5 us after the supply
+ramp ends, and the port table asks the same of the tile. A start-up boost on the
+reference would shorten this and is left for a later revision.

@@ -1,0 +1,66 @@
+# megsense-autotrim
+
+megsense-autotrim is a self-calibrating threshold comparator for the supply-droop and temperature monitor tiles, built on sg13_lv devices in IHP SG13G2. It compares a sense voltage of 0.2 to 0.3 V with a threshold line and, after a start-up calibration, holds its trip point within 2 mV of the line from a 1.2 V rail that switching logic shares.
+
+The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line.
+
+```
+            +-----------+ inp  +------------------------------+
+ sense ---->| input_mux |----->| frontend                     | gain  +-----+
+ thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |--+--> out
+        |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+  |
+        |         ^ cal        +------------------------------+                |
+        |         |               ^ trim_p       ^ trim_n                      |
+        |         |            +------------------------------+                |
+        |         |            | trim_dac                     |<-- idac        |
+        |         |            +------------------------------+    |           |
+        |         |                 ^ code[5:0], cal               |           |
+        |   +-------------------------------------------+          |           |
+        |   | autotrim_cal (SystemVerilog, SAR)         |<---------|-----------+
+        |   +-------------------------------------------+          |
+        |       ^ clk  ^ rst_n      done -->                       |
+ ibias -----> bias_mirror --> vbp, vbn, idac ----------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+Run the whole channel at typical, with the calibration logic cosimulated through Verilator, and print the final code, the trip error and the calibration time:
+
+    make channel
+
+Run the tests (measurement code, generated netlists, the logic testbench and the Icarus reset test):
+
+    make test
+
+`make signoff` runs every check at every corner, as CI does in `.ci/run`. Runs land in `build/`.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | shared with switching logic |
+| sense | in | 0.2 to 0.3 V | |
+| thr | in | 0.2 to 0.3 V | threshold line |
+| ibias | in | 17 uA sunk by the bench | PMOS diode at the pin |
+| clk | in | 10 MHz | calibration logic only |
+| rst_n | in | logic | calibration starts at its release; hold it low until the bias has settled (8 us after the supply) |
+| out | out | logic | high when sense is above thr, valid while `done` is high |
+| done | out | logic | high once the code is final and sense is connected |
+| code[5:0] | out | logic | final trim code |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
+| rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
+| benches/ | ngspice decks of the sign-off benches, `measure.py`, block characterisation decks and the logic benches |
+| signoff/ | the configuration, the locked limits copy and `pending` |
+| tests/ | pytest for the measurement code, with `cases/` |
+| doc/ | the design review and the notes on design failures |
