@@ -30,17 +30,40 @@ XM5 trim_p trim_p vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=
 XM4 trim_n trim_n vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 
 * PMOS copies, same geometry as the masters
-XM11 mir trim_p vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-XM12 gain trim_n vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM11 mid11 trim_p vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM12 mid12 trim_n vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+
+* Every copy and the NMOS mirror get a cascode, so their Vds no longer follows vdd.
+* Without them M11's Vsd moved 1:1 with the supply and shifted the trip point by 0.9 mV.
+
+* PMOS cascodes
+* Short and small because their gate charge swings with `gain`. At 32 um2 they pulled vcp
+* down 0.1 V on every edge and added 15 ns to the delay.
+XM15 mir vcp mid11 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XM16 gain vcp mid12 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * NMOS mirror
-* M13 and M14 are each a composite of a wide top device over a long bottom device with one gate.
-* A single NMOS of any length here tops out near 14 V of Early voltage and costs about 3 dB of gain.
-* Strong inversion (Vgs about 0.66 V) keeps their mismatch small at 12 um2 for the bottom device.
-XM14T mir mir mid14 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XM14 mid14 mir vss vss sg13_lv_nmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XM13T gain mir mid13 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XM13 mid13 mir vss vss sg13_lv_nmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 24 um2 in moderate inversion holds mir near 0.5 V, which leaves M15 room at 1.08 V.
+XM14 mid14 mir vss vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XM13 mid13 mir vss vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* NMOS cascodes
+* M13 needs about 0.25 V of Vds, since below that its output resistance collapses and the
+* gain drops from 61 dB to 52 dB. vcn is set for that at slow_cold.
+XM17 mir vcn mid14 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XM18 gain vcn mid13 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* cascode bias
+XM19 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; M11, M12 Vsd 0.14 to 0.2 V
+XM20 vcp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half a tail unit
+XM21 vcn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one bias unit
+XM22 vcn vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; vcn near 0.7 V
+
+* bias bypass
+* MOS capacitors of about 1 pF hold vcp and vcn while `gain` swings. The bias diodes
+* alone are too weak, and a kick left on vcn would bias the next calibration decision.
+XM23 vdd vcp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM24 vss vcn vss vss sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * wire estimates
 Cw_fp fp vss 10f
@@ -49,5 +72,9 @@ Cw_tail tail vss 10f
 Cw_trim_p trim_p vss 15f
 Cw_trim_n trim_n vss 15f
 Cw_mir mir vss 10f
+Cw_mid11 mid11 vss 3f
+Cw_mid12 mid12 vss 3f
+Cw_mid13 mid13 vss 3f
+Cw_mid14 mid14 vss 3f
 Cw_gain gain vss 5f
 .ends frontend

@@ -11,3 +11,7 @@ We made M13 and M14 small composites in strong inversion (8 um by 1 um over 3 um
 4 um), where matching per unit of gate area is better than in weak inversion, and cut
 the masters and copies to 64 um by 0.8 um. The delay is now 18 to 24 ns at the three
 corners, and the mismatch sigma at tt stays near 1 mV.
+
+M13 and M14 have since become plain 6 um by 4 um devices under NMOS cascodes, which
+brought the gain up. How the cascodes were kept from slowing the stage is in "Cascode
+gates kicked by the gain node".
