@@ -1,8 +1,10 @@
 megsense-autotrim channel bench: supply ramp, reset release, calibration by the logic, slow ramps of sense
 .include $ROOT/cells/autotrim.spice
 
-.param ramp=0.5u release=2.03u
-.param settle=6.9u rise_end=10.9u hold_end=11.1u fall_end=14.1u
+* Reset is held 7.5 us past the supply ramp, because the DAC reference needs up to
+* 7.4 us to settle and an earlier search decides its upper bits on a short unit.
+.param ramp=0.5u release=8.03u
+.param settle=12.9u rise_end=16.9u hold_end=17.1u fall_end=20.1u
 
 * rails behind their source impedance, the logic's own
 Vsup vsup_src 0 PWL(0 0 {ramp} {vdd})
@@ -56,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal)
-tran 2n 14.2u
+tran 2n 20.2u
 wrdata channel.dat v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage time
 .endc

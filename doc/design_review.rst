@@ -54,3 +54,35 @@ The plan was reviewed before design work started by readers who had no part in i
      - ``delay`` bench and the ``trim`` bench headroom figures at every corner.
 
 The readers also worked through the typical operating point, the signal and trim polarity against the keep rule, the input switches in both modes, power-up with the bench's 17 uA sink, leakage at 105 C, charge injection at the mode change, ripple on a decided gain node, thermal noise, delay and CI time, and found no fault there.
+
+Review of the cascoded output branch and DAC
+--------------------------------------------
+
+Two changes were made to the plan during design. Plain long unit sinks reached 0.05 to 0.12 per volt of output conductance in this kit, so every DAC group got an NMOS cascode on the ``idac`` line. The frontend's plain copies gave 43 dB of gain and up to 1.3 mV of supply shift, so both copies and the NMOS mirror got cascodes, biased inside the frontend from ``vbn`` and ``vbp``. Both changes went through the same kind of review, by a reader who had no part in them and worked cases by hand and in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The channel bench released reset 1.5 us after the supply ramp, while the ``idac`` node (about 1,100 um2 of gate) still needed up to 7.4 us. A fast_hot part with 10.8 mV of offset decided bit 4 on a unit 13% short and ended at code 48 with a residual of 2.13 mV.
+     - major
+     - Reset is held until 8 us, 7.5 us past the supply ramp, and the port table asks the same of the tile. Smaller units would settle faster but raise the sinks' output conductance, so they were not taken.
+     - ``channel`` bench (``function``, ``calibration_time``) on 4 samples at every corner.
+   * - R10
+     - At fast_hot and 1.08 V the NMOS cascodes M17 and M18 sit 0.05 to 0.10 V below saturation, because ``vcn`` does not follow ``mir``. The gain falls to 56.4 dB there, 1.4 dB above the plan's 55 dB.
+     - minor
+     - None for now, because the row still holds and the offset does not move. A ``vcn`` replica that tracks ``mir`` is the fix if margin is needed.
+     - Own row ``dc_gain`` at every corner's own supply. The fast and hot case at low supply belongs to the crossing runs, which are not recorded yet.
+   * - R11
+     - With the ripple row's 5 mV input, ``gain`` stops 0.18 to 0.30 V from the low rail, so the plan's 0.15 V swing figure holds only at larger overdrive.
+     - minor
+     - None. The inverter still resolves (``out`` under 0.4 mV low at fast_hot), and the swing is now quoted with the overdrive it was measured at.
+     - ``ripple`` bench (``ripple_immunity``) at every corner.
+
+The reader also checked, and found sound: headroom of every copy, cascode and bias device at each corner and at both supply ends, the supply shift at codes 0, 32 and 63, the trim range, the recovery of ``vcp`` and ``vcn`` between calibration decisions (kicks of 11 to 15 mV, back within 0.24 mV after 450 ns), power-up at every corner (no node is self-biased), the bypass capacitors, the DAC cascodes' headroom at the lowest trim node, DAC leakage at fast_hot, and the offset that the new devices add (14 to 61 uV for 2 mV on a cascode gate).

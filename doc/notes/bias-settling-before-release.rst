@@ -5,7 +5,8 @@ The first channel bench released reset 1.5 us after the supply ramp. The DAC's
 reference node carries about 1,100 um2 of unit-sink gates, and the 1 uA copy from the
 bias mirror needs 5.5 to 7.4 us to bring it within 1% of its final value (slow_cold to
 fast_hot). A search that starts earlier decides its upper bits with too little trim
-current and can settle on a code a step or two away.
+current. For example, a fast_hot part with 10.8 mV of offset kept bit 4 on a unit that
+was still 13% short, ended at code 48 instead of 46 and tripped 2.13 mV high.
 
 The channel bench now holds `rst_n` low until 8 us, which is 7.5 us after the supply
 ramp ends, and the port table asks the same of the tile. A start-up boost on the
