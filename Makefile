@@ -8,7 +8,7 @@ SPICEINIT := build/spiceinit/.spiceinit
 CONFIG := signoff/autotrim.toml
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim cosim-smoke logic channel test signoff clean
+.PHONY: all cosim cosim-smoke logic blocks channel test signoff clean
 
 all: cosim $(SPICEINIT)
 
@@ -60,6 +60,13 @@ build/requirements.stamp: requirements.txt
 	mkdir -p build
 	python3 -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
+
+# Block characterisation decks at tt, outside sign-off
+blocks: $(SPICEINIT)
+	for deck in frontend_dc trim_dac_dc input_mux_check; do \
+		SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b benches/blocks/$$deck.sp > build/$$deck.log 2>&1 || exit 1; \
+		grep -E '^[a-z_0-9]+ += ' build/$$deck.log; \
+	done
 
 # Every check, as CI runs it
 signoff: all build/requirements.stamp

@@ -24,7 +24,27 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/autotrim.toml` on this revision, on the schematic with estimated wire loads (no block is drawn or extracted yet). Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.40 mV | fast_hot sample 14, 60 samples | met, schematic |
+| Trim range, low / high | beyond -15 / +15 mV | -18.9 / +18.2 mV | slow_cold | met, schematic |
+| Propagation delay, rise / fall, 10 mV into 50 fF | at most 40 ns | 23.0 / 21.7 ns | fast_hot | met on the schematic, extracted run open |
+| Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.38 mV | fast_hot | met, schematic |
+| Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met on the schematic, extracted run open |
+| Whole channel trip error, typical | within 2 mV | -0.40 mV | tt, final code 32 | met, schematic with the logic |
+| Whole channel trip error, every corner | within 2 mV | 0.70 mV | fast_hot sample 1, 12 samples | met, schematic with the logic |
+| Calibration time | at most 6 us | 3.97 us | every run | met, schematic with the logic |
+| Supply current after calibration | at most 250 uA | 143 uA | tt | met, schematic |
+| Input-referred noise, estimate from `.noise` | stretch 200 uV | 176 uV | fast_hot | met, schematic |
+| Model against transistors | 0.4 mV | | | open, the model is not built yet |
+| Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
+| Slack and routing of the calibration logic | no negative slack, no violation | | | open, the flow is not set up yet |
+
+The project's own rows, from the design review, are met on the schematic: trip-point drift after calibrating at one end of -20 to 105 C and measuring at the other (-0.88 mV worst, limit 1 mV), follower current-source Vsd (324 mV), tail Vds (303 mV) and pair Vds (174 mV) with the inputs 30 mV either side of the line (each at least 150 mV), DC gain to the gain node (61.3 dB, at least 55 dB) and the output at the first clock after `done` (no error). Everything still open is listed in `signoff/pending`.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench integrates the `.noise` output at the gain node from 1 kHz to 10 GHz at the calibrated trip point and divides by the DC gain, with the bench's own resistors made noiseless.
 
 ## Running it
 
