@@ -99,20 +99,6 @@ def value_at(table, name, when):
     return float(np.interp(when, time, column(table, name)))
 
 
-def read_code(path):
-    """The integer that a deck wrote as 'code = N'."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    words = path.read_text().split()
-    if len(words) != 3 or words[:2] != ["code", "="]:
-        raise MeasureError(f"{path}: expected 'code = N'")
-    code = float(words[2])
-    if code != int(code) or not 0 <= code <= 63:
-        raise MeasureError(f"{path}: code {words[2]} is not 0 to 63")
-    return int(code)
-
-
 # bench figures
 
 def trim_figures(folder):

@@ -70,7 +70,6 @@ while $bit >= 1
   let next = $bit / 2
   set bit = $&next
 end
-echo "code = $code" > code.txt
 echo "code = $code"
 
 * trip point in normal mode

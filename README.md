@@ -58,7 +58,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check at every corner, as CI does in `.ci/run`. Runs land in `build/`.
+`make signoff` runs every check at every corner, as CI does in `.ci/run`, and `make blocks` runs the block characterisation decks at tt. Runs land in `build/`.
 
 ## Ports
 
