@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-save v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal)
+save v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 2n 20.2u
 wrdata channel.dat v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage time

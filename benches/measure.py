@@ -156,7 +156,7 @@ def channel_figures(folder, clock_period=100e-9):
     time, supply = column(table, "time"), column(table, "v(vdd)")
     # Logic levels are read against the settled rail, because during the supply ramp
     # every buffered signal sits near half of whatever the rail has reached.
-    half = np.full(time.size, supply[-1] / 2)
+    half = supply[-1] / 2
     release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
     done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
     first_edge = crossing(time, column(table, "v(clk)"), half, rising=True, after=done + 1e-12)
