@@ -103,8 +103,9 @@ def value_at(table, name, when):
 
 def trim_figures(folder):
     folder = Path(folder)
-    threshold = column(read_table(folder / "trip_cal.dat"), "v(thr)")[0]
-    figures = [("residual_mv", 1e3 * (trip_point(read_table(folder / "trip_cal.dat")) - threshold)),
+    calibrated = read_table(folder / "trip_cal.dat")
+    threshold = column(calibrated, "v(thr)")[0]
+    figures = [("residual_mv", 1e3 * (trip_point(calibrated) - threshold)),
                ("range_low_mv", 1e3 * (trip_point(read_table(folder / "trip_code0.dat")) - threshold)),
                ("range_high_mv", 1e3 * (trip_point(read_table(folder / "trip_code63.dat")) - threshold))]
     for calibrated, measured in (("cold", "hot"), ("hot", "cold")):

@@ -1,44 +1,11 @@
 megsense-autotrim ripple bench: 5 mV either side of the line under 60 mVpp, 250 MHz rail ripple
 .include $ROOT/cells/autotrim.spice
 
-.param code=32 calmode=1 vsense={vthr} vthr_line={vthr} vsup={vdd} ripple=0
-.param bit0={vsup*(code-2*floor(code/2))} bit1={vsup*(floor(code/2)-2*floor(code/4))}
-.param bit2={vsup*(floor(code/4)-2*floor(code/8))} bit3={vsup*(floor(code/8)-2*floor(code/16))}
-.param bit4={vsup*(floor(code/16)-2*floor(code/32))} bit5={vsup*(floor(code/32)-2*floor(code/64))}
-
-* rail behind its source impedance
+* rail with ripple of amplitude ripple (off while calibrating), sense steady
+.param ripple=0
 Vsup vsup_src 0 DC {vsup} SIN({vsup} {ripple} 250meg)
-Rrail vsup_src vdd_l 2
-Lrail vdd_l vdd 1n
-
-* bench bias sink
-Ibias ibias 0 17u
-Rbias_out ibias 0 100meg
-
-* inputs
 Vsense sense_src 0 {vsense}
-Rsense sense_src sense 10k
-Vthr thr_src 0 {vthr_line}
-Rthr thr_src thr 2k
-
-* code and cal, as the logic drives them
-Vc0 c0_src 0 {bit0}
-Rc0 c0_src code0 200
-Vc1 c1_src 0 {bit1}
-Rc1 c1_src code1 200
-Vc2 c2_src 0 {bit2}
-Rc2 c2_src code2 200
-Vc3 c3_src 0 {bit3}
-Rc3 c3_src code3 200
-Vc4 c4_src 0 {bit4}
-Rc4 c4_src code4 200
-Vc5 c5_src 0 {bit5}
-Rc5 c5_src code5 200
-Vcal cal_src 0 {vsup*calmode}
-Rcal cal_src cal 200
-
-Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal out autotrim
-Cload out 0 50f
+.include $ROOT/benches/common/channel_dc.spice
 
 .control
 set num_threads=1
@@ -47,29 +14,10 @@ set wr_vecnames
 op
 let line = v(thr)
 set vt = $&line
-let edge = $vt - 0.04
-set lo = $&edge
-let edge = $vt + 0.04
-set hi = $&edge
 
 * search with both inputs on the line
-set code = 0
-set bit = 32
-while $bit >= 1
-  let trial = $code + $bit
-  set trial = $&trial
-  alterparam code = $trial
-  alterparam calmode = 1
-  reset
-  op
-  if v(out) > 0.5 * v(vdd)
-    set code = $trial
-  end
-  let next = $bit / 2
-  set bit = $&next
-end
+source $ROOT/benches/common/calibrate.ngs
 echo "code = $code"
-
 
 * normal mode, ripple on
 alterparam code = $code

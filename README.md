@@ -80,7 +80,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 |---|---|
 | cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
 | rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks of the sign-off benches, `measure.py`, block characterisation decks and the logic benches |
+| benches/ | ngspice decks of the sign-off benches with the netlist and control scripts that the DC and step benches share (`common/`), `measure.py`, block characterisation decks and the logic benches |
 | signoff/ | the configuration, the locked limits copy and `pending` |
 | tests/ | pytest for the measurement code, with `cases/` |
 | doc/ | the design review and the notes on design failures |
