@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started by readers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand (headroom and range at the worst corner, the logic's sequences, the budgets) and reported eight faults, each with its failing case. The plan was changed for each one and no requirement was eased. The table keeps the result and the run that now covers each finding.
+The plan was reviewed before design work started, with only the requirements and the plan to hand. The review worked concrete cases by hand (headroom and range at the worst corner, the logic's sequences, the budgets) and reported eight faults, each with its failing case. The plan was changed for each one and no requirement was eased. The table keeps the result and the run that now covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +53,12 @@ The plan was reviewed before design work started by readers who had no part in i
      - 30 mV pre-drive, and the headroom stack is checked at 0.17 V and 0.33 V.
      - ``delay`` bench and the ``trim`` bench headroom figures at every corner.
 
-The readers also worked through the typical operating point, the signal and trim polarity against the keep rule, the input switches in both modes, power-up with the bench's 17 uA sink, leakage at 105 C, charge injection at the mode change, ripple on a decided gain node, thermal noise, delay and CI time, and found no fault there.
+The review also worked through the typical operating point, the signal and trim polarity against the keep rule, the input switches in both modes, power-up with the bench's 17 uA sink, leakage at 105 C, charge injection at the mode change, ripple on a decided gain node, thermal noise, delay and CI time, and found no fault there.
 
 Review of the cascoded output branch and DAC
 --------------------------------------------
 
-Two changes were made to the plan during design. Plain long unit sinks reached 0.05 to 0.12 per volt of output conductance in this kit, so every DAC group got an NMOS cascode on the ``idac`` line. The frontend's plain copies gave 43 dB of gain and up to 1.3 mV of supply shift, so both copies and the NMOS mirror got cascodes, biased inside the frontend from ``vbn`` and ``vbp``. Both changes went through the same kind of review, by a reader who had no part in them and worked cases by hand and in ngspice.
+Two changes were made to the plan during design. Plain long unit sinks reached 0.05 to 0.12 per volt of output conductance in this kit, so every DAC group got an NMOS cascode on the ``idac`` line. The frontend's plain copies gave 43 dB of gain and up to 1.3 mV of supply shift, so both copies and the NMOS mirror got cascodes, biased inside the frontend from ``vbn`` and ``vbp``. Both changes went through the same kind of review, apart from their design, with cases worked by hand and in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,4 @@ Two changes were made to the plan during design. Plain long unit sinks reached 0
      - None. The inverter still resolves (``out`` under 0.4 mV low at fast_hot), and the swing is now quoted with the overdrive it was measured at.
      - ``ripple`` bench (``ripple_immunity``) at every corner.
 
-The reader also checked, and found sound: headroom of every copy, cascode and bias device at each corner and at both supply ends, the supply shift at codes 0, 32 and 63, the trim range, the recovery of ``vcp`` and ``vcn`` between calibration decisions (kicks of 11 to 15 mV, back within 0.24 mV after 450 ns), power-up at every corner (no node is self-biased), the bypass capacitors, the DAC cascodes' headroom at the lowest trim node, DAC leakage at fast_hot, and the offset that the new devices add (14 to 61 uV for 2 mV on a cascode gate).
+That review also checked, and found sound: headroom of every copy, cascode and bias device at each corner and at both supply ends, the supply shift at codes 0, 32 and 63, the trim range, the recovery of ``vcp`` and ``vcn`` between calibration decisions (kicks of 11 to 15 mV, back within 0.24 mV after 450 ns), power-up at every corner (no node is self-biased), the bypass capacitors, the DAC cascodes' headroom at the lowest trim node, DAC leakage at fast_hot, and the offset that the new devices add (14 to 61 uV for 2 mV on a cascode gate).

@@ -7,7 +7,7 @@ cascodes, biased from diodes carrying 2 to 4 uA. The rising delay at fast_hot we
 cascode's gate charge changes as it leaves the linear region, and the weak bias diode
 then took tens of nanoseconds to pull vcp back.
 
-We cut the PMOS cascodes to 16 um by 0.5 um, halved the NMOS cascodes to 8 um by 1 um
-(raising vcn to keep M13 at about 0.25 V of Vds), doubled the vcn branch current and put
-a MOS capacitor of about 1 pF on each bias node. The delay is now 16 to 23 ns at the three
+The PMOS cascodes are now 16 um by 0.5 um and the NMOS cascodes 8 um by 1 um (with vcn
+raised to keep M13 at about 0.25 V of Vds), the vcn branch carries twice the current, and
+a MOS capacitor of about 1 pF sits on each bias node. The delay is now 16 to 23 ns at the three
 corners. A kick left on vcn would also bias the next decision of the calibration search.

@@ -8,7 +8,7 @@ brought this to 42 to 43.5 dB and a shift of 0.9 to 1.2 mV.
 
 The sg13_lv NMOS has a low Early voltage at every length, 1.3 to 4.6 V in weak inversion
 from 1 um to 16 um, and at best 12 to 15 V in strong inversion at 16 um to 32 um with
-0.6 V on the drain. We put this down to the pocket implants. Its output resistance also
+0.6 V on the drain. The likely cause is the pocket implants. Its output resistance also
 falls steeply once Vds drops under about 0.25 V. The 64 um by 0.8 um PMOS copies have a
 gds/Id near 0.09 per volt, so M12 set most of the output conductance (2 of 3.1 uS at tt).
 

@@ -5,9 +5,9 @@ Plain long NMOS unit sinks did not reach the output conductance that the supply 
 allows (gds/I below 0.04 per volt). A 0.5 um by 30 um sink at about 0.12 uA showed 0.095
 to 0.12 per volt at 0.45 V on the trim node and still 0.05 to 0.07 at 1.0 V across the
 three corners, and going from 10 um to 40 um of length only halved it. At this current
-the sinks run in weak to moderate inversion. We put the loss of output resistance down
-to the drain-induced threshold shift of the pocket implants, which a longer channel
-dilutes only slowly.
+the sinks run in weak to moderate inversion. The likely cause of the lost output
+resistance is the drain-induced threshold shift of the pocket implants, which a longer
+channel dilutes only slowly.
 
 Each binary group now has its own NMOS cascode (4 um by 1 um per unit, one finger per
 unit) with its gate on the idac line, and the reference diode has the same cascode. The
