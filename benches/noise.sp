@@ -20,13 +20,8 @@ source $ROOT/benches/common/calibrate.ngs
 echo "code = $code"
 
 * trip point in normal mode
-alterparam code = $code
-alterparam calmode = 0
 source $ROOT/benches/common/trip.ngs
 wrdata trip_cal.dat v(sense) v(out) v(vdd) v(thr)
-let half = v(vdd)[0] / 2
-meas dc trip when v(out)=half cross=1
-set trip = $&trip
 
 * DC gain and noise at the trip point
 alterparam vsense = $trip

@@ -20,8 +20,6 @@ source $ROOT/benches/common/calibrate.ngs
 echo "code = $code"
 
 * normal mode, ripple on
-alterparam code = $code
-alterparam calmode = 0
 alterparam ripple = 0.03
 foreach side high low
   strcmp same $side "high"

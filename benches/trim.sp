@@ -19,8 +19,6 @@ source $ROOT/benches/common/calibrate.ngs
 echo "code = $code"
 
 * trip point in normal mode
-alterparam code = $code
-alterparam calmode = 0
 source $ROOT/benches/common/trip.ngs
 wrdata trip_cal.dat v(sense) v(out) v(vdd) v(thr)
 
@@ -58,8 +56,6 @@ foreach calibrated cold hot
     set celsius = 105
   end
   source $ROOT/benches/common/calibrate.ngs
-  alterparam code = $code
-  alterparam calmode = 0
   foreach measured cold hot
     strcmp same $measured "cold"
     if $same = 0
