@@ -7,8 +7,10 @@ RTL := rtl/autotrim_cal.sv rtl/autotrim_cal_cosim.sv
 SPICEINIT := build/spiceinit/.spiceinit
 CONFIG := signoff/autotrim.toml
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/frontend.gds
 
-.PHONY: all cosim cosim-smoke logic blocks channel test signoff clean
+.PHONY: all cosim cosim-smoke layout logic blocks channel test signoff clean
 
 all: cosim $(SPICEINIT)
 
@@ -42,6 +44,13 @@ cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
 		| tee $(COSIM_DIR)/cosim_smoke.figures
 	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 4
 
+# Drawn frontend, written by its klayout.db script
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/frontend.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/frontend.py $@
+
 # Logic benches
 logic:
 	@benches/logic/run_logic.sh
@@ -73,4 +82,4 @@ signoff: all build/requirements.stamp
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/logic build/spiceinit
+	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout
