@@ -44,8 +44,9 @@ XM16 gain vcp mid12 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.7
 
 * NMOS mirror
 * 24 um2 in moderate inversion holds mir near 0.5 V, which leaves M15 room at 1.08 V.
-XM14 mid14 mir vss vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM13 mid13 mir vss vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Drawn as two 3 um fingers each, same W and L, so the pair can be laid out common-centroid.
+XM14 mid14 mir vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14p as=1.14p pd=6.76u ps=6.76u
+XM13 mid13 mir vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=2.28p as=1.14p pd=13.52u ps=6.76u
 
 * NMOS cascodes
 * M13 needs about 0.25 V of Vds, since below that its output resistance collapses and the
@@ -65,16 +66,4 @@ XM22 vcn vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XM23 vdd vcp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XM24 vss vcn vss vss sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* wire estimates
-Cw_fp fp vss 10f
-Cw_fn fn vss 10f
-Cw_tail tail vss 10f
-Cw_trim_p trim_p vss 15f
-Cw_trim_n trim_n vss 15f
-Cw_mir mir vss 10f
-Cw_mid11 mid11 vss 3f
-Cw_mid12 mid12 vss 3f
-Cw_mid13 mid13 vss 3f
-Cw_mid14 mid14 vss 3f
-Cw_gain gain vss 5f
 .ends frontend
