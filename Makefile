@@ -9,8 +9,9 @@ CONFIG := signoff/autotrim.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
+LAYOUT_PLOT := doc/frontend_layout.png
 
-.PHONY: all cosim cosim-smoke layout logic blocks channel test signoff clean
+.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel test signoff clean
 
 all: cosim $(SPICEINIT)
 
@@ -50,6 +51,10 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/frontend.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/frontend.py $@
+
+# Picture of the drawn frontend for the documents
+layout-plot: $(LAYOUT) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $(LAYOUT_PLOT)
 
 # Logic benches
 logic:
