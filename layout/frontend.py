@@ -290,7 +290,6 @@ RIGHT = ["fn", "trim_n", "vdd", "mir", "gain", "vcp", "mid13"]
 def main(path):
     front, plan = build()
     y = 0
-    placed = []
     for islands, gap, top_nets, bottom_nets in plan:
         height = max(island.width for island in islands)
         top_extent = HEAD_GAP + CONT_SIZE + 70 + 450 + TRACK_PITCH * len(top_nets)
@@ -312,7 +311,6 @@ def main(path):
             net = well or "vss"
             if net in ("vdd", "vss"):
                 front.taps.setdefault(net, []).append((tap_y, x1, x2))
-        placed.append((y0, tap_y))
         y = tap_y - 600
 
     # spines outside the widest band, pairs mirrored
