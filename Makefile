@@ -13,7 +13,7 @@ LAYOUT_PLOT := doc/frontend_layout.png
 
 .PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel test signoff clean
 
-all: cosim $(SPICEINIT)
+all: cosim $(SPICEINIT) $(LAYOUT)
 
 # ngspice start-up file for decks run outside signoff
 # It loads the kit's compiled PSP models, which signoff loads for its own runs.
