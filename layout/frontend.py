@@ -217,7 +217,6 @@ class Frontend:
 
 def build():
     front = Frontend()
-    gap_well = [3000]
 
     # band 1: masters M5 (a), M4 (b) and copies M11 (c), M12 (d), cascodes M15, M16 outside
     units = {"a": ("trim_p", "trim_p"), "b": ("trim_n", "trim_n"), "c": ("trim_p", "mid11"), "d": ("trim_n", "mid12")}
@@ -272,15 +271,6 @@ def build():
         ([m24, m17, m22, m18, m23], [apart] * 3 + [well_apart], ["vcn", "vcp"], ["mid14", "mir", "mid13", "gain", "vcn"]),
     ]
     return front, plan
-    plan = [
-        ([m15, masters, m16], [1000, 1000], ["trim_p", "trim_n", "vdd", "vcp"],
-         ["trim_p", "trim_n", "mid11", "mid12", "mir", "gain"]),
-        ([m19, m23_left, sources, m23_right, m21], [1000] * 4, ["vbp", "vdd", "vcp"], ["fp", "fn", "vcn", "vcp"]),
-        ([m7_left, m8, m7_right], gap_well * 2, ["inp", "inn", "fp", "fn"], ["vss", "fp", "fn"]),
-        ([m24_left, pair, m24_right], [1000, 1000], ["fp", "fn", "vss"], ["tail", "trim_p", "trim_n"]),
-        ([tail, m20, mirror], [1000, 1000], ["vbn", "vss", "mir"], ["tail", "vcp", "mid13", "mid14"]),
-        ([m17, m22, m18], [1000, 1000], ["vcn"], ["mid14", "mir", "mid13", "gain", "vcn"]),
-    ]
 
 
 LEFT = ["fp", "trim_p", "vss", "tail", "vcn", "mid14"]
