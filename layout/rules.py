@@ -84,9 +84,60 @@ def disk(radius):
 
 
 def reach(ties, radius):
+    """Everything within radius of a tie, in database units."""
     if radius <= 0:
         return ties.dup()
-    return ties.minkowski_sum(disk(radius)).merged()
+
+    # Manhattan ties are swept along each axis and get a disk at every corner.
+    # That is the same shape as the Minkowski sum, and far quicker to merge.
+    straight = ties.rectilinear()
+    result = ties.non_rectilinear().minkowski_sum(disk(radius))
+    result += straight.sized(radius, 0) + straight.sized(0, radius)
+    shape = disk(radius)
+    for polygon in straight.each():
+        corners = list(polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            corners += list(polygon.each_point_hole(hole))
+        for corner in corners:
+            result.insert(shape.moved(corner.x, corner.y))
+    return result.merged()
+
+
+def worst_distance(areas, ties):
+    """Largest distance from a point of areas to the nearest tie, in database units."""
+    open_areas = areas - ties
+    if open_areas.is_empty():
+        return 0
+
+    # Square bracket first
+    # Mitred sizing reaches at least as far as the disk, and on Manhattan ties
+    # no farther than a disk sqrt(2) times larger. Other ties may need more.
+    box = areas.bbox() + ties.bbox()
+    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (open_areas - ties.sized(middle, 5)).is_empty():
+            high = middle
+        else:
+            low = middle
+    high = math.ceil(high * math.sqrt(2)) + 1
+    while not (open_areas - reach(ties, high)).is_empty():
+        high *= 2
+
+    # Euclidean bisection
+    # Areas covered at the lower bound stay covered, and ties beyond the upper
+    # bound from what is left can't matter, so both sets shrink as we go.
+    open_areas -= reach(ties, low)
+    while high - low > 1:
+        middle = (low + high) // 2
+        window = db.Region(open_areas.bbox().enlarged(high, high))
+        left = open_areas - reach(ties.interacting(window), middle)
+        if left.is_empty():
+            high = middle
+        else:
+            low = middle
+            open_areas = left
+    return high
 
 
 def latchup(layout, top):
@@ -105,7 +156,7 @@ def latchup(layout, top):
     pplus = (activ & p_implant).merged()
 
     # Substrate ties and the N+ areas they must reach
-    # A tie is P+ Activ outside every n-well that holds a contact, less any part under poly.
+    # A tie is contacted P+ Activ outside the n-wells, less any part under poly.
     ties = (pplus - nwell - poly).merged().overlapping(cont)
     areas = (nplus - nwell).merged()
 
@@ -117,24 +168,13 @@ def latchup(layout, top):
         "lub_ties": ties.count(),
     }
 
-    # Worst distance by bisection on the reach radius
     if not areas.is_empty() and not ties.is_empty():
-        box = areas.bbox() + ties.bbox()
-        low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
-        if (areas - ties).is_empty():
-            high = 0
-        while high - low > 1:
-            middle = (low + high) // 2
-            if (areas - reach(ties, middle)).is_empty():
-                high = middle
-            else:
-                low = middle
-        figures["lub_worst_um"] = high * dbu
+        figures["lub_worst_um"] = worst_distance(areas, ties) * dbu
     return figures
 
 
 def wide_violations(metal, dbu, width, run, space):
-    """Return the spaces (um) where a part wider than width faces metal closer than space over more than run."""
+    """Spaces (um) where a part wider than width faces metal nearer than space over more than run."""
     half = round(width / dbu / 2)
     wide = metal.sized(-half).sized(half).merged()
     if wide.is_empty():
@@ -173,10 +213,10 @@ def metal_spacing(layout, top):
     figures = {}
     total = 0
     shortfall = 0.0
-    for name, layer, rules in SPACING_RULES:
+    for name, layer, checks in SPACING_RULES:
         metal = flat_region(layout, top, layer)
         count = 0
-        for width, run, space in rules:
+        for width, run, space in checks:
             spaces = wide_violations(metal, dbu, width, run, space)
             count += len(spaces)
             for found in spaces:

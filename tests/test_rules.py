@@ -81,6 +81,16 @@ def test_lub_far_side_of_area(tmp_path, turn, far, count):
     assert values["lub_ties"] == 1
 
 
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("rise, far, count", [(15.0, 19.209, 0), (17.0, 20.809, 1)])
+def test_lub_distance_is_euclidean(tmp_path, turn, rise, far, count):
+    # Off the tie's corner, 12 um across and rise um up
+    shapes = tie(-5, -5, 5, 5) + n_plus(5 + 11, 5 + rise - 1, 5 + 12, 5 + rise)
+    values = figures(draw(tmp_path / "corner.gds", shapes, turn))
+    assert values["lub_violations"] == count
+    assert values["lub_worst_um"] == pytest.approx(far, abs=0.003)
+
+
 @pytest.mark.parametrize("turn", [0, 180])
 def test_lub_worst_of_two_areas(tmp_path, turn):
     shapes = tie(-5, -5, 5, 5) + area_at(12.0) + n_plus(-5 - 25.0, -3, -5 - 24.0, 3)
@@ -103,6 +113,14 @@ def test_lub_tie_without_contact_ties_nothing(tmp_path):
     assert values["lub_ties"] == 0
     assert values["lub_violations"] == 1
     assert "lub_worst_um" not in values
+
+
+def test_lub_p_plus_in_nwell_is_no_tie(tmp_path):
+    shapes = tie(-5, -5, 5, 5) + area_at(25.0) + tie(20, -5, 25, 5) + [(NWELL, (19, -6, 26, 6))]
+    values = figures(draw(tmp_path / "pmos.gds", shapes))
+    assert values["lub_ties"] == 1
+    assert values["lub_violations"] == 1
+    assert values["lub_worst_um"] == pytest.approx(25.0, abs=0.003)
 
 
 def test_lub_nsd_over_psd_is_n_plus(tmp_path):
