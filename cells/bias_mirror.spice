@@ -20,8 +20,13 @@ XMN1 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMN2 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * DAC reference
-* Scaled unit (1.32/5 of 4.25 uA) gives about 1.24 uA, so the DAC unit of I_ref/8 is a 0.67 mV
-* step at tt through the pair gm. Keep idac below about vdd - 0.3 V to hold this device saturated.
-XMR idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+* Four copies of a scaled unit (1.32/5 of 4.25 uA) give about 4.96 uA into the DAC's
+* 32-unit diode, so the DAC unit of I_ref/32 is a 0.67 mV step at tt through the pair gm.
+* The fourfold current charges the idac gates within about 0.6 us of the supply ramp.
+* Keep idac below about vdd - 0.3 V to hold these devices saturated.
+XMR1 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+XMR2 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+XMR3 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+XMR4 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
 
 .ends bias_mirror

@@ -4,7 +4,8 @@
 import sys
 from pathlib import Path
 
-UNIT_WIDTH, UNIT_LENGTH = 0.5, 30.0
+REFERENCE_UNITS = 32
+UNIT_WIDTH, UNIT_LENGTH = 0.3, 13.5
 CASCODE_WIDTH, CASCODE_LENGTH = 4.0, 1.0
 SWITCH_WIDTH, SWITCH_LENGTH = 0.5, 0.13
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
@@ -48,12 +49,17 @@ def netlist():
               "* reaches about 0.1 per volt of gds/I at 0.45 V in this kit. The reference diode has",
               "* the same cascode, so every sink works at the diode's own Vds.",
               "",
-              "* reference diode, 8 units",
-              nmos("CR", "idac", "idac", "sr", 8 * CASCODE_WIDTH, CASCODE_LENGTH, 8,
-                   "4 um per unit, sets sink Vds near 0.2 V")]
-    for index in range(1, 9):
+              "* The idac line must settle within about 1 us of the supply ramp, because the search",
+              "* may start there. Its gate load is held near 850 um2 and its diode takes four times",
+              "* the former reference current through four times the units, so the unit current",
+              "* and the step are unchanged.",
+              "",
+              f"* reference diode, {REFERENCE_UNITS} units",
+              nmos("CR", "idac", "idac", "sr", REFERENCE_UNITS * CASCODE_WIDTH, CASCODE_LENGTH, REFERENCE_UNITS,
+                   "4 um per unit, W/L 4 against the unit's 1/45 leaves it 0.2 V of Vds")]
+    for index in range(1, REFERENCE_UNITS + 1):
         lines.append(nmos(f"R{index}", "sr", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
-                          "15 um2 unit, about 1% current sigma" if index == 1 else ""))
+                          "4 um2, the least for matching, narrow so its Vgs stays above the cascode's" if index == 1 else ""))
     lines.append("")
 
     for bit in range(6):

@@ -16,8 +16,8 @@ Xout out gain vdd 0 sg13g2_inv_1
 Cload out 0 50f
 
 * DAC stand-in at code 32
-* An 8-unit diode on idac and 32 units on each master, so each master sinks 4 I_ref.
-XDref idac idac 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* A 32-unit diode on idac and 32 units on each master, so each master sinks I_ref.
+XDref idac idac 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XDp trim_p idac 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XDn trim_n idac 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

@@ -2,7 +2,7 @@ trim_dac DC characterisation
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/trim_dac.spice
-.param vdd=1.2 iref=1u vtrim={vdd-0.5}
+.param vdd=1.2 iref=4.96u vtrim={vdd-0.5}
 .temp 27
 .option method=gear reltol=1e-4
 
@@ -63,7 +63,7 @@ setplot const
 * unit, step and transition figures
 let v_idac = held[0]
 let i_unit = (in[4] - in[0]) / 63
-let unit_ratio = i_unit / (iref_set / 8)
+let unit_ratio = i_unit / (iref_set / 32)
 let step = ((in[4] - ip[4]) - (in[0] - ip[0])) / 63
 let step_31_32 = (in[2] - ip[2]) - (in[1] - ip[1])
 let step_32_33 = (in[3] - ip[3]) - (in[2] - ip[2])
@@ -126,19 +126,19 @@ meas dc gds_i_p max gds_i from=0.45 to=1.0
 meas dc headroom_p when isink_rel=0.99 cross=1
 
 * ends of the reference range
-alter iref dc = 1.4u
+alter iref dc = 5.6u
 dc vtp 0.1 1.0 0.005
 let isink = -i(vtp)
 meas dc isink_iref14 find isink at=0.7
 let isink_rel = isink / isink_iref14
 meas dc headroom_p_iref14 when isink_rel=0.99 cross=1
-let unit_ratio_iref14 = isink_iref14 / 64 / (1.4u / 8)
+let unit_ratio_iref14 = isink_iref14 / 64 / (5.6u / 32)
 let v_idac_iref14 = v(idac)[0]
 print unit_ratio_iref14 v_idac_iref14
 
-alter iref dc = 0.7u
+alter iref dc = 2.8u
 op
-let unit_ratio_iref07 = -i(vtp) / 64 / (0.7u / 8)
+let unit_ratio_iref07 = -i(vtp) / 64 / (2.8u / 32)
 let v_idac_iref07 = v(idac)
 print unit_ratio_iref07 v_idac_iref07
 .endc
