@@ -1,65 +1,16 @@
 megsense-autotrim channel bench: supply ramp, reset release, calibration by the logic, slow ramps of sense
 .include $ROOT/cells/autotrim.spice
-
-* Reset is held 7.5 us past the supply ramp, because the DAC reference needs up to
-* 7.4 us to settle and an earlier search decides its upper bits on a short unit.
-.param ramp=0.5u release=8.03u
-.param settle=12.9u rise_end=16.9u hold_end=17.1u fall_end=20.1u
-
-* rails behind their source impedance, the logic's own
-Vsup vsup_src 0 PWL(0 0 {ramp} {vdd})
-Rrail vsup_src vdd_l 2
-Lrail vdd_l vdd 1n
-Vlogic vlogic_src 0 PWL(0 0 {ramp} {vdd})
-Rlogic vlogic_src vlogic 2
-
-* bench bias sink, coming up with the supply
-Ibias ibias 0 PWL(0 0 {ramp} 17u)
-Rbias_out ibias 0 100meg
-
-* threshold line and sense, 10 mV below the line until the ramps
-Vthr thr_src 0 {vthr}
-Rthr thr_src thr 2k
-Vsense sense_src 0 PWL(0 {vthr-10m} {settle} {vthr-10m} {rise_end} {vthr+6m} {hold_end} {vthr+6m} {fall_end} {vthr-6m})
-Rsense sense_src sense 10k
-
-* clock and reset through kit buffers
-Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
-Rclk clk_src clk_in 50
-Xclk_buf clk clk_in vlogic 0 sg13g2_buf_1
-Vrst rst_src 0 PWL(0 0 {release} 0 {release+1n} {vdd})
-Rrst rst_src rst_in 50
-Xrst_buf rst_n rst_in vlogic 0 sg13g2_buf_1
-
-* calibration logic, one input vector and one output vector
-.model autotrim_logic d_cosim simulation="$ROOT/build/cosim/autotrim_cal_cosim.so" delay=10p
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-Ain [out clk rst_n] [out_d clk_d rst_n_d] to_digital
-Alogic [out_d rst_n_d clk_d] [done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d] autotrim_logic
-Aout [done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [done cal_l code5_l code4_l code3_l code2_l code1_l code0_l] to_analog
-
-* logic outputs into the channel's drivers
-Rcal cal_l cal 200
-Rc0 code0_l code0 200
-Rc1 code1_l code1 200
-Rc2 code2_l code2 200
-Rc3 code3_l code3 200
-Rc4 code4_l code4 200
-Rc5 code5_l code5 200
-
-Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal out autotrim
-Cout_load out 0 5f
+.include $ROOT/benches/common/channel_tran.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-save v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 2n 20.2u
-wrdata channel.dat v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) )
+save $vectors
+tran 2n 12.7u
+wrdata channel.dat $vectors
 rusage time
 .endc
 .end
