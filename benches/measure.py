@@ -107,7 +107,8 @@ def trim_figures(folder):
     threshold = column(calibrated, "v(thr)")[0]
     figures = [("residual_mv", 1e3 * (trip_point(calibrated) - threshold)),
                ("range_low_mv", 1e3 * (trip_point(read_table(folder / "trip_code0.dat")) - threshold)),
-               ("range_high_mv", 1e3 * (trip_point(read_table(folder / "trip_code63.dat")) - threshold))]
+               ("range_high_mv", 1e3 * (trip_point(read_table(folder / "trip_code63.dat")) - threshold)),
+               ("offset_before_mv", 1e3 * (trip_point(read_table(folder / "trip_code32.dat")) - threshold))]
     for calibrated, measured in (("cold", "hot"), ("hot", "cold")):
         at_calibration = trip_point(read_table(folder / f"drift_{calibrated}_{calibrated}.dat"))
         moved = trip_point(read_table(folder / f"drift_{calibrated}_{measured}.dat"))
@@ -174,6 +175,18 @@ def channel_figures(folder, clock_period=100e-9):
     return figures
 
 
+def large_offset_figures(folder, clock_period=100e-9):
+    """The channel figures, and the planted offset as the follower sources show it during calibration."""
+    figures = channel_figures(folder, clock_period)
+    table = read_table(Path(folder) / "channel.dat")
+    time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
+    release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
+    done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
+    start, stop = release + 10 * clock_period, done - 3 * clock_period
+    planted = mean_over(table, "v(xdut.xfront.fn)", start, stop) - mean_over(table, "v(xdut.xfront.fp)", start, stop)
+    return figures + [("planted_mv", 1e3 * planted)]
+
+
 def noise_figures(folder):
     """Integrated output noise at the gain node over the DC gain from the sense input."""
     table = read_table(Path(folder) / "noise.dat", least_rows=1)
@@ -184,7 +197,8 @@ def noise_figures(folder):
 
 
 BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,
-           "ripple": ripple_figures, "channel": channel_figures, "noise": noise_figures}
+           "ripple": ripple_figures, "channel": channel_figures, "large_offset": large_offset_figures,
+           "noise": noise_figures}
 
 
 def main(arguments):

@@ -40,8 +40,8 @@ end
 alterparam vthr_line = $vt
 alterparam vsense = $vt
 
-* range, nominal devices at codes 0 and 63
-foreach ends 0 63
+* range at codes 0 and 63, and the offset before trim at code 32
+foreach ends 0 32 63
   alterparam code = $ends
   source $ROOT/benches/common/trip.ngs
   wrdata trip_code{$ends}.dat v(sense) v(out) v(vdd) v(thr)

@@ -148,6 +148,40 @@ def test_supply_shift_needs_five_points(tmp_path):
         measure.supply_figures(tmp_path)
 
 
+# trim
+
+def trim_folder(folder, offset_before, threshold=0.25):
+    shifts = {"trip_cal": 0.0002, "trip_code0": -0.0195, "trip_code63": 0.0198, "trip_code32": offset_before,
+              "drift_cold_cold": 0.0002, "drift_cold_hot": 0.0006, "drift_hot_hot": 0.0003, "drift_hot_cold": 0.0001}
+    for name, shift in shifts.items():
+        write_table(folder / f"{name}.dat", sweep(threshold + shift, threshold=threshold))
+    for level in ("low", "high"):
+        write_table(folder / f"headroom_{level}.dat",
+                    {"v(vdd)": [1.2, 1.2], "v(xdut.xfront.fp)": [0.62, 0.62], "v(xdut.xfront.fn)": [0.63, 0.63],
+                     "v(xdut.xfront.tail)": [0.3, 0.3], "v(xdut.trim_p)": [0.7, 0.7], "v(xdut.trim_n)": [0.71, 0.71]})
+
+
+def test_trim_offset_before_known_answer_both_signs(tmp_path):
+    trim_folder(tmp_path, 0.0123)
+    assert dict(measure.trim_figures(tmp_path))["offset_before_mv"] == pytest.approx(12.3, abs=0.01)
+    trim_folder(tmp_path, -0.0061)
+    assert dict(measure.trim_figures(tmp_path))["offset_before_mv"] == pytest.approx(-6.1, abs=0.01)
+
+
+def test_trim_offset_before_is_against_the_line(tmp_path):
+    trim_folder(tmp_path, 0.0042, threshold=0.3)
+    values = dict(measure.trim_figures(tmp_path))
+    assert values["offset_before_mv"] == pytest.approx(4.2, abs=0.01)
+    assert values["residual_mv"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_trim_without_code32_sweep_fails(tmp_path):
+    trim_folder(tmp_path, 0.003)
+    (tmp_path / "trip_code32.dat").unlink()
+    with pytest.raises(MeasureError, match="trip_code32.dat: missing"):
+        measure.trim_figures(tmp_path)
+
+
 # ripple
 
 def ripple_run(level, swing=0.05, supply=1.2):
@@ -241,6 +275,38 @@ def test_channel_without_done_fails(tmp_path):
     write_table(tmp_path / "channel.dat", channel_run(done_at=20e-6))
     with pytest.raises(MeasureError, match="no rising crossing"):
         measure.channel_figures(tmp_path)
+
+
+# large offset
+
+def large_offset_run(follower_n=0.6123, follower_p=0.6000):
+    columns = channel_run()
+    kick = 0.002 * ((columns["time"] % 500e-9) < 20e-9)
+    columns["v(xdut.xfront.fn)"] = np.full(columns["time"].size, follower_n) + kick
+    columns["v(xdut.xfront.fp)"] = np.full(columns["time"].size, follower_p) + kick
+    return columns
+
+
+def test_large_offset_known_answer_both_signs(tmp_path):
+    write_table(tmp_path / "channel.dat", large_offset_run(0.6123, 0.6000))
+    values = dict(measure.large_offset_figures(tmp_path))
+    assert values["planted_mv"] == pytest.approx(12.3, abs=0.01)
+    assert values["code"] == 37
+    write_table(tmp_path / "channel.dat", large_offset_run(0.5950, 0.6070))
+    assert dict(measure.large_offset_figures(tmp_path))["planted_mv"] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_large_offset_keeps_the_channel_figures(tmp_path):
+    write_table(tmp_path / "channel.dat", large_offset_run())
+    figures = measure.large_offset_figures(tmp_path)
+    trips = [value for name, value in figures if name == "trip_error_mv"]
+    assert trips == pytest.approx([1.3, 1.1], abs=0.02)
+
+
+def test_large_offset_without_follower_nodes_fails(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_run())
+    with pytest.raises(MeasureError, match="no column v\\(xdut.xfront.fn\\)"):
+        measure.large_offset_figures(tmp_path)
 
 
 # noise
