@@ -86,3 +86,28 @@ Two changes were made to the plan during design. Plain long unit sinks reached 0
      - ``ripple`` bench (``ripple_immunity``) at every corner.
 
 That review also checked, and found sound: headroom of every copy, cascode and bias device at each corner and at both supply ends, the supply shift at codes 0, 32 and 63, the trim range, the recovery of ``vcp`` and ``vcn`` between calibration decisions (kicks of 11 to 15 mV, back within 0.24 mV after 450 ns), power-up at every corner (no node is self-biased), the bypass capacitors, the DAC cascodes' headroom at the lowest trim node, DAC leakage at fast_hot, and the offset that the new devices add (14 to 61 uV for 2 mV on a cascode gate).
+
+Review of the landed channel
+----------------------------
+
+The channel that first met ``function_typical`` was read again with only the specification, the plan and the project to hand, and its figures were rerun from a clean clone. Every row was met on the schematic at the three corners, and the crossings that the corners do not hold missed no row. Two faults were found in the calibration loop, and the fixes below were checked by the runs named in the last column (schematic with estimated wire loads, the logic through Verilator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The trim was right only if reset was held 7.5 us after power-up. The ``idac`` line (about 1,500 um2 of gate on a 1.24 uA copy) needed 5.5 to 7.4 us to settle. With reset released at the end of the supply ramp (0.53 us) a fast_hot part with +12 mV of follower offset ended at code 48 instead of 45 and tripped 2.7 mV off, and one with -12 mV ended at code 11 instead of 16 and tripped 4.6 mV off.
+     - major
+     - The unit sinks went from 15 um2 to 4 um2 (0.3 by 13.5 um, narrow so that they keep 0.2 V of Vds under the unchanged 4 by 1 um cascodes), and the reference diode from 8 to 32 units on four copies of the 1.24 uA device. The step is unchanged, the gate load is about 850 um2 and the line is within 0.1% at 0.91 to 1.08 us. The channel bench releases reset at the ramp end, and the 8 us hold is no longer needed. The logic is unchanged (4.0 us).
+     - ``channel`` bench (``function``, ``calibration_time``) with reset at the ramp end at every corner, the ``large_offset`` bench (own row ``large_offset_function``), and ``benches/blocks/idac_settling.sp``.
+   * - R13
+     - No whole-channel run trimmed a large offset. The offset before trim is about 1 mV sigma, so every mismatch sample ended at codes 29 to 35, and the upper decisions of the search and the DAC's settling with several microamps steered were never exercised on the transistors. R12 went unseen for this reason.
+     - major
+     - A ``large_offset`` bench runs the whole channel with about 12 mV of offset of either sign (``offset_sign``), planted as a 2.8 uA bench current into one follower's source (``fp`` or ``fn``), which the drawn frontend labels in its top cell. The trim bench also prints the offset before trim (the trip point at code 32 in normal mode against the line) on its 20 samples.
+     - Own rows ``large_offset_function`` (within the specification's 2 mV, at every corner, both signs) and ``offset_before_trim`` (within 15 mV, 20 samples at every corner).

@@ -11,3 +11,7 @@ was still 13% short, ended at code 48 instead of 46 and tripped 2.13 mV high.
 The channel bench now holds `rst_n` low until 8 us, which is 7.5 us after the supply
 ramp ends, and the port table asks the same of the tile. A start-up boost on the
 reference would shorten this and is left for a later revision.
+
+This hold is gone. A later revision made the ``idac`` line settle within about 1 us of the
+supply ramp, and the channel bench releases reset at the ramp end (see the note on the DAC
+reference at the ramp end).
