@@ -57,6 +57,14 @@ supply.
      - 0.37
      - 521
      - 296 (tail)
+   * - Slow and cold at 1.32 V
+     - ``slow_cold``, ``vdd=1.32``
+     - -0.10
+     - -18.8 / +17.9
+     - 16.1 / 15.2
+     - 0.31
+     - 645
+     - 383 (tail)
 
 Every row of the specification and every own row that these benches feed was met in
 these cases. The supply bench calibrates at the corner's supply and then sweeps 1.08 to
