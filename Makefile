@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
 LAYOUT_PLOT := doc/frontend_layout.png
 
-.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel test signoff clean
+.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings test signoff clean
 
 all: cosim $(SPICEINIT) $(LAYOUT)
 
@@ -81,6 +81,25 @@ blocks: $(SPICEINIT)
 		SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b benches/blocks/$$deck.sp > build/$$deck.log 2>&1 || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' build/$$deck.log; \
 	done
+
+# Crossing runs, outside CI: the block benches once at each crossing of the
+# specification's ranges that the three corners do not hold, nominal devices.
+# Each case is CORNER:SETTING; its log lands in build/crossings/. Recorded in doc/crossings.rst.
+CROSSINGS := slow_cold:temp=105 fast_hot:temp=-20 fast_hot:vdd=1.08 slow_cold:vdd=1.32 \
+	tt:vthr=0.2 tt:vthr=0.3 slow_cold:vthr=0.2 fast_hot:vthr=0.3
+CROSSING_BENCHES := trim delay supply ripple noise
+
+crossings: all build/requirements.stamp
+	mkdir -p build/crossings
+	failed=""; \
+	for case in $(CROSSINGS); do \
+		corner=$${case%%:*}; setting=$${case#*:}; tag=$$corner-$$(echo $$setting | tr '=.' '__'); \
+		echo "== $$case"; \
+		signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$setting --samples 0 -j 4 \
+			--out build/crossings/$$tag > build/crossings/$$tag.log 2>&1 || failed="$$failed $$case"; \
+		grep -E '^row ' build/crossings/$$tag.log; \
+	done; \
+	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 
 # Every check, as CI runs it
 signoff: all build/requirements.stamp
