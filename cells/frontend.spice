@@ -43,22 +43,34 @@ XM15 mir vcp mid11 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76
 XM16 gain vcp mid12 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * NMOS mirror
-* 24 um2 in moderate inversion holds mir near 0.5 V, which leaves M15 room at 1.08 V.
-* Drawn as two 3 um fingers each, same W and L, so the pair can be laid out common-centroid.
-XM14 mid14 mir vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14p as=1.14p pd=6.76u ps=6.76u
-XM13 mid13 mir vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=2.28p as=1.14p pd=13.52u ps=6.76u
+* 32 um2 in moderate inversion. At 8 um wide its Vdsat is 0.3 V hot, down from 0.33 V at
+* 6 um, which M18 needs at 1.08 V where the gain node trips near 0.55 V.
+* Drawn as two 4 um fingers each, same W and L, so the pair can be laid out common-centroid.
+XM14 mid14 mir vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
+XM13 mid13 mir vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=3.04p as=1.52p pd=17.52u ps=8.76u
 
 * NMOS cascodes
-* M13 needs about 0.25 V of Vds, since below that its output resistance collapses and the
-* gain drops from 61 dB to 52 dB. vcn is set for that at slow_cold.
-XM17 mir vcn mid14 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XM18 gain vcn mid13 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* M13 needs its Vdsat plus about 30 mV, since below that its output resistance collapses
+* and the gain drops by 5 to 10 dB. At 1.08 V the gain node trips near 0.55 V, which leaves
+* M18 about 0.2 V when hot, so M18 is wide enough for a Vdsat of 0.18 V.
+* M17 is wider than M18 because mir sits only 0.43 V up at fast_hot and M17 is in triode
+* there. At 14 um it holds mid14 within 11 mV of mid13 at every corner. At 12 um mid14 fell
+* 22 mV short and the systematic offset reached -0.39 mV.
+XM17 mir vcn mid14 vss sg13_lv_nmos w=14u l=1u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
+XM18 gain vcn mid13 vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * cascode bias
 XM19 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; M11, M12 Vsd 0.14 to 0.2 V
 XM20 vcp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half a tail unit
 XM21 vcn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one bias unit
-XM22 vcn vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; vcn near 0.7 V
+
+* vcn self-cascode
+* A single diode in strong inversion let vcn climb 70 mV against mir from cold to hot, and
+* M18 left saturation at 1.08 V. M25 works at about M18's current density, so mid22 sits
+* where mid13 does. The drop on the long M22 grows with temperature as M13's Vdsat does,
+* and holds mid13 35 to 55 mV above that Vdsat at every corner.
+XM25 vcn vcn mid22 vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; M18 density
+XM22 mid22 vcn vss vss sg13_lv_nmos w=1.5u l=10u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets mid13
 
 * bias bypass
 * MOS capacitors of about 1 pF hold vcp and vcn while `gain` swings. The bias diodes

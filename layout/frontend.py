@@ -242,18 +242,19 @@ def build():
     strips = ["tail" if i % 2 else ("trim_p" if i % 4 == 0 else "trim_n") for i in range(21)]
     pair = Island("pair", "n", 10, 1, gates, strips, tap="vss")
 
-    # band 5: tail M1A-D, M20, mirror M13 (a) and M14 (b) split in 3 um fingers, abba
+    # band 5: tail M1A-D, M20, mirror M13 (a) and M14 (b) split in 4 um fingers, abba
     gates, strips = with_dummies(["vbn"] * 4, ["vss", "tail", "vss", "tail", "vss"], "vss")
     tail = Island("tail", "n", 4, 2, gates, strips, tap="vss")
     m20 = Island("M20", "n", 2, 2, ["vbn"], ["vss", "vcp"], tap="vss")
-    mirror = Island("mirror", "n", 3, 4, ["mir"] * 4, ["mid13", "vss", "mid14", "vss", "mid13"], tap="vss")
+    mirror = Island("mirror", "n", 4, 4, ["mir"] * 4, ["mid13", "vss", "mid14", "vss", "mid13"], tap="vss")
 
-    # band 6: NMOS cascodes, the vcn diode and the bypass capacitors
+    # band 6: NMOS cascodes, the vcn self-cascode M25 over M22 and the bypass capacitors
     m23 = Island("M23", "p", 10, 10, ["vcp"], ["vdd", "vdd"], well="vdd", tap="vdd")
     m24 = Island("M24", "n", 10, 10, ["vcn"], ["vss", "vss"], tap="vss")
-    m17 = Island("M17", "n", 4, 1, ["vcn", "vcn"], ["mid14", "mir", "mid14"], tap="vss")
-    m18 = Island("M18", "n", 4, 1, ["vcn", "vcn"], ["mid13", "gain", "mid13"], tap="vss")
-    m22 = Island("M22", "n", 1, 10, ["vcn"], ["vcn", "vss"], tap="vss")
+    m17 = Island("M17", "n", 7, 1, ["vcn", "vcn"], ["mid14", "mir", "mid14"], tap="vss")
+    m18 = Island("M18", "n", 6, 1, ["vcn", "vcn"], ["mid13", "gain", "mid13"], tap="vss")
+    m25 = Island("M25", "n", 2, 1, ["vcn"], ["vcn", "mid22"], tap="vss")
+    m22 = Island("M22", "n", 1.5, 10, ["vcn"], ["mid22", "vss"], tap="vss")
 
     near, apart, well_apart, well_gap = 300, 1000, 1500, 3000
     fp_dummy, fn_dummy = (lambda: dummy("p", 10, 1, "fp")), (lambda: dummy("p", 10, 1, "fn"))
@@ -266,9 +267,10 @@ def build():
          [near, near, well_gap, near, near, well_gap, near, near], ["inp", "inn", "fp", "fn"], ["vss", "fp", "fn"]),
         ([dummy("n", 10, 1, "vss"), pair, dummy("n", 10, 1, "vss")],
          [near, near], ["fp", "fn", "vss"], ["tail", "trim_p", "trim_n"]),
-        ([tail, m20, dummy("n", 3, 4, "vss"), mirror, dummy("n", 3, 4, "vss")],
+        ([tail, m20, dummy("n", 4, 4, "vss"), mirror, dummy("n", 4, 4, "vss")],
          [apart, apart, near, near], ["vbn", "vss", "mir"], ["tail", "vcp", "mid13", "mid14"]),
-        ([m24, m17, m22, m18, m23], [apart] * 3 + [well_apart], ["vcn", "vcp"], ["mid14", "mir", "mid13", "gain", "vcn"]),
+        ([m24, m17, m25, m22, m18, m23], [apart, apart, near, apart, well_apart], ["vcn", "vcp"],
+         ["mid14", "mir", "mid13", "gain", "vcn", "mid22"]),
     ]
     return front, plan
 
