@@ -9,9 +9,9 @@ Vds against a Vdsat of 0.200 V. The own row ``dc_gain`` then missed at two cross
 that the three corners do not hold. It was 53.8 dB with slow_cold at 105 C and 54.9 dB
 with fast_hot at 1.08 V, against 55 dB.
 
-A better ``vcn`` alone could not fix it. We drove ``vcn`` from a swept source in a copy
-of ``benches/blocks/frontend_dc.sp`` (schematic, DAC stand-in at code 32) and found at
-best 54.2 dB at ss and 105 C. The fast case at 1.08 V also wanted ``vcn`` 80 mV lower
+A better ``vcn`` alone could not fix it. With ``vcn`` driven from a swept source in a
+copy of ``benches/blocks/frontend_dc.sp`` (schematic, DAC stand-in at code 32), the best
+gain at ss and 105 C was 54.2 dB. The fast case at 1.08 V also wanted ``vcn`` 80 mV lower
 than the slow one, so no fixed level serves both. The reason is headroom. The gain node
 sits at 0.55 V, and M13's Vdsat (0.33 V) and M18's (0.20 V) left about 20 mV to share.
 
