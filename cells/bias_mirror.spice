@@ -20,13 +20,39 @@ XMN1 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMN2 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * DAC reference
-* Four copies of a scaled unit (1.32/5 of 4.25 uA) give about 4.96 uA into the DAC's
-* 32-unit diode, so the DAC unit of I_ref/32 is a 0.67 mV step at tt through the pair gm.
-* The fourfold current charges the idac gates within about 0.6 us of the supply ramp.
-* Keep idac below about vdd - 0.3 V to hold these devices saturated.
-XMR1 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
-XMR2 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
-XMR3 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
-XMR4 idac ibias vdd vdd sg13_lv_pmos w=1.32u l=4u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+* The input-referred trim step is the DAC unit over the pair's gm, and the pair runs near
+* weak inversion, so gm falls about 1.5 times from -20 C to 105 C. The reference is
+* therefore the difference current of a replica pair with a fixed voltage across its
+* gates. It follows gm, and the step stays within about 10% over temperature instead.
 
+* replica gate voltages
+* The chain sits one follower Vsg plus about 0.25 V above ground, near the frontend's
+* pair gates, so the replica tail works at the frontend tail's Vds over temperature.
+XMS upper ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one bias unit, 4.25 uA
+XRD upper lower vss rppd w=1u l=26u ; 29 mV across the replica gates, about x = 0.4 of 2nkT/q
+XRC lower level vss rppd w=0.5u l=100u ; 0.24 V, stands in for the threshold line under the followers
+XML vss vss level level sg13_lv_pmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u ; half a follower at half its current, so the same Vsg
+
+* replica pair
+XMT1 replica_tail vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two tail units, half the frontend tail
+XMT2 replica_tail vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMA difference upper replica_tail vss sg13_lv_nmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u ; half the pair device at half its current, same gm/Id
+XMB side lower replica_tail vss sg13_lv_nmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
+
+* difference current
+* The replica's drains must sit within a few tens of millivolts of each other, because
+* its 1 um devices have an Early voltage near 1 V. XMX is therefore the same device as
+* XMY, and its difference current stays close to XMY's current at every corner.
+XMY side side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; wide so the replica keeps 0.2 V of Vds at slow_cold
+XMYC difference side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; takes the low side's current out of the high side
+XMX difference difference vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; same as XMY, carries the difference, about 6.3 uA at tt
+XMR idac difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4/5 copy, about 5.8 uA into the DAC's 32-unit diode
+
+* wire estimates
+Cw_upper upper vss 3f
+Cw_lower lower vss 3f
+Cw_level level vss 2f
+Cw_replica_tail replica_tail vss 3f
+Cw_side side vss 3f
+Cw_difference difference vss 4f
 .ends bias_mirror
