@@ -84,7 +84,8 @@ blocks: $(SPICEINIT)
 
 # Crossing runs, outside CI: the block benches once at each crossing of the
 # specification's ranges that the three corners do not hold, nominal devices.
-# Each case is CORNER:SETTING; its log lands in build/crossings/. Recorded in doc/crossings.rst.
+# Each case is CORNER:SETTING; its log lands in build/crossings/. Then slow_cold and fast_hot
+# rerun with the resistor and capacitor sections of the other extreme. Recorded in doc/crossings.rst.
 CROSSINGS := slow_cold:temp=105 fast_hot:temp=-20 fast_hot:vdd=1.08 slow_cold:vdd=1.32 \
 	tt:vthr=0.2 tt:vthr=0.3 slow_cold:vthr=0.2 fast_hot:vthr=0.3
 CROSSING_BENCHES := trim delay supply ripple noise
@@ -98,6 +99,11 @@ crossings: all build/requirements.stamp
 		signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$setting --samples 0 -j 4 \
 			--out build/crossings/$$tag > build/crossings/$$tag.log 2>&1 || failed="$$failed $$case"; \
 		grep -E '^row ' build/crossings/$$tag.log; \
+	done; \
+	for pair in slow_cold:bcs fast_hot:wcs; do \
+		corner=$${pair%%:*}; section=$${pair#*:}; \
+		echo "== $$corner with res and cap $$section"; \
+		benches/crossing_passives.sh $$corner $$section build/crossings/$$corner-res_$$section || failed="$$failed $$pair"; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 

@@ -35,7 +35,7 @@ The plan was reviewed before design work started, with only the requirements and
    * - R5
      - The trim step follows the pair's gm over temperature while most of the offset does not, so a part calibrated cold and used hot drifts.
      - major
-     - Offset before trim held near 1 mV sigma with devices near 100 um2. The specification fixes the DAC's injection point, so no resistor is added to the follower leg.
+     - Offset before trim held near 1 mV sigma with devices near 100 um2. The specification fixes the DAC's injection point, so no resistor is added to the follower leg. This fell short once the frontend was extracted, and the DAC reference now follows the pair's gm (R15).
      - Own row ``trim_drift`` of the ``trim`` bench, calibrating at -20 C and measuring at 105 C and the reverse, on 20 samples at every corner.
    * - R6
      - A trimmed part's sinks see the supply change through the masters' Vsg, and the inverter's own switching point moves with the supply.
@@ -72,13 +72,13 @@ Two changes were made to the plan during design. Plain long unit sinks reached 0
    * - R9
      - The channel bench released reset 1.5 us after the supply ramp, while the ``idac`` node (about 1,100 um2 of gate) still needed up to 7.4 us. A fast_hot part with 10.8 mV of offset decided bit 4 on a unit 13% short and ended at code 48 with a residual of 2.13 mV.
      - major
-     - Reset is held until 8 us, 7.5 us past the supply ramp, and the port table asks the same of the tile. Smaller units would settle faster but raise the sinks' output conductance, so they were not taken.
+     - Reset was held until 8 us, 7.5 us past the supply ramp. This was replaced by the fix of R12, and the reset now comes at the ramp end.
      - ``channel`` bench (``function``, ``calibration_time``) on 4 samples at every corner.
    * - R10
      - At fast_hot and 1.08 V the NMOS cascodes M17 and M18 sit 0.05 to 0.10 V below saturation, because ``vcn`` does not follow ``mir``. The gain falls to 56.4 dB there, 1.4 dB above the plan's 55 dB.
      - minor
-     - None for now, because the row still holds and the offset does not move. A ``vcn`` replica that tracks ``mir`` is the fix if margin is needed.
-     - Own row ``dc_gain`` at every corner's own supply. The fast and hot case at low supply belongs to the crossing runs, which are not recorded yet.
+     - None at first, because the row held at the corners. The crossing runs then measured 54.9 dB in this case with the ``noise`` bench, below the 56.4 dB quoted here, and the fix is R14.
+     - Own row ``dc_gain`` at every corner's own supply, and the ``noise`` bench in the crossing runs (``doc/crossings.rst``).
    * - R11
      - With the ripple row's 5 mV input, ``gain`` stops 0.18 to 0.30 V from the low rail, so the plan's 0.15 V swing figure holds only at larger overdrive.
      - minor
@@ -111,3 +111,28 @@ The channel that first met ``function_typical`` was read again with only the spe
      - major
      - A ``large_offset`` bench runs the whole channel with about 12 mV of offset of either sign (``offset_sign``), planted as a 2.8 uA bench current into one follower's source (``fp`` or ``fn``), which the drawn frontend labels in its top cell. The trim bench also prints the offset before trim (the trip point at code 32 in normal mode against the line) on its 20 samples.
      - Own rows ``large_offset_function`` (within the specification's 2 mV, at every corner, both signs) and ``offset_before_trim`` (within 15 mV, 20 samples at every corner).
+
+Review of the channel with the frontend drawn
+---------------------------------------------
+
+The frontend is drawn by ``layout/frontend.py`` with the followers, the pair, the masters with their copies and the NMOS mirror each common-centroid with dummies, and the tail and current sources interdigitated. ``signoff run signoff/frontend.toml`` checks it with the kit's DRC and LVS decks and extracts it, and simulates its systematic input offset at every corner. ``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the same GDS with our own code. A planted slip in the input pair's finger order (``tests/faults/pair_finger_order.patch``) is caught by LVS. The channel's rows now run on the extracted frontend with the other blocks on the schematic, and the crossing runs (``doc/crossings.rst``) include the ``noise`` bench. Two faults came out of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At ss, 1.08 V and 105 C, and at ff, 1.08 V and 105 C, the output cascode M18 left saturation (0.172 V of Vds against 0.200 V of Vdsat), because ``vcn`` came from a strong-inversion diode that rose against ``mir`` when hot. The own row ``dc_gain`` read 53.8 dB and 54.9 dB there, against 55 dB. No row of the specification missed.
+     - minor
+     - ``vcn`` comes from a self-cascode (M25 on M22) at about M18's current density, and the mirror and cascodes are wider (M13 and M14 8 um, M17 14 um, M18 12 um) for lower Vdsat. The gain at those crossings is now 58.0 dB and 59.0 dB. The falling delay at fast_hot grew from 27.4 ns to 31.0 ns. See the note on cascode bias tracking.
+     - Own row ``dc_gain`` at the three corners, and the ``noise`` bench at every crossing run.
+   * - R15
+     - On the extracted frontend the trim bench drew a part with 2.5 to 2.8 mV of offset before trim, which drifted -1.39 mV at fast_hot, -1.26 mV at tt and -1.19 mV at slow_cold when calibrated at one end of -20 to 105 C and measured at the other. The drift was about half the offset, because the DAC reference was temperature-flat while the step follows 1/gm of a pair near weak inversion. The schematic's draw had no part that large, so R5's budget had gone untested.
+     - major
+     - The DAC reference is the difference current of a replica of the pair (half the pair at its current density, two tail units) with 29 mV from an rppd resistor across its gates, so it follows the pair's gm. The step now changes about 10% over temperature, the worst drift is 0.36 mV and the range is 21 to 23 mV at every corner. The supply shift at slow_cold rose to 0.78 mV and the supply current to 169 uA. See the note on the trim step and temperature.
+     - Own row ``trim_drift`` on 20 samples at every corner, ``supply_shift``, ``trim_range_low`` and ``trim_range_high``, the passives crossing in ``doc/crossings.rst``, and ``benches/blocks/idac_settling.sp`` for the settling that R12 needs.

@@ -58,7 +58,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check at every corner, as CI does in `.ci/run`, and `make blocks` runs the block characterisation decks at tt. Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature and threshold line that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
 
 ## Ports
 
@@ -69,7 +69,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | thr | in | 0.2 to 0.3 V | threshold line |
 | ibias | in | 17 uA sunk by the bench | PMOS diode at the pin |
 | clk | in | 10 MHz | calibration logic only |
-| rst_n | in | logic | calibration starts at its release; hold it low until the bias has settled (8 us after the supply) |
+| rst_n | in | logic | low resets the code to 32, and calibration starts at its release, which may come as soon as the supply has ramped |
 | out | out | logic | high when sense is above thr, valid while `done` is high |
 | done | out | logic | high once the code is final and sense is connected |
 | code[5:0] | out | logic | final trim code |
@@ -81,6 +81,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
 | rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks of the sign-off benches with the netlist and control scripts that the DC and step benches share (`common/`), `measure.py`, block characterisation decks and the logic benches |
-| signoff/ | the configuration, the locked limits copy and `pending` |
-| tests/ | pytest for the measurement code, with `cases/` |
-| doc/ | the design review and the notes on design failures |
+| layout/ | the frontend's layout script, our own LU.b and wide-metal check (`rules.py`) and the layout picture script |
+| signoff/ | the two configurations, the locked limits copies and `pending` |
+| tests/ | pytest for the measurement code and the rule check, with `cases/`, and the planted faults in `faults/` |
+| doc/ | the design review, the crossing runs, the layout picture and the notes on design failures |
