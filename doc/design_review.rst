@@ -134,5 +134,5 @@ The frontend is drawn by ``layout/frontend.py`` with the followers, the pair, th
    * - R15
      - On the extracted frontend the trim bench drew a part with 2.5 to 2.8 mV of offset before trim, which drifted -1.39 mV at fast_hot, -1.26 mV at tt and -1.19 mV at slow_cold when calibrated at one end of -20 to 105 C and measured at the other. The drift was about half the offset, because the DAC reference was temperature-flat while the step follows 1/gm of a pair near weak inversion. The schematic's draw had no part that large, so R5's budget had gone untested.
      - major
-     - The DAC reference is the difference current of a replica of the pair (half the pair at its current density, two tail units) with 29 mV from an rppd resistor across its gates, so it follows the pair's gm. The step now changes about 10% over temperature, the worst drift is 0.36 mV and the range is 21 to 23 mV at every corner. The supply shift at slow_cold rose to 0.78 mV and the supply current to 169 uA. See the note on the trim step and temperature.
+     - The DAC reference is the difference current of a replica of the pair (half the pair at its current density, two tail units) with 29 mV from an rppd resistor across its gates, so it follows the pair's gm. The step now changes about 10% over temperature. In the CI run of this revision the worst drift is 0.39 mV (fast_hot, 20 samples, frontend extracted) and the range is 21 to 23 mV at every corner. The supply shift at slow_cold rose to 0.78 mV and the supply current to 168 uA. See the note on the trim step and temperature.
      - Own row ``trim_drift`` on 20 samples at every corner, ``supply_shift``, ``trim_range_low`` and ``trim_range_high``, the passives crossing in ``doc/crossings.rst``, and ``benches/blocks/idac_settling.sp`` for the settling that R12 needs.

@@ -2,7 +2,7 @@
 
 megsense-autotrim is a self-calibrating threshold comparator for the supply-droop and temperature monitor tiles, built on sg13_lv devices in IHP SG13G2. It compares a sense voltage of 0.2 to 0.3 V with a threshold line and, after a start-up calibration, holds its trip point within 2 mV of the line from a 1.2 V rail that switching logic shares.
 
-The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line.
+The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line. The DAC's reference is the difference current of a small replica of the pair with a fixed voltage across its gates, so the trim step follows the pair's gm and a part trimmed at one temperature stays trimmed at another.
 
 ```
             +-----------+ inp  +------------------------------+
@@ -24,31 +24,44 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-Every figure below comes from `signoff run signoff/autotrim.toml` on this revision, on the schematic with estimated wire loads (no block is drawn or extracted yet). Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+Every figure below comes from one `signoff run` of each configuration on this revision (the CI run of 2026-12-25 on a fresh clone). The frontend is the drawn layout, extracted with its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter are schematics with estimated wire loads. Rows marked "extracted" ran with that netlist. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.40 mV | fast_hot sample 14, 60 samples | met, schematic |
-| Trim range, low / high | beyond -15 / +15 mV | -18.9 / +18.2 mV | slow_cold | met, schematic |
-| Propagation delay, rise / fall, 10 mV into 50 fF | at most 40 ns | 23.0 / 21.7 ns | fast_hot | met on the schematic, extracted run open |
-| Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.38 mV | fast_hot | met, schematic |
-| Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met on the schematic, extracted run open |
-| Whole channel trip error, typical | within 2 mV | -0.40 mV | tt, final code 32 | met, schematic with the logic |
-| Whole channel trip error, every corner | within 2 mV | 0.70 mV | fast_hot sample 1, 12 samples | met, schematic with the logic |
-| Calibration time | at most 6 us | 3.97 us | every run | met, schematic with the logic |
-| Supply current after calibration | at most 250 uA | 143 uA | tt | met, schematic |
-| Input-referred noise, estimate from `.noise` | stretch 200 uV | 176 uV | fast_hot | met, schematic |
+| Residual offset after trim | within 2 mV (stretch 1 mV) | 0.34 mV | fast_hot sample 13, 60 samples | met, extracted |
+| Trim range, low / high | beyond -15 / +15 mV | -22.7 / +21.3 mV | fast_hot | met, extracted |
+| Propagation delay, rise / fall, 10 mV into 50 fF | at most 40 ns | 31.5 / 31.7 ns | fast_hot | met, extracted |
+| Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.78 mV | slow_cold, code 0 | met, extracted |
+| Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met, extracted |
+| Whole channel trip error, typical | within 2 mV | 0.59 mV | tt | met, extracted with the logic |
+| Whole channel trip error, every corner | within 2 mV | 1.01 mV | fast_hot sample 1, 12 samples | met, extracted with the logic |
+| Calibration time | at most 6 us | 3.97 us | every run | met, extracted with the logic |
+| Supply current after calibration | at most 250 uA | 168 uA | tt | met, extracted |
+| Input-referred noise, estimate from `.noise` | stretch 200 uV | 165 uV | slow_cold | met, extracted |
 | Model against transistors | 0.4 mV | | | open, the model is not built yet |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
 | Slack and routing of the calibration logic | no negative slack, no violation | | | open, the flow is not set up yet |
 
-The project's own rows, from the design review, are met on the schematic: trip-point drift after calibrating at one end of -20 to 105 C and measuring at the other (-0.88 mV worst, limit 1 mV), follower current-source Vsd (324 mV), tail Vds (303 mV) and pair Vds (174 mV) with the inputs 30 mV either side of the line (each at least 150 mV), DC gain to the gain node (61.3 dB, at least 55 dB) and the output at the first clock after `done` (no error). Everything still open is listed in `signoff/pending`.
+The project's own rows, from the design review, are met in the same run, extracted:
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | 0.39 mV | fast_hot, 20 samples |
+| Offset before trim, code 32 | within 15 mV | 1.79 mV | slow_cold, 20 samples |
+| Whole channel with about 12 mV of planted offset of either sign | within 2 mV | 0.99 mV | fast_hot |
+| Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 324 / 303 / 172 mV | slow_cold / fast_hot / slow_cold |
+| DC gain to the gain node | at least 55 dB | 60.7 dB | slow_cold |
+| Output wrong at the first clock after `done` | none | none | 4 samples at tt |
+| N+ areas beyond 20 um of a substrate tie (LU.b), own check | none | none (12.15 um at worst) | drawn frontend |
+| Spaces beside wide metal below the wide-metal rules, own check | none | none | drawn frontend |
+
+`signoff run signoff/frontend.toml` passes on the drawn frontend: no DRC violation, LVS matches 29 devices and 9 ports, and the systematic input offset with nominal devices is 0.06, 0.14 and -0.25 mV at tt, slow_cold and fast_hot (limit 0.5 mV). The frontend covers 4,578 um2 (its bounding box, 55 by 83 um). The block benches were also run once at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold, and `doc/crossings.rst` records them. Everything still open is listed in `signoff/pending`.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench integrates the `.noise` output at the gain node from 1 kHz to 10 GHz at the calibrated trip point and divides by the DC gain, with the bench's own resistors made noiseless.
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, KLayout's Python module in `$PYTHON_EXE` and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Run the whole channel at typical, with the calibration logic cosimulated through Verilator, and print the final code, the trip error and the calibration time:
 
@@ -58,7 +71,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature and threshold line that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
 
 ## Ports
 
