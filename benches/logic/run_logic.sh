@@ -39,7 +39,7 @@ run lint.log verilator --lint-only -Wall --top-module autotrim_cal_cosim \
 run verilator_build.log verilator --binary --timing --timescale 1ns/1ps \
     --no-sched-zero-delay -Wall -j 2 --top-module tb_autotrim_cal \
     -Mdir "$build/verilator" -o tb_autotrim_cal "$rtl" "$here/tb_autotrim_cal.sv"
-run verilator_run.log "$build/verilator/tb_autotrim_cal"
+run verilator_run.log "$build/verilator/tb_autotrim_cal" "+curves=$root/build/model"
 
 # Reset test
 run icarus_build.log iverilog -g2012 -Wall -Wno-timescale -s tb_autotrim_cal_reset \
