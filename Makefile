@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
 LAYOUT_PLOT := doc/frontend_layout.png
 
-.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings test signoff clean
+.PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean
 
 all: cosim $(SPICEINIT) $(LAYOUT)
 
@@ -59,6 +59,10 @@ layout-plot: $(LAYOUT) layout/plot.py
 # Logic benches
 logic:
 	@benches/logic/run_logic.sh
+
+# Stock OpenROAD flow on the calibration logic, from scratch in build/flow
+flow:
+	@flow/run.sh
 
 # Whole channel at typical: code, trip error and calibration time
 channel: all build/requirements.stamp
@@ -112,4 +116,4 @@ signoff: all build/requirements.stamp
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout
+	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout build/flow

@@ -1,0 +1,35 @@
+# Stock OpenROAD flow on the calibration logic, read by $(FLOW_HOME)/Makefile
+
+export DESIGN_NAME = autotrim_cal
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/autotrim_cal.sv
+export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_CLOCK_PERIOD_IN_PS = 100000
+
+# Both library corners
+# The flow repairs against whatever corners it is given, so it gets the
+# same two that the slack check loads one at a time afterwards.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+# About 90 cells in a 60 um square core. A smaller core leaves the platform's
+# TopMetal2 straps no room (PDN-0185), and the 17.5 um margin holds its ring.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.7
+export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
+
+# Clock tree
+# The kit's Liberty limits every pin to a fanout of 8, the tree included.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Route
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED = 1
