@@ -11,9 +11,14 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
 LAYOUT_PLOT := doc/frontend_layout.png
 
-.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings test signoff clean
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt)
+MODEL_RECORDS := build/model/records
 
-all: cosim $(SPICEINIT) $(LAYOUT)
+.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings test signoff clean \
+	model-curves model-residual model-drift model-linearity
+
+all: cosim $(SPICEINIT) $(LAYOUT) model-curves
 
 # ngspice start-up file for decks run outside signoff
 # It loads the kit's compiled PSP models, which signoff loads for its own runs.
@@ -107,9 +112,31 @@ crossings: all build/requirements.stamp
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 
+# Model trip points against code for the logic testbench, schematic blocks at each corner
+model-curves: $(MODEL_CURVES)
+
+build/model/trip_%.txt: $(SPICEINIT) $(wildcard cells/*.spice model/*.py) benches/common/trip.ngs \
+		signoff/autotrim.limits.toml signoff/autotrim.toml
+	python3 model/curves.py --out build/model $*
+
+# Records too long for CI, from the model with schematic blocks (doc/model_records.rst)
+model-residual: $(SPICEINIT)
+	python3 model/records.py residual --draws 10000 --out $(MODEL_RECORDS)
+
+model-drift: $(SPICEINIT)
+	python3 model/records.py drift --out $(MODEL_RECORDS)
+
+# The transistor side comes from the model bench's own 64-code run at each corner.
+model-linearity: all
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 \
+			--out $(MODEL_RECORDS)/bench/$$corner > $(MODEL_RECORDS)/bench_$$corner.log 2>&1 || exit 1; \
+	done
+	python3 model/records.py linearity --out $(MODEL_RECORDS) --bench-runs $(MODEL_RECORDS)/bench
+
 # Every check, as CI runs it
 signoff: all build/requirements.stamp
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout
+	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout build/model

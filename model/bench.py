@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""The model bench: parameters from block simulations, then model against transistors at every code."""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import autotrim_model as model  # noqa: E402
+import blocks  # noqa: E402
+
+SUPPLY_ENDS = (1.08, 1.32)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise model.ModelError(f"{name} is not set (the model bench runs under signoff)")
+    return value
+
+
+def supply_shift(parameters_by_supply, codes):
+    """Largest minus smallest trip point over the supplies, the worst over the codes."""
+    shifts = []
+    for code in codes:
+        points = [model.trip(parameters, code) for parameters in parameters_by_supply]
+        shifts.append(max(points) - min(points))
+    return max(shifts)
+
+
+def write_trip_points(path, transistors, normal, calibrating):
+    lines = ["code,transistor_mv,model_mv,model_cal_mv"]
+    lines += [f"{code},{1e3 * transistors[code]:.5f},{1e3 * normal[code]:.5f},{1e3 * calibrating[code]:.5f}"
+              for code in range(model.CODES)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    supply, line = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VTHR"))
+    nominal = blocks.Setting(header, netlist, supply, line)
+
+    # block parameters at the corner and at the supply ends
+    parameters = blocks.wrap(lambda: blocks.characterise(nominal, folder / "blocks"))
+    by_supply = [parameters]
+    for end in SUPPLY_ENDS:
+        if abs(end - supply) > 1e-6:
+            setting = blocks.Setting(header, netlist, end, line)
+            by_supply.append(blocks.wrap(lambda: blocks.characterise(setting, folder / f"blocks_{end:g}v", noise=False)))
+
+    # transistors, every code
+    drivers = blocks.kit_cell("sg13g2_buf_1")
+    blocks.run_deck(folder / "channel", "channel", blocks.channel_deck(nominal, drivers))
+    transistors = blocks.wrap(lambda: blocks.channel_trips(folder / "channel"))
+
+    # model
+    normal, calibrating = model.trips(parameters), model.trips(parameters, calibrating=True)
+    shape = model.linearity(normal)
+    left, code = model.residual(parameters)
+    write_trip_points(folder / "trip_points.csv", transistors, normal, calibrating)
+
+    return [("threshold_error_mv", 1e3 * model.worst_error(normal, transistors)),
+            ("step_mv", 1e3 * shape["mean_step"]),
+            ("largest_step_mv", 1e3 * shape["largest_step"]),
+            ("smallest_step_mv", 1e3 * shape["smallest_step"]),
+            ("dnl_steps", shape["worst_dnl"]),
+            ("inl_steps", shape["worst_inl"]),
+            ("range_low_mv", 1e3 * normal[0]),
+            ("range_high_mv", 1e3 * normal[-1]),
+            ("code", code),
+            ("residual_mv", 1e3 * left),
+            ("noise_uv", 1e6 * parameters.noise),
+            ("supply_shift_mv", 1e3 * supply_shift(by_supply, (code, 0, model.CODES - 1))),
+            ("systematic_offset_mv", 1e3 * parameters.offset),
+            ("follower_gain", parameters.follower_gain)]
+
+
+def main():
+    start = time.monotonic()
+    try:
+        figures = run(Path(environment("SIGNOFF_DIR")))
+    except model.ModelError as error:
+        print(f"model error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"model bench: {cpu:.1f} s of CPU, {time.monotonic() - start:.1f} s of wall time")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

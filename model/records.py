@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Records too long for CI: residual over mismatch draws, drift over temperature, linearity."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import autotrim_model as model  # noqa: E402
+import blocks  # noqa: E402
+import corners  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TEMPERATURE_ENDS = (-20, 105)
+SEED = 20261225
+
+# Offset before trim, one sigma in volts: the sample deviation of the trim bench's
+# offset_before_mv over its 20 fixed-seed samples at each corner, in the sign-off run of
+# the design that this model describes. Twenty samples leave the sigma uncertain by about 16%.
+OFFSET_SIGMA = {"tt": 0.829e-3, "slow_cold": 0.836e-3, "fast_hot": 0.827e-3}
+
+# The kit's mismatch figures for sg13_lv_nmos (sg13g2_moslv_mismatch.lib): threshold
+# 3.9 mV um and current factor 0.5% um, each over the square root of the gate area.
+NMOS_THRESHOLD_PELGROM = 3.9e-3
+NMOS_FACTOR_PELGROM = 0.005
+UNIT_AREA_UM2 = 0.3 * 13.5
+
+
+def parameters_at(corner, folder, temperature=None, noise=True):
+    folder = Path(folder).resolve()
+    entry = corners.corner(corner)
+    header = corners.header(entry, temperature)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(corners.schematic_netlist())
+    setting = blocks.Setting(str(folder / "header.spice"), str(folder / "cells.spice"),
+                             entry["vdd"], entry["params"]["vthr"])
+    return blocks.wrap(lambda: blocks.characterise(setting, folder / "blocks", noise=noise))
+
+
+# DAC unit mismatch
+
+def unit_deck(setting):
+    """One reference-fed unit, for its gm/Id at the DAC's working point."""
+    return (blocks.preamble(setting, "trim_dac unit gm/Id at the working point")
+            + "Vdd vdd 0 {vsup}\n"
+            "Ibias ibias 0 17u\n"
+            "Xbias vdd 0 ibias vbn idac bias_mirror\n"
+            "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
+            "Vtp trim_p 0 {vsup-0.5}\n"
+            "Vtn trim_n 0 {vsup-0.5}\n"
+            + blocks.code_sources()
+            + blocks.CONTROL_START
+            + "save all @n.xdac.xu0_1.nsg13_lv_nmos[gm] @n.xdac.xu0_1.nsg13_lv_nmos[ids]\n"
+            "op\n"
+            "let unit_gm = @n.xdac.xu0_1.nsg13_lv_nmos[gm]\n"
+            "let unit_id = @n.xdac.xu0_1.nsg13_lv_nmos[ids]\n"
+            "wrdata unit.dat unit_gm unit_id\n"
+            + blocks.CONTROL_END)
+
+
+def unit_sigma(corner, folder):
+    """Relative sigma of one unit's current, Pelgrom with the unit's simulated gm/Id."""
+    folder = Path(folder).resolve()
+    entry = corners.prepare(folder, corner)
+    setting = blocks.Setting(str(folder / "header.spice"), str(folder / "cells.spice"),
+                             entry["vdd"], entry["params"]["vthr"])
+    blocks.run_deck(folder, "unit", unit_deck(setting))
+    gm = blocks.wrap(lambda: blocks.read_scalar(folder / "unit.dat", "unit_gm"))
+    current = blocks.wrap(lambda: blocks.read_scalar(folder / "unit.dat", "unit_id"))
+    if not (gm > 0 and current > 0):
+        raise model.ModelError(f"{folder}: unit gm {gm:g} S at {current:g} A")
+    root_area = math.sqrt(UNIT_AREA_UM2)
+    return math.hypot(gm / current * NMOS_THRESHOLD_PELGROM / root_area, NMOS_FACTOR_PELGROM / root_area), gm / current
+
+
+# residual after calibration
+
+def residual_draws(parameters, offset_sigma, mismatch, draws, seed):
+    generator = np.random.default_rng(seed)
+    residuals = np.empty(draws)
+    for index in range(draws):
+        drawn = model.with_unit_mismatch(parameters, mismatch, generator) if mismatch else parameters
+        offset = offset_sigma * generator.standard_normal()
+        noise = parameters.noise * generator.standard_normal(model.BITS)
+        residuals[index], _ = model.residual(drawn, offset, noise)
+    return residuals
+
+
+def record_residual(corner, out, draws, seed):
+    target = out / f"residual_{corner}.csv"
+    target.unlink(missing_ok=True)
+    parameters = parameters_at(corner, out / "work" / corner / "nominal")
+    mismatch, gm_over_id = unit_sigma(corner, out / "work" / corner / "unit")
+    residuals = residual_draws(parameters, OFFSET_SIGMA[corner], mismatch, draws, seed)
+    target.write_text("residual_mv\n" + "".join(f"{1e3 * value:.5f}\n" for value in residuals))
+    millivolts = 1e3 * residuals
+    print(f"residual {corner}: {draws} draws, seed {seed}, offset sigma {1e3 * OFFSET_SIGMA[corner]:.3f} mV, "
+          f"unit sigma {100 * mismatch:.2f}% (gm/Id {gm_over_id:.2f}/V), decision noise {1e6 * parameters.noise:.0f} uV, "
+          f"step {1e3 * model.linearity(model.trips(parameters))['mean_step']:.3f} mV: "
+          f"mean {millivolts.mean():.3f} mV, sigma {millivolts.std(ddof=1):.3f} mV, "
+          f"worst {model.signed_worst(millivolts):.3f} mV, beyond 1 mV {np.mean(np.abs(millivolts) > 1):.4%}, "
+          f"beyond 2 mV {np.mean(np.abs(millivolts) > 2):.4%}; wrote {target}")
+
+
+# drift over temperature
+
+def record_drift(corner, out, offsets):
+    ends = {celsius: parameters_at(corner, out / "work" / corner / f"temp_{celsius}", celsius, noise=False)
+            for celsius in TEMPERATURE_ENDS}
+    rows, worst = [], 0.0
+    for offset in offsets:
+        for calibrated in TEMPERATURE_ENDS:
+            measured = TEMPERATURE_ENDS[1] if calibrated == TEMPERATURE_ENDS[0] else TEMPERATURE_ENDS[0]
+            at_calibration, code = model.residual(ends[calibrated], offset)
+            moved = offset + model.trip(ends[measured], code)
+            drift = moved - at_calibration
+            rows.append((offset, calibrated, measured, code, drift))
+            worst = drift if abs(drift) > abs(worst) else worst
+    target = out / f"drift_{corner}.csv"
+    with open(target, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["offset_mv", "calibrated_c", "measured_c", "code", "drift_mv"])
+        for offset, calibrated, measured, code, drift in rows:
+            writer.writerow([f"{1e3 * offset:.3f}", calibrated, measured, code, f"{1e3 * drift:.4f}"])
+    print(f"drift {corner}: input offsets {1e3 * offsets[0]:.2f} to {1e3 * offsets[-1]:.2f} mV, "
+          f"worst {1e3 * worst:.3f} mV; wrote {target}")
+
+
+# linearity, model and transistors
+
+def read_trip_points(path):
+    with open(path, newline="") as file:
+        rows = list(csv.DictReader(file))
+    if len(rows) != model.CODES:
+        raise model.ModelError(f"{path}: {len(rows)} rows, not {model.CODES}")
+    try:
+        return np.array([float(row["transistor_mv"]) for row in rows]) * 1e-3
+    except (KeyError, TypeError, ValueError) as error:
+        raise model.ModelError(f"{path}: unreadable ({error})") from None
+
+
+def record_linearity(corner, out, bench_runs):
+    parameters = parameters_at(corner, out / "work" / corner / "nominal", noise=False)
+    shapes = {"model": model.linearity(model.trips(parameters))}
+    csv_path = Path(bench_runs) / corner / "spec" / "model" / corner / "trip_points.csv"
+    shapes["transistors"] = model.linearity(read_trip_points(csv_path))
+    target = out / f"linearity_{corner}.csv"
+    with open(target, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["code", "model_dnl_steps", "model_inl_steps", "transistor_dnl_steps", "transistor_inl_steps"])
+        for code in range(model.CODES):
+            dnl = [f"{shape['dnl'][code]:.4f}" if code < model.CODES - 1 else "" for shape in shapes.values()]
+            writer.writerow([code, dnl[0], f"{shapes['model']['inl'][code]:.4f}", dnl[1], f"{shapes['transistors']['inl'][code]:.4f}"])
+    for name, shape in shapes.items():
+        print(f"linearity {corner} {name}: step {1e3 * shape['mean_step']:.4f} mV, "
+              f"steps {1e3 * shape['smallest_step']:.4f} to {1e3 * shape['largest_step']:.4f} mV, "
+              f"worst DNL {shape['worst_dnl']:+.3f}, worst INL {shape['worst_inl']:+.3f} steps")
+    print(f"wrote {target}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=("residual", "drift", "linearity"))
+    parser.add_argument("--out", default="build/model/records")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--draws", type=int, default=10000)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--bench-runs", default="build/model/records/bench",
+                        help="folder of model bench runs, one --out per corner")
+    options = parser.parse_args(arguments)
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    failed = []
+    for corner in options.corners.split(","):
+        try:
+            if options.record == "residual":
+                record_residual(corner, out, options.draws, options.seed)
+            elif options.record == "drift":
+                sigma = OFFSET_SIGMA[corner]
+                record_drift(corner, out, np.linspace(-3 * sigma, 3 * sigma, 13))
+            else:
+                record_linearity(corner, out, options.bench_runs)
+        except model.ModelError as error:
+            print(f"model error at {corner}: {error}", file=sys.stderr)
+            failed.append(corner)
+    if failed:
+        print(f"{options.record} failed at: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
