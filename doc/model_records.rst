@@ -1,0 +1,270 @@
+Model of the trip point and its records
+=======================================
+
+The model in ``model/autotrim_model.py`` gives the trip point of the channel at each trim
+code from a handful of block figures. At the trip point the two masters carry the same
+current, so both sit at one level, and the pair's differential current then balances the
+DAC's::
+
+    trip(k) = V_os,sys + V_pair^-1( dI_dac(k) ) / A_follower
+
+    dI_dac(k) = sum over groups b of I_b * (+1 if bit b is set, else -1) - I_fixed - cal * I_centring
+
+``V_pair^-1`` inverts the pair's large-signal transfer (I(M2) - I(M3) against the gate
+difference fp - fn). The trim range is about 22 mV either side and the pair runs near weak
+inversion, so its gm at the ends of the range is about 8% below that at the centre. A
+small-signal gm would put code 0 out by about 0.65 mV at tt, beyond the 0.4 mV that the
+model must meet. Code 0 steers every group to
+``trim_p`` and gives the lowest threshold. During calibration the centring unit also goes to
+``trim_p``, so the search runs half a step low and the result lands within half a step
+either side of the line.
+
+Parameters
+----------
+
+Every parameter comes from a block simulation at the corner the model is asked about. The
+blocks are simulated through the corner's header and netlist, so under ``signoff`` the
+frontend is the extracted layout and the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block deck
+     - How it is read
+   * - ``I_b``, ``I_fixed``, ``I_centring``
+     - bias_mirror feeding trim_dac, ``trim_p`` and ``trim_n`` held at the masters' level
+     - one operating point per group with only its bit set, and one with ``cal`` high
+   * - ``V_os,sys``, masters' level
+     - bias_mirror, input_mux, frontend and the output inverter, equal ideal loads of half the DAC's total on each master
+     - the sense sweep of ``benches/common/trip.ngs``, then the masters at the trip point
+   * - pair transfer, ``A_follower``
+     - the same frontend with ``trim_p`` and ``trim_n`` held at the masters' level
+     - a sense sweep of 40 mV either side of the line. The held sources' difference current is the pair's, because the masters carry equal currents. ``A_follower`` is the slope of fp - fn within 2 mV of the line
+   * - input-referred noise
+     - frontend with trim_dac at code 32, at its trip point
+     - ``.noise`` at the gain node from 1 kHz to 10 GHz over the DC gain, an estimate as on the noise bench
+
+The DAC is first measured at 0.5 V below the supply, the loads of the frontend deck are set
+from that, and the DAC is measured again at the masters' level that the frontend deck found.
+The supply sensitivity repeats all of this at 1.08 and 1.32 V and keeps the code that the
+search found at the corner's own supply.
+
+The model bench
+---------------
+
+``signoff sim signoff/autotrim.toml model --corner C --samples 0`` runs ``model/bench.py``.
+It characterises the blocks, then runs the whole channel with nominal devices at every
+code in normal mode (the trim bench's netlist, with ``trip.ngs`` at each code), and prints
+the worst ``|model - transistors|`` as ``model.threshold_error_mv`` together with the model's
+own figures. It writes ``trip_points.csv`` (code, transistor, model and model in calibration
+mode, in mV) for the datasheet's plot. The runs below were made on 2026-12-25 with the
+frontend extracted and the other blocks as schematics. Every figure except
+``threshold_error_mv`` comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model against transistors, worst code (mV)
+     - 0.010
+     - 0.024
+     - 0.024
+   * - Mean step (mV)
+     - 0.708
+     - 0.720
+     - 0.697
+   * - Largest step (mV)
+     - 0.750
+     - 0.778
+     - 0.725
+   * - Worst DNL (steps)
+     - +0.059
+     - +0.080
+     - +0.039
+   * - Range, code 0 / code 63 (mV)
+     - -22.70 / +21.94
+     - -23.01 / +22.37
+     - -22.64 / +21.29
+   * - Residual after the search, nominal devices (mV)
+     - +0.059
+     - +0.138
+     - -0.253
+   * - Input-referred noise, estimate (uV)
+     - 152
+     - 166
+     - 152
+   * - Supply shift, 1.08 to 1.32 V, worst of the found code, 0 and 63 (mV)
+     - 0.49
+     - 0.76
+     - 0.17
+   * - CPU time of the bench (s)
+     - 199
+     - 194
+     - 173
+
+The channel run takes about 160 s of each, 2.5 s per code. The block decks at three
+supplies take the rest. The own row ``model_dnl`` holds the model's worst DNL within half a
+step, because a missing or doubled step at the code the search ends on doubles the
+residual. The planted fault ``dac_group_unit_short`` builds every DAC group one unit short.
+The model bench then gave a worst DNL of +4.38 steps at tt and +4.42 at fast_hot, and it
+still agreed with the transistors to 0.009 and 0.021 mV.
+
+Curves for the logic testbench
+------------------------------
+
+``make model-curves`` (part of ``make all``) writes ``build/model/trip_<corner>.txt`` for tt,
+slow_cold and fast_hot from the schematic blocks, with headers built from the
+specification's corners. The first line is a comment, then one line per code gives the
+code and the trip point minus the line in microvolts, first in calibration mode and then in
+normal mode. The three corners take about 12 s.
+
+Records
+-------
+
+These runs use the model with schematic blocks, characterised at each corner by the
+commands below. They are too long or too wide for CI. All were run on 2026-12-25 and none
+failed.
+
+Residual after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-residual`` draws 10,000 parts per corner with seed 20261225 and writes
+``build/model/records/residual_<corner>.csv`` for the datasheet's histogram. Each part gets
+three kinds of error.
+
+- An input offset before trim, normal with the sample deviation of the trim bench's
+  ``offset_before_mv`` over its 20 samples in the sign-off run of this design: 0.829, 0.836
+  and 0.827 mV at tt, slow_cold and fast_hot. Twenty samples leave that sigma uncertain by
+  about 16%.
+- DAC unit mismatch. The kit's mismatch figures for sg13_lv_nmos (3.9 mV um on the
+  threshold, 0.5% um on the current factor) with the unit's simulated gm/Id give the
+  sigma of one unit, and a group of n units gets sigma over the square root of n.
+- Decision noise on each of the six decisions, normal with the model's ``.noise`` estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit sigma
+     - Decision noise
+     - Mean
+     - Sigma
+     - Worst
+     - Beyond 1 mV
+     - Beyond 2 mV
+   * - tt
+     - 1.70%
+     - 171 uV
+     - -0.006 mV
+     - 0.265 mV
+     - -0.914 mV
+     - 0
+     - 0
+   * - slow_cold
+     - 1.78%
+     - 186 uV
+     - -0.009 mV
+     - 0.276 mV
+     - -1.201 mV
+     - 1 in 10,000
+     - 0
+   * - fast_hot
+     - 1.52%
+     - 172 uV
+     - -0.001 mV
+     - 0.262 mV
+     - -0.882 mV
+     - 0
+     - 0
+
+For comparison, the trim bench's residual over its 20 samples (transistors, no noise) has
+a sigma of 0.22, 0.23 and 0.21 mV at the three corners.
+
+Drift over temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-drift`` characterises the blocks at -20 C and 105 C at each corner, calibrates
+at one end and finds the trip point at the other with the same code. It takes the input
+offset as independent of temperature, which holds for threshold mismatch but not for the
+part of the offset that comes from current mismatch in the mirrors. Offsets from -3 to +3
+sigma were run in 13 steps, and ``build/model/records/drift_<corner>.csv`` lists each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift, no offset
+     - Worst drift, offsets within 3 sigma
+   * - tt
+     - 0.08 mV
+     - -0.35 mV (2.5 mV offset, calibrated cold)
+   * - slow_cold
+     - 0.005 mV
+     - -0.31 mV (2.5 mV offset, calibrated cold)
+   * - fast_hot
+     - 0.24 mV
+     - -0.46 mV (2.5 mV offset, calibrated cold)
+
+The trim bench's drift row on transistors, 20 samples, reached 0.39 mV at worst.
+
+Trim linearity
+~~~~~~~~~~~~~~
+
+``make model-linearity`` runs the model bench at each corner (its transistor trip points come
+from that 64-code run, frontend extracted) and compares the DNL and INL of the transistors
+with those of the model on schematic blocks. It writes
+``build/model/records/linearity_<corner>.csv`` and took 9.5 minutes for the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source
+     - Mean step
+     - Steps
+     - Worst DNL
+     - Worst INL
+   * - tt
+     - model
+     - 0.7085 mV
+     - 0.691 to 0.750 mV
+     - +0.059
+     - +0.400
+   * - tt
+     - transistors
+     - 0.7087 mV
+     - 0.691 to 0.750 mV
+     - +0.058
+     - +0.395
+   * - slow_cold
+     - model
+     - 0.7202 mV
+     - 0.695 to 0.778 mV
+     - +0.080
+     - +0.530
+   * - slow_cold
+     - transistors
+     - 0.7203 mV
+     - 0.696 to 0.777 mV
+     - +0.078
+     - +0.511
+   * - fast_hot
+     - model
+     - 0.6974 mV
+     - 0.686 to 0.725 mV
+     - +0.039
+     - +0.276
+   * - fast_hot
+     - transistors
+     - 0.6978 mV
+     - 0.686 to 0.726 mV
+     - +0.040
+     - +0.291
+
+DNL and INL are in mean steps, with the INL taken against the line through codes 0 and 63.
+The INL is the bow of the pair's transfer, since the step shrinks as gm falls toward
+both ends of the range.
