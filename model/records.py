@@ -33,11 +33,7 @@ UNIT_AREA_UM2 = 0.3 * 13.5
 
 def parameters_at(corner, folder, temperature=None, noise=True):
     folder = Path(folder).resolve()
-    entry = corners.corner(corner)
-    header = corners.header(entry, temperature)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(corners.schematic_netlist())
+    entry = corners.prepare(folder, corner, temperature)
     setting = blocks.Setting(str(folder / "header.spice"), str(folder / "cells.spice"),
                              entry["vdd"], entry["params"]["vthr"])
     return blocks.wrap(lambda: blocks.characterise(setting, folder / "blocks", noise=noise))
