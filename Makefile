@@ -9,9 +9,9 @@ CONFIG := signoff/autotrim.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
-LAYOUT_PLOT := doc/frontend_layout.png
+LAYOUT_PLOT := doc/plots/frontend_layout.png
 
-.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings test signoff clean
+.PHONY: all cosim cosim-smoke layout layout-plot logic blocks channel crossings plots plots-transistors plots-model test signoff clean
 
 all: cosim $(SPICEINIT) $(LAYOUT)
 
@@ -106,6 +106,55 @@ crossings: all build/requirements.stamp
 		benches/crossing_passives.sh $$corner $$section build/crossings/$$corner-res_$$section || failed="$$failed $$pair"; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
+
+# Datasheet plots, outside CI
+# plots-transistors reruns the delay bench over the overdrives and the supply bench at
+# every corner and the channel bench at tt, then draws from those runs. plots-model draws
+# from the model bench's runs and the model's residual records. Either can be pointed at a
+# recorded run by its folder variables, with PLOT_RUNS= to skip the reruns.
+# The delay rows miss their 40 ns below 10 mV of overdrive, so signoff sim exits with 1
+# on the sweep. That exit is taken when every run printed both delays.
+PLOTS := build/plots
+PLOT_CORNERS := tt,slow_cold,fast_hot
+OVERDRIVES := 0.002,0.005,0.01,0.02,0.05
+PLOT_JOBS ?= 2
+comma := ,
+CORNER_COUNT := $(words $(subst $(comma), ,$(PLOT_CORNERS)))
+OVERDRIVE_COUNT := $(words $(subst $(comma), ,$(OVERDRIVES)))
+PLOT_RUNS ?= yes
+DELAY_RUNS ?= $(PLOTS)/delay/spec/delay
+SUPPLY_RUNS ?= $(PLOTS)/supply/spec/supply
+CHANNEL_RUN ?= $(PLOTS)/channel/spec/channel/tt
+MODEL_RUNS ?= $(PLOTS)/model/spec/model
+RESIDUALS ?= build/model/records
+DRAW := python3 benches/datasheet_plots.py
+
+plots: plots-transistors plots-model
+
+plots-transistors: all build/requirements.stamp layout-plot
+	mkdir -p $(PLOTS) doc/plots
+ifeq ($(PLOT_RUNS),yes)
+	signoff sim $(CONFIG) delay --corner $(PLOT_CORNERS) --at overdrive=$(OVERDRIVES) --samples 0 \
+		-j $(PLOT_JOBS) --out $(PLOTS)/delay > $(PLOTS)/delay.log 2>&1; status=$$?; \
+	runs=$$(grep -cE '^delay [a-z_]+ overdrive=[0-9.]+: .*rise_ns=[0-9.]+, fall_ns=[0-9.]+$$' $(PLOTS)/delay.log); \
+	[ $$status -le 1 ] && [ $$runs -eq $$(( $(CORNER_COUNT) * $(OVERDRIVE_COUNT) )) ] || { tail -n 20 $(PLOTS)/delay.log; exit 1; }
+	signoff sim $(CONFIG) supply --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) \
+		--out $(PLOTS)/supply > $(PLOTS)/supply.log 2>&1
+	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(PLOTS)/channel > $(PLOTS)/channel.log 2>&1
+endif
+	$(DRAW) delay $(DELAY_RUNS) doc/plots/delay_overdrive.png
+	$(DRAW) supply $(SUPPLY_RUNS) doc/plots/supply_trip_point.png
+	$(DRAW) channel $(CHANNEL_RUN) doc/plots/calibration_tt.png
+
+plots-model: build/requirements.stamp
+	mkdir -p $(PLOTS) doc/plots
+ifeq ($(PLOT_RUNS),yes)
+	signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) \
+		--out $(PLOTS)/model > $(PLOTS)/model.log 2>&1
+	$(MAKE) model-residual
+endif
+	$(DRAW) trip_points $(MODEL_RUNS) doc/plots/model_trip_points.png
+	$(DRAW) residual $(RESIDUALS) doc/plots/model_residual.png
 
 # Every check, as CI runs it
 signoff: all build/requirements.stamp

@@ -1,6 +1,11 @@
 megsense-autotrim delay bench: each edge its own step, 10 mV overdrive into 50 fF
 .include $ROOT/cells/autotrim.spice
 
+* overdrive past the trip point, 10 mV for sign-off
+* The control block reads it from the source Vod, because it can't see a .param.
+.param overdrive=10m
+Vod overdrive 0 {overdrive}
+
 * rail steady; sense steps from vstart to vend at 20 ns with a 1 ns edge
 .param vstart={vthr} vend={vthr}
 Vsup vsup_src 0 {vsup}
@@ -14,6 +19,15 @@ set wr_vecnames
 op
 let line = v(thr)
 set vt = $&line
+let drive = v(overdrive)
+set overdrive = $&drive
+
+* The window grows below 10 mV, so a slow output still crosses inside it.
+let window = 140e-9
+if drive < 0.01
+  let window = 20e-9 + 1.2e-9 / drive
+end
+set stop = $&window
 
 * search with both inputs on the line
 source $ROOT/benches/common/calibrate.ngs
@@ -23,22 +37,22 @@ echo "code = $code"
 source $ROOT/benches/common/trip.ngs
 wrdata trip_cal.dat v(sense) v(out) v(vdd) v(thr)
 
-* rising edge, 30 mV below to 10 mV above the trip point
+* rising edge, 30 mV below to the overdrive above the trip point
 let level = $trip - 0.03
 alterparam vstart = $&level
-let level = $trip + 0.01
+let level = $trip + $overdrive
 alterparam vend = $&level
 reset
-tran 20p 140n
+tran 20p $stop
 wrdata delay_rise.dat v(sense) v(out) v(vdd)
 
-* falling edge, 30 mV above to 10 mV below
+* falling edge, 30 mV above to the overdrive below
 let level = $trip + 0.03
 alterparam vstart = $&level
-let level = $trip - 0.01
+let level = $trip - $overdrive
 alterparam vend = $&level
 reset
-tran 20p 140n
+tran 20p $stop
 wrdata delay_fall.dat v(sense) v(out) v(vdd)
 .endc
 .end

@@ -1,0 +1,431 @@
+megsense-autotrim datasheet
+===========================
+
+megsense-autotrim is a continuous-time threshold comparator with a start-up offset
+calibration, built on sg13_lv devices in IHP SG13G2 for the supply-droop and temperature
+monitor tiles. It compares a sense voltage of 0.2 to 0.3 V with a threshold line, and after
+calibration its trip point sits within 2 mV of the line from a 1.2 V rail that switching
+logic shares.
+
+Matched PMOS source followers lift both inputs by one gate-source voltage into an NMOS
+differential pair. Each side of the pair drives its own diode-connected PMOS master, and a
+PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node. A
+kit inverter turns that node into a logic level. A 6-bit current DAC sinks trim current
+from either master, and a successive-approximation search in SystemVerilog
+(``autotrim_cal``) finds the code at start-up while transmission gates tie both inputs to
+the line. The bias comes from 17 uA that the tile sinks from ``ibias``.
+
+::
+
+               +-----------+ inp  +------------------------------+
+    sense ---->| input_mux |----->| frontend                     | gain  +-----+
+    thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |--+--> out
+           |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+  |
+           |         ^ cal        +------------------------------+                |
+           |         |               ^ trim_p       ^ trim_n                      |
+           |         |            +------------------------------+                |
+           |         |            | trim_dac                     |<-- idac        |
+           |         |            +------------------------------+    |           |
+           |         |                 ^ code[5:0], cal               |           |
+           |   +-------------------------------------------+          |           |
+           |   | autotrim_cal (SystemVerilog, SAR)         |<---------|-----------+
+           |   +-------------------------------------------+          |
+           |       ^ clk  ^ rst_n      done -->                       |
+    ibias -----> bias_mirror --> vbp, vbn, idac ----------------------+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 24 52
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - shared with switching logic
+   * - sense
+     - in
+     - 0.2 to 0.3 V
+     - input compared with the line
+   * - thr
+     - in
+     - 0.2 to 0.3 V
+     - threshold line
+   * - ibias
+     - in
+     - 17 uA sunk by the tile
+     - PMOS diode at the pin
+   * - clk
+     - in
+     - 10 MHz
+     - calibration logic only
+   * - rst_n
+     - in
+     - logic
+     - low holds the code at 32, and calibration starts at its release
+   * - out
+     - out
+     - logic
+     - high when sense is above thr, valid while done is high
+   * - done
+     - out
+     - logic
+     - high once the code is final and sense is connected
+   * - code[5:0]
+     - out
+     - logic
+     - final trim code, for test
+
+Operation
+---------
+
+Normal mode
+~~~~~~~~~~~
+
+Once ``done`` is high, ``sense`` and ``thr`` drive the two followers and ``out`` is high
+while ``sense`` is above the trimmed trip point. The comparator is continuous-time, so
+``out`` follows the input without a clock. With 10 mV of overdrive into 50 fF it answers
+within about 32 ns at the worst corner (fast_hot), and the delay plot gives smaller and
+larger overdrives. The code stays fixed until the next reset.
+
+Calibration
+~~~~~~~~~~~
+
+While ``rst_n`` is low the code is 32, ``cal`` is high and both follower gates sit on
+``thr``. At code 32 the DAC sinks the same current from each master, so the trip point
+is the untrimmed one. A bit set to 1 steers its units to ``trim_n`` and raises the trip
+point, a bit at 0 steers them to ``trim_p``. One code step moves the trip point by about
+0.7 mV, so the range is about plus and minus 22 mV.
+
+After release the logic waits for the front end to settle and then tries each bit from
+the MSB down. A bit is kept when the synchronised ``out`` is still high five clock cycles
+after it was set, because with both inputs on the line a high output means the trip
+point is still below the line. During the search a centring unit of half a step is sunk
+from ``trim_p``, so the final trip point lands within half a step either side of the line
+instead of up to one step below it. After the last bit ``cal`` falls and ``sense`` is
+connected, and ``done`` rises two cycles later. The whole search takes 40 cycles, 4.0 us
+at 10 MHz. Reset may be released as soon as the supply has ramped, because the first
+wait covers the settling of the DAC reference.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the CI run of 2026-12-25 on revision 647fa60 (``signoff run`` of
+both configurations, records in ``build/signoff/autotrim/`` and
+``build/signoff/frontend/``). In that run the frontend is the drawn layout, extracted with
+its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter
+are schematics with estimated wire loads. "Extracted" in the source column means that
+netlist. The three corners are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Threshold line
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - 0.25 V
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - 0.3 V
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 105 C
+     - 0.2 V
+     - bcs
+
+Typ is the tt corner with nominal devices, and min and max are taken over the three
+corners, with the corner in parentheses. Rows with mismatch take min and max over every
+sample (20 per corner on the ``trim`` bench, 4 on the ``channel`` bench) and give the
+sample standard deviation at tt as typ. The limits are the specification's, except those marked as
+the project's own rows from its design review. Stretch rows are marked and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 8 12 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Residual offset after trim, at the line (``trim`` bench, mismatch)
+     - -0.31 (tt)
+     - 0.22 (sigma)
+     - 0.34 (fast_hot)
+     - mV
+     - within 2, stretch 1
+     - extracted
+   * - Offset before trim, code 32 (``trim`` bench, mismatch)
+     - -1.55 (fast_hot)
+     - 0.83 (sigma)
+     - 1.79 (slow_cold)
+     - mV
+     - within 15
+     - extracted
+   * - Trip point at code 0 against the line
+     - -22.99 (slow_cold)
+     - -22.70
+     - -22.67 (fast_hot)
+     - mV
+     - at most -15
+     - extracted
+   * - Trip point at code 63 against the line
+     - 21.29 (fast_hot)
+     - 21.95
+     - 22.39 (slow_cold)
+     - mV
+     - at least 15
+     - extracted
+   * - Trim step, range over 63 codes
+     - 0.698 (fast_hot)
+     - 0.709
+     - 0.720 (slow_cold)
+     - mV
+     -
+     - extracted
+   * - Propagation delay, output rising, 10 mV overdrive into 50 fF
+     - 21.4 (slow_cold)
+     - 24.2
+     - 31.5 (fast_hot)
+     - ns
+     - at most 40
+     - extracted
+   * - Propagation delay, output falling, 10 mV overdrive into 50 fF
+     - 22.0 (slow_cold)
+     - 24.5
+     - 31.7 (fast_hot)
+     - ns
+     - at most 40
+     - extracted
+   * - Threshold shift across 1.08 to 1.32 V, calibrated code
+     - 0.066 (fast_hot)
+     - 0.072
+     - 0.082 (slow_cold)
+     - mV
+     - at most 1
+     - extracted
+   * - Threshold shift across 1.08 to 1.32 V, codes 0 and 63
+     - 0.034 (fast_hot)
+     - 0.50
+     - 0.78 (slow_cold)
+     - mV
+     - at most 1
+     - extracted
+   * - Output margin under 60 mVpp, 250 MHz supply ripple, 5 mV input
+     - 525 (slow_cold)
+     - 585
+     - 644 (fast_hot)
+     - mV
+     - at least 0
+     - extracted
+   * - Whole channel trip error at tt alone, slow ramps of sense (``channel`` bench)
+     - -0.44 (falling)
+     -
+     - 0.59 (rising)
+     - mV
+     - within 2
+     - extracted, logic cosimulated
+   * - Whole channel trip error, every corner (``channel`` bench, mismatch)
+     - -0.90 (fast_hot)
+     - 0.56 (sigma)
+     - 1.01 (fast_hot)
+     - mV
+     - within 2
+     - extracted, logic cosimulated
+   * - Calibration time from reset release
+     - 3.97
+     - 3.97
+     - 3.97
+     - us
+     - at most 6
+     - extracted, logic cosimulated
+   * - Supply current after calibration
+     - 165.4 (fast_hot)
+     - 168.5
+     - 171.8 (slow_cold)
+     - uA
+     - at most 250 at tt
+     - extracted, logic cosimulated
+   * - Trip-point drift, calibrated at one end of -20 to 105 C and measured at the other (mismatch)
+     - -0.39 (fast_hot)
+     - 0.14 (sigma)
+     - 0.39 (fast_hot)
+     - mV
+     - within 1 (own row)
+     - extracted
+   * - DC gain from sense to the gain node
+     - 60.7 (slow_cold)
+     - 62.1
+     - 62.9 (fast_hot)
+     - dB
+     - at least 55 (own row)
+     - extracted
+   * - Input-referred noise, 1 kHz to 10 GHz, estimate from ``.noise``
+     - 151 (tt)
+     - 151
+     - 165 (slow_cold)
+     - uV rms
+     - stretch 200
+     - extracted, estimate
+   * - Frontend systematic offset, nominal devices (``signoff/frontend.toml``)
+     - -0.25 (fast_hot)
+     - 0.06
+     - 0.14 (slow_cold)
+     - mV
+     - within 0.5
+     - extracted
+   * - Model trip point against the transistors, worst code
+     - not yet filled
+     - not yet filled
+     - not yet filled
+     - mV
+     - at most 0.4
+     - model
+   * - Residual offset over many draws, with decision noise
+     - not yet filled
+     - not yet filled
+     - not yet filled
+     - mV
+     -
+     - model
+   * - Calibration logic, setup and hold slack with 5% derate
+     - not yet filled
+     -
+     -
+     - ns
+     - at least 0
+     - placed logic
+
+The supply current includes the 17 uA of ``ibias``. Its min and max come from the four
+mismatch samples at each corner of the ``channel`` bench, whose post prints the current at
+every corner although the specification asks for it at tt only. The ripple margin is the
+least distance of ``out`` from half the local supply while the rail carries 60 mVpp at
+250 MHz behind 2 Ohm and 1 nH. The noise is an estimate because ngspice has no periodic
+noise analysis and its devices are silent in transient. The ``noise`` bench integrates the
+``.noise`` output at the gain node at the calibrated trip point and divides by the DC gain.
+
+Stability and start-up
+----------------------
+
+No row for either applies. The IP contains no feedback amplifier, so there is no loop
+whose phase margin could be shown. No block biases itself. Every current, the DAC
+reference included, is derived from the 17 uA that the tile sinks from ``ibias``, so there is no
+second operating point to start from. The ``channel`` bench ramps ``ibias`` with the supply,
+and the calibration plot below shows the channel coming up and calibrating from that ramp.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Area
+     - Source
+   * - Frontend (followers, pair, masters, copies, NMOS mirror), drawn
+     - 4,578 um2
+     - bounding box of the drawn layout, 55.24 by 82.875 um
+   * - Calibration logic, placed
+     - not yet filled
+     - not yet filled
+   * - Bias mirror, input switches, trim DAC, output inverter and control buffers
+     - about 6,000 um2
+     - estimate
+
+The last row is an estimate because those blocks are not drawn yet. It takes the gate and
+resistor area of their schematics (1,380 um2) times the drawn frontend's ratio of
+bounding box to gate area (4,578 over 1,065 um2, so 4.3), and adds the kit cells at their
+own size (seven ``sg13g2_buf_1`` and one ``sg13g2_inv_1``, 56 um2). Most of it is the
+trim DAC, whose long unit sinks keep their output conductance low.
+
+Plots
+-----
+
+Every plot below is drawn by ``benches/datasheet_plots.py`` from the run folders named
+with it. ``make plots`` reruns the transistor runs into ``build/plots/`` and draws every
+plot, and ``make plots-transistors PLOT_RUNS= DELAY_RUNS=...`` draws from a recorded run
+instead. A missing run folder or file stops the script with an error, and no picture is
+written then. The transistor plots below were made by ``make plots-transistors`` on
+2026-12-25 with two cores (13.5 minutes), on the design files of revision 647fa60. In
+those runs ``signoff sim`` extracts the frontend from its drawn layout as CI does, and the
+other blocks are schematics with estimated wire loads.
+
+Delay against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/delay_overdrive.png
+
+   Propagation delay into 50 fF against the overdrive past the calibrated trip point, each
+   edge stepping from 30 mV on the far side. Transistors, extracted frontend.
+
+Run ``signoff sim signoff/autotrim.toml delay --corner tt,slow_cold,fast_hot --at
+overdrive=0.002,0.005,0.01,0.02,0.05 --samples 0 -j 2 --out build/plots/delay``. Below
+10 mV the bench lengthens its transient so that a slow output still crosses inside it. At
+10 mV the runs repeat the CI figures exactly. The delay rows are judged at every point of
+the sweep, so the command reports them missed at 2 and 5 mV, where the 40 ns limit does
+not apply.
+
+Trip point against supply
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/supply_trip_point.png
+
+   Change of the trip point from its value at 1.2 V, at the code that the corner's own
+   calibration found and at codes 0 and 63 (the legend gives each case's trip point
+   against the line at 1.2 V). Transistors, extracted frontend.
+
+Run ``signoff sim signoff/autotrim.toml supply --corner tt,slow_cold,fast_hot --samples 0
+-j 2 --out build/plots/supply``. Its figures equal those of the CI run.
+
+Calibration at tt
+~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/calibration_tt.png
+
+   Whole channel at tt with the logic cosimulated: supply ramp, reset release, the search
+   of the trim code and ``done``, then slow ramps of ``sense`` across the line. ``cal`` is
+   not saved by the bench, and it falls two cycles before ``done``. Transistors, extracted
+   frontend.
+
+Run ``signoff sim signoff/autotrim.toml channel --corner tt --samples 0 --out
+build/plots/channel``. At tt with nominal devices the search keeps code 32: the MSB trial
+leaves ``out`` high, and every later trial (48, 40, 36, 34, 33) takes it low.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Not yet filled. ``make plots-model`` draws the trip point at every code from the ``model``
+bench at each corner, with the model's difference from the transistors
+(``plots/model_trip_points.png``), and a histogram of the model's residual offset over
+many mismatch draws at each corner (``plots/model_residual.png``).
+
+Layout
+~~~~~~
+
+.. figure:: plots/frontend_layout.png
+
+   The drawn frontend, 55.24 by 82.875 um, with the kit's layer colours.
+
+Drawn by ``make layout-plot`` from ``build/layout/frontend.gds``, which ``layout/frontend.py``
+writes.
