@@ -7,7 +7,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) )
+set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) v(cal) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) )
 save $vectors
 tran 2n 12.7u
 wrdata channel.dat $vectors

@@ -128,7 +128,7 @@ def channel_run(folder):
     release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
     done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
     return {"time_us": 1e6 * time, "vdd": supply, "rst_n": column(table, "v(rst_n)"),
-            "done": column(table, "v(done)"), "out": column(table, "v(out)"), "code": code,
+            "cal": column(table, "v(cal)"), "done": column(table, "v(done)"), "out": column(table, "v(out)"), "code": code,
             "input_mv": 1e3 * (column(table, "v(sense)") - column(table, "v(thr)")),
             "release_us": 1e6 * release, "done_us": 1e6 * done}
 
@@ -246,6 +246,7 @@ def draw_channel(folder, png):
     rails, code, output, sense = (row[0] for row in axes)
     rails.plot(time, run["vdd"], label="vdd")
     rails.plot(time, run["rst_n"], label="rst_n")
+    rails.plot(time, run["cal"], label="cal")
     rails.plot(time, run["done"], label="done")
     rails.set_ylabel("V")
     rails.legend(fontsize=7, loc="center right")

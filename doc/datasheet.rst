@@ -294,27 +294,41 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - mV
      - within 0.5
      - extracted
-   * - Model trip point against the transistors, worst code
-     - not yet filled
-     - not yet filled
-     - not yet filled
+   * - Model trip point against the transistors, worst of 64 codes (``model`` bench)
+     - 0.010 (tt)
+     - 0.010
+     - 0.024 (slow_cold)
      - mV
      - at most 0.4
+     - model against extracted
+   * - Trim DNL, worst code (``model`` bench)
+     - 0.039 (fast_hot)
+     - 0.059
+     - 0.080 (slow_cold)
+     - steps
+     - within 0.5 (own row)
      - model
-   * - Residual offset over many draws, with decision noise
-     - not yet filled
-     - not yet filled
-     - not yet filled
+   * - Residual offset over 10,000 mismatch draws with decision noise
+     - -1.20 (slow_cold)
+     - 0.265 (sigma)
+     - 0.93 (slow_cold)
      - mV
+     - within 2, stretch 1
+     - model, schematic blocks
+   * - Calibration logic, setup slack with 5% derate (``flow`` bench)
+     - 8.96 (slow library)
      -
-     - model
-   * - Calibration logic, setup and hold slack with 5% derate
-     - not yet filled
-     -
-     -
+     - 9.58 (fast library)
      - ns
      - at least 0
-     - placed logic
+     - routed logic, extracted RC
+   * - Calibration logic, hold slack with 5% derate (``flow`` bench)
+     - 0.13 (fast library)
+     -
+     - 0.40 (slow library)
+     - ns
+     - at least 0
+     - routed logic, extracted RC
 
 The supply current includes the 17 uA of ``ibias``. Its min and max come from the four
 mismatch samples at each corner of the ``channel`` bench, whose post prints the current at
@@ -346,9 +360,9 @@ Area
    * - Frontend (followers, pair, masters, copies, NMOS mirror), drawn
      - 4,578 um2
      - bounding box of the drawn layout, 55.24 by 82.875 um
-   * - Calibration logic, placed
-     - not yet filled
-     - not yet filled
+   * - Calibration logic, placed and routed
+     - 1,796 um2 of cell area (92 cells, fill cells not counted)
+     - ``flow`` bench, stock flow at 45% core utilisation in a 95 by 95 um die
    * - Bias mirror, input switches, trim DAC, output inverter and control buffers
      - about 6,000 um2
      - estimate
@@ -366,10 +380,12 @@ Every plot below is drawn by ``benches/datasheet_plots.py`` from the run folders
 with it. ``make plots`` reruns the transistor runs into ``build/plots/`` and draws every
 plot, and ``make plots-transistors PLOT_RUNS= DELAY_RUNS=...`` draws from a recorded run
 instead. A missing run folder or file stops the script with an error, and no picture is
-written then. The transistor plots below were made by ``make plots-transistors`` on
-2026-12-25 with two cores (13.5 minutes), on the design files of revision 647fa60. In
-those runs ``signoff sim`` extracts the frontend from its drawn layout as CI does, and the
-other blocks are schematics with estimated wire loads.
+written then. The delay and supply plots were made by ``make plots-transistors`` on
+2026-12-25 with two cores (13.5 minutes), on the circuits of revision 647fa60, which have
+not changed since. The calibration plot was drawn again the same day from a channel run
+at tt once the bench saved ``cal``, and the model plots come from ``make plots-model``.
+In every transistor run ``signoff sim`` extracts the frontend from its drawn layout as CI
+does, and the other blocks are schematics with estimated wire loads.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -404,9 +420,8 @@ Calibration at tt
 .. figure:: plots/calibration_tt.png
 
    Whole channel at tt with the logic cosimulated: supply ramp, reset release, the search
-   of the trim code and ``done``, then slow ramps of ``sense`` across the line. ``cal`` is
-   not saved by the bench, and it falls two cycles before ``done``. Transistors, extracted
-   frontend.
+   of the trim code, ``cal`` and ``done``, then slow ramps of ``sense`` across the line.
+   Transistors, extracted frontend.
 
 Run ``signoff sim signoff/autotrim.toml channel --corner tt --samples 0 --out
 build/plots/channel``. At tt with nominal devices the search keeps code 32: the MSB trial
@@ -415,10 +430,25 @@ leaves ``out`` high, and every later trial (48, 40, 36, 34, 33) takes it low.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not yet filled. ``make plots-model`` draws the trip point at every code from the ``model``
-bench at each corner, with the model's difference from the transistors
-(``plots/model_trip_points.png``), and a histogram of the model's residual offset over
-many mismatch draws at each corner (``plots/model_residual.png``).
+.. figure:: plots/model_trip_points.png
+
+   Trip point against the line at every code, transistors (whole channel, nominal devices)
+   and model (normal mode and calibration mode), and the model's difference from the
+   transistors. Model parameters from block simulations at each corner, frontend
+   extracted.
+
+Run ``signoff sim signoff/autotrim.toml model --corner tt,slow_cold,fast_hot --samples 0
+-j 3 --out build/plots/model`` (``make plots-model``, 2026-12-25). The worst difference is
+0.010, 0.024 and 0.024 mV at tt, slow_cold and fast_hot. ``doc/model_records.rst``
+describes the model and its records.
+
+.. figure:: plots/model_residual.png
+
+   Residual offset after calibration over 10,000 mismatch draws at each corner, with DAC
+   unit mismatch and decision noise. Model, schematic blocks.
+
+Run ``make model-residual`` (2026-12-25, seed 20261225). One draw in 10,000 lies beyond
+1 mV (-1.20 mV at slow_cold) and none beyond 2 mV.
 
 Layout
 ~~~~~~

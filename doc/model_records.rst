@@ -137,7 +137,7 @@ Residual after calibration
 three kinds of error.
 
 - An input offset before trim, normal with the sample deviation of the trim bench's
-  ``offset_before_mv`` over its 20 samples in the sign-off run of this design: 0.829, 0.836
+  ``offset_before_mv`` over its 20 samples in the CI run of revision 647fa60 (2026-12-25, frontend extracted): 0.829, 0.836
   and 0.827 mV at tt, slow_cold and fast_hot. Twenty samples leave that sigma uncertain by
   about 16%.
 - DAC unit mismatch. The kit's mismatch figures for sg13_lv_nmos (3.9 mV um on the

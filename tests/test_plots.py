@@ -223,7 +223,7 @@ def channel_table(code=45, release=0.53e-6, done=4.5e-6, vdd=1.2):
     time = np.linspace(0, 12.7e-6, 6351)
     high = lambda when: np.where(time >= when, vdd, 0.0)  # noqa: E731
     table = {"time": time, "v(vdd)": np.full(time.size, vdd), "v(rst_n)": high(release),
-             "v(done)": high(done), "v(clk)": np.zeros(time.size), "v(out)": high(done + 1e-6),
+             "v(done)": high(done), "v(cal)": vdd - high(done - 0.2e-6), "v(clk)": np.zeros(time.size), "v(out)": high(done + 1e-6),
              "v(sense)": np.full(time.size, 0.24), "v(thr)": np.full(time.size, 0.25)}
     for bit in range(6):
         table[f"v(code{bit})"] = np.full(time.size, vdd if code >> bit & 1 else 0.0)

@@ -38,9 +38,10 @@ Every figure below comes from one `signoff run` of each configuration on this re
 | Calibration time | at most 6 us | 3.97 us | every run | met, extracted with the logic |
 | Supply current after calibration | at most 250 uA | 168 uA | tt | met, extracted |
 | Input-referred noise, estimate from `.noise` | stretch 200 uV | 165 uV | slow_cold | met, extracted |
-| Model against transistors | 0.4 mV | | | open, the model is not built yet |
+| Model against transistors, worst of 64 codes | 0.4 mV | 0.024 mV | slow_cold | met, model against extracted |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
-| Slack and routing of the calibration logic | no negative slack, no violation | | | open, the flow is not set up yet |
+| Setup / hold slack of the calibration logic, 5% derate | at least 0 | 8.96 / 0.13 ns | slow / fast library | met, routed with extracted RC |
+| Violations after routing | none | none | | met |
 
 The project's own rows, from the design review, are met in the same run, extracted:
 
@@ -57,6 +58,8 @@ The project's own rows, from the design review, are met in the same run, extract
 
 `signoff run signoff/frontend.toml` passes on the drawn frontend: no DRC violation, LVS matches 29 devices and 9 ports, and the systematic input offset with nominal devices is 0.06, 0.14 and -0.25 mV at tt, slow_cold and fast_hot (limit 0.5 mV). The frontend covers 4,578 um2 (its bounding box, 55 by 83 um). The block benches were also run once at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold, and `doc/crossings.rst` records them. Everything still open is listed in `signoff/pending`.
 
+The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner, and the `model` bench compares it with the whole channel on transistors at all 64 codes. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, with plots.
+
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench integrates the `.noise` output at the gain node from 1 kHz to 10 GHz at the calibrated trip point and divides by the DC gain, with the bench's own resistors made noiseless.
 
 ## Running it
@@ -71,7 +74,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
 
 ## Ports
 
@@ -94,7 +97,9 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
 | rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks of the sign-off benches with the netlist and control scripts that the DC and step benches share (`common/`), `measure.py`, block characterisation decks and the logic benches |
+| model/ | the Python model, its block simulations, the `model` bench and the record scripts |
+| flow/ | the stock flow's configuration, SDC, run script and the slack and routing read-out |
 | layout/ | the frontend's layout script, our own LU.b and wide-metal check (`rules.py`) and the layout picture script |
 | signoff/ | the two configurations, the locked limits copies and `pending` |
-| tests/ | pytest for the measurement code and the rule check, with `cases/`, and the planted faults in `faults/` |
-| doc/ | the design review, the crossing runs, the layout picture and the notes on design failures |
+| tests/ | pytest for the measurement code, the model, the flow read-out, the plot script and the rule check, with `cases/`, and the planted faults in `faults/` |
+| doc/ | the datasheet with its plots (`plots/`), the design review, the model records, the crossing runs and the notes on design failures |
