@@ -115,7 +115,7 @@ wait covers the settling of the DAC reference.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of 2026-12-25 on revision 647fa60 (``signoff run`` of
+The figures come from the CI run of 2026-12-25 on revision c83f0e3 (``signoff run`` of
 both configurations, records in ``build/signoff/autotrim/`` and
 ``build/signoff/frontend/``). In that run the frontend is the drawn layout, extracted with
 its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter

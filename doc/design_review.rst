@@ -21,7 +21,7 @@ The plan was reviewed before design work started, with only the requirements and
      - Keeping the largest code whose trip point is below the threshold leaves a one-sided residual of up to a whole step (0.88 mV at fast_hot).
      - minor
      - A centring unit sinks from ``trim_p`` while ``cal`` is high and goes to vdd afterwards, so the result lands within half a step either side.
-     - ``trim`` bench (``residual_offset``, ``residual_offset_tight``) on 20 mismatch samples at every corner, and the ``channel`` bench (``function``).
+     - ``trim`` bench (``residual_offset``, ``residual_offset_tight``) on 20 mismatch samples at every corner, the ``channel`` bench (``function``), and the model's residual over 10,000 draws with decision noise (``make model-residual``, ``doc/model_records.rst``).
    * - R3
      - At slow_cold with the line at 0.3 V the first headroom stack left the pair either too little gm or no Vds.
      - blocker
@@ -31,12 +31,12 @@ The plan was reviewed before design work started, with only the requirements and
      - 1 um2 unit sinks give a DNL sigma near half a step at the MSB, and 100 ns per decision is close to the gain node's settling with a half-step input.
      - major
      - Unit sinks of at least 4 um2 and five clock cycles per bit, 40 cycles (4.0 us) in all.
-     - ``trim`` bench on 20 samples, ``channel`` bench (``function``, ``calibration_time``) on 4 samples at every corner.
+     - ``trim`` bench on 20 samples, ``channel`` bench (``function``, ``calibration_time``) on 4 samples at every corner, own row ``model_dnl`` of the ``model`` bench, and the model's residual over 10,000 draws with DAC unit mismatch (``doc/model_records.rst``).
    * - R5
      - The trim step follows the pair's gm over temperature while most of the offset does not, so a part calibrated cold and used hot drifts.
      - major
      - Offset before trim held near 1 mV sigma with devices near 100 um2. The specification fixes the DAC's injection point, so no resistor is added to the follower leg. This fell short once the frontend was extracted, and the DAC reference now follows the pair's gm (R15).
-     - Own row ``trim_drift`` of the ``trim`` bench, calibrating at -20 C and measuring at 105 C and the reverse, on 20 samples at every corner.
+     - Own row ``trim_drift`` of the ``trim`` bench, calibrating at -20 C and measuring at 105 C and the reverse, on 20 samples at every corner, and the model's drift for offsets within 3 sigma (``make model-drift``, ``doc/model_records.rst``).
    * - R6
      - A trimmed part's sinks see the supply change through the masters' Vsg, and the inverter's own switching point moves with the supply.
      - major

@@ -20,8 +20,8 @@ TEMPERATURE_ENDS = (-20, 105)
 SEED = 20261225
 
 # Offset before trim, one sigma in volts: the sample deviation of the trim bench's
-# offset_before_mv over its 20 fixed-seed samples at each corner, in the sign-off run of
-# the design that this model describes. Twenty samples leave the sigma uncertain by about 16%.
+# offset_before_mv over its 20 fixed-seed samples at each corner, in the CI run of revision
+# 647fa60 on 2026-12-25. Twenty samples leave the sigma uncertain by about 16%.
 OFFSET_SIGMA = {"tt": 0.829e-3, "slow_cold": 0.836e-3, "fast_hot": 0.827e-3}
 
 # The kit's mismatch figures for sg13_lv_nmos (sg13g2_moslv_mismatch.lib): threshold

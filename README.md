@@ -24,7 +24,7 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration on this revision (the CI run of 2026-12-25 on a fresh clone). The frontend is the drawn layout, extracted with its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter are schematics with estimated wire loads. Rows marked "extracted" ran with that netlist. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+Every figure below comes from one `signoff run` of each configuration on revision c83f0e3 (the CI run of 2026-12-25 on a fresh clone, 21 minutes on 8 cores). The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. The frontend is the drawn layout, extracted with its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter are schematics with estimated wire loads. Rows marked "extracted" ran with that netlist. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The project's own rows, from the design review, are met in the same run, extract
 
 `signoff run signoff/frontend.toml` passes on the drawn frontend: no DRC violation, LVS matches 29 devices and 9 ports, and the systematic input offset with nominal devices is 0.06, 0.14 and -0.25 mV at tt, slow_cold and fast_hot (limit 0.5 mV). The frontend covers 4,578 um2 (its bounding box, 55 by 83 um). The block benches were also run once at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold, and `doc/crossings.rst` records them. Everything still open is listed in `signoff/pending`.
 
-The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner, and the `model` bench compares it with the whole channel on transistors at all 64 codes. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, with plots.
+The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner, and the `model` bench compares it with the whole channel on transistors at all 64 codes. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench integrates the `.noise` output at the gain node from 1 kHz to 10 GHz at the calibrated trip point and divides by the DC gain, with the bench's own resistors made noiseless.
 
