@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from measure import MeasureError, column, crossing, propagation_delay, read_table, trip_point  # noqa: E402
+from autotrim_model import ModelError, signed_worst as worst  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 SUPPLY_CASES = (("cal", "calibrated code"), ("code0", "code 0"), ("code63", "code 63"))
@@ -54,12 +56,6 @@ def model_trip_points(folder):
         table["error_mv"] = table["model_mv"] - table["transistor_mv"]
         corners[corner] = table
     return corners
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
-    return float(values[np.argmax(np.abs(values))])
 
 
 def model_residuals(folder):
@@ -280,7 +276,7 @@ def main(arguments):
     Path(png).unlink(missing_ok=True)
     try:
         figures = PLOTS[plot](folder, png)
-    except MeasureError as error:
+    except (MeasureError, ModelError) as error:
         print(f"plot error: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
