@@ -53,7 +53,7 @@ cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
 # Drawn frontend, written by its klayout.db script
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/frontend.py
+$(LAYOUT): layout/frontend.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/frontend.py $@
 
