@@ -2,6 +2,7 @@
 """Types out cells/trim_dac.spice, whose 73 unit rows are too regular to keep by hand."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 REFERENCE_UNITS = 32
@@ -9,6 +10,67 @@ UNIT_WIDTH, UNIT_LENGTH = 0.3, 13.5
 CASCODE_WIDTH, CASCODE_LENGTH = 4.0, 1.0
 SWITCH_WIDTH, SWITCH_LENGTH = 0.5, 0.13
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
+GROUPS = ["reference"] + [str(bit) for bit in range(6)] + ["fixed", "centring"]
+
+
+@dataclass(frozen=True)
+class Device:
+    """One NMOS of the DAC. group is the section it belongs to, role is unit, cascode or switch."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+    fingers: int
+    note: str
+    group: str
+    role: str
+
+
+def devices():
+    """Every NMOS of the DAC in netlist order; the layout draws from the same list."""
+    found = []
+
+    def add(name, drain, gate, source, width, length, fingers, note, group, role):
+        found.append(Device(name, drain, gate, source, width, length, fingers, note, group, role))
+
+    # reference diode
+    add("CR", "idac", "idac", "sr", REFERENCE_UNITS * CASCODE_WIDTH, CASCODE_LENGTH, REFERENCE_UNITS,
+        "4 um per unit, W/L 4 against the unit's 1/45 leaves it 0.2 V of Vds", "reference", "cascode")
+    for index in range(1, REFERENCE_UNITS + 1):
+        add(f"R{index}", "sr", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
+            "4 um2, the least for matching, narrow so its Vgs stays above the cascode's" if index == 1 else "",
+            "reference", "unit")
+
+    # binary groups
+    for bit in range(6):
+        units, group = 2 ** bit, str(bit)
+        for index in range(1, units + 1):
+            add(f"U{bit}_{index}", f"s{bit}", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
+                "unit sink" if bit == 0 else "", group, "unit")
+        add(f"C{bit}", f"d{bit}", "idac", f"s{bit}", units * CASCODE_WIDTH, CASCODE_LENGTH, units,
+            "cascode, one finger per unit" if bit == 0 else "", group, "cascode")
+        switch_fingers = max(1, units // 4)
+        add(f"SN{bit}", "trim_n", f"code{bit}", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH, switch_fingers,
+            "0.5 um per unit, so every group drops the same" if bit == 0 else "", group, "switch")
+        add(f"SP{bit}", "trim_p", f"code{bit}_b", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH, switch_fingers,
+            "", group, "switch")
+
+    # fixed and centring units
+    add("UF", "sf", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1, "", "fixed", "unit")
+    add("CF", "df", "idac", "sf", CASCODE_WIDTH, CASCODE_LENGTH, 1, "", "fixed", "cascode")
+    add("SF", "trim_p", "vdd", "df", SWITCH_WIDTH, SWITCH_LENGTH, 1, "held on, matches the group switches",
+        "fixed", "switch")
+    add("UC", "sc", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1, "", "centring", "unit")
+    add("CC", "dc", "idac", "sc", CASCODE_WIDTH, CASCODE_LENGTH, 1, "", "centring", "cascode")
+    add("SC", "trim_p", "cal", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1, "", "centring", "switch")
+    add("SV", "vdd", "cal_b", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1, "", "centring", "switch")
+    return found
+
+
+INVERTERS = [(f"inv{bit}", f"code{bit}_b", f"code{bit}") for bit in range(6)] + [("inv_cal", "cal_b", "cal")]
 
 
 def junctions(width, fingers):
@@ -31,10 +93,17 @@ def junctions(width, fingers):
             f"pd={drain_perimeter:.4g}u ps={source_perimeter:.4g}u")
 
 
-def nmos(name, drain, gate, source, width, length, fingers=1, note=""):
-    line = (f"X{name} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l={length:g}u "
-            f"ng={fingers} {junctions(width, fingers)}")
-    return line + (f" ; {note}" if note else "")
+def nmos(device):
+    line = (f"X{device.name} {device.drain} {device.gate} {device.source} vss sg13_lv_nmos "
+            f"w={device.width:g}u l={device.length:g}u ng={device.fingers} {junctions(device.width, device.fingers)}")
+    return line + (f" ; {device.note}" if device.note else "")
+
+
+HEADINGS = {
+    "reference": f"* reference diode, {REFERENCE_UNITS} units",
+    "fixed": "* fixed unit, always on trim_p",
+    "centring": "* centring unit, to trim_p during calibration and to vdd after it",
+}
 
 
 def netlist():
@@ -42,9 +111,8 @@ def netlist():
              ".subckt trim_dac vdd vss idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n",
              "",
              "* control complements"]
-    lines += [f"Xinv{bit} code{bit}_b code{bit} vdd vss sg13g2_inv_1" for bit in range(6)]
-    lines += ["Xinv_cal cal_b cal vdd vss sg13g2_inv_1",
-              "",
+    lines += [f"X{name} {output} {driven} vdd vss sg13g2_inv_1" for name, output, driven in INVERTERS]
+    lines += ["",
               "* Every group sits under a wide cascode on the idac line, because a plain long sink",
               "* reaches about 0.1 per volt of gds/I at 0.45 V in this kit. The reference diode has",
               "* the same cascode, so every sink works at the diode's own Vds.",
@@ -53,49 +121,16 @@ def netlist():
               "* may start there. Its gate load is held near 850 um2 and its diode takes four times",
               "* the former reference current through four times the units, so the unit current",
               "* and the step are unchanged.",
-              "",
-              f"* reference diode, {REFERENCE_UNITS} units",
-              nmos("CR", "idac", "idac", "sr", REFERENCE_UNITS * CASCODE_WIDTH, CASCODE_LENGTH, REFERENCE_UNITS,
-                   "4 um per unit, W/L 4 against the unit's 1/45 leaves it 0.2 V of Vds")]
-    for index in range(1, REFERENCE_UNITS + 1):
-        lines.append(nmos(f"R{index}", "sr", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
-                          "4 um2, the least for matching, narrow so its Vgs stays above the cascode's" if index == 1 else ""))
-    lines.append("")
-
-    for bit in range(6):
-        units = 2 ** bit
-        lines.append(f"* bit {bit}")
-        for index in range(1, units + 1):
-            lines.append(nmos(f"U{bit}_{index}", f"s{bit}", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH, 1,
-                              "unit sink" if bit == 0 else ""))
-        lines.append(nmos(f"C{bit}", f"d{bit}", "idac", f"s{bit}", units * CASCODE_WIDTH, CASCODE_LENGTH, units,
-                          "cascode, one finger per unit" if bit == 0 else ""))
-        switch_fingers = max(1, units // 4)
-        lines.append(nmos(f"SN{bit}", "trim_n", f"code{bit}", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH,
-                          switch_fingers, "0.5 um per unit, so every group drops the same" if bit == 0 else ""))
-        lines.append(nmos(f"SP{bit}", "trim_p", f"code{bit}_b", f"d{bit}", units * SWITCH_WIDTH, SWITCH_LENGTH,
-                          switch_fingers))
-        lines.append("")
-
-    lines += ["* fixed unit, always on trim_p",
-              nmos("UF", "sf", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH),
-              nmos("CF", "df", "idac", "sf", CASCODE_WIDTH, CASCODE_LENGTH, 1),
-              nmos("SF", "trim_p", "vdd", "df", SWITCH_WIDTH, SWITCH_LENGTH, 1, "held on, matches the group switches"),
-              "",
-              "* centring unit, to trim_p during calibration and to vdd after it",
-              nmos("UC", "sc", "idac", "vss", UNIT_WIDTH, UNIT_LENGTH),
-              nmos("CC", "dc", "idac", "sc", CASCODE_WIDTH, CASCODE_LENGTH, 1),
-              nmos("SC", "trim_p", "cal", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1),
-              nmos("SV", "vdd", "cal_b", "dc", SWITCH_WIDTH, SWITCH_LENGTH, 1),
-              "",
-              "* wire estimates",
-              "Cw_idac idac vss 10f",
-              "Cw_sr sr vss 2f",
-              "Cw_s4 s4 vss 3f",
-              "Cw_s5 s5 vss 5f",
-              "Cw_d4 d4 vss 2f",
-              "Cw_d5 d5 vss 3f",
-              ".ends trim_dac"]
+              ""]
+    group = None
+    for device in devices():
+        if device.group != group:
+            if group is not None:
+                lines.append("")
+            group = device.group
+            lines.append(HEADINGS.get(group, f"* bit {group}"))
+        lines.append(nmos(device))
+    lines.append(".ends trim_dac")
     return "\n".join(lines) + "\n"
 
 

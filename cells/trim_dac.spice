@@ -157,12 +157,4 @@ XUC sc idac vss vss sg13_lv_nmos w=0.3u l=13.5u ng=1 ad=0.102p as=0.102p pd=1.28
 XCC dc idac sc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XSC trim_p cal dc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSV vdd cal_b dc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire estimates
-Cw_idac idac vss 10f
-Cw_sr sr vss 2f
-Cw_s4 s4 vss 3f
-Cw_s5 s5 vss 5f
-Cw_d4 d4 vss 2f
-Cw_d5 d5 vss 3f
 .ends trim_dac

@@ -132,6 +132,7 @@ class Drawing:
         x1, x2 = island.x, island.x + island.span
         pmos = island.kind == "p"
 
+        island.y = y0
         self.box(ACTIV, x1, y0, x2, y0 + width)
         if pmos:
             self.box(PSD, x1 - 180, y0 - 300, x2 + 180, y0 + width + 500)
@@ -143,13 +144,17 @@ class Drawing:
             gl = island.length
             self.box(GATPOLY, gx - gl // 2, y0 - POLY_END, gx + gl // 2, head_bottom + CONT_SIZE + 70)
             self.box(CONT, gx - 80, head_bottom, gx + 80, head_bottom + CONT_SIZE)
+            if gl < CONT_SIZE + 140:
+                # a gate narrower than its contact gets a poly pad around it
+                self.box(GATPOLY, gx - 150, head_bottom - 70, gx + 150, head_bottom + CONT_SIZE + 70)
             ty = top[net]
             self.box(METAL1, gx - STRIP_M1 // 2, head_bottom - 50, gx + STRIP_M1 // 2, ty + VIA_SIZE // 2 + 50)
             self.via1(gx, ty)
             hits.setdefault(net, []).append(("top", gx))
 
         # strips: contacts down the active, metal down to their track or the tap
-        count = (width - 240 + 180) // CONT_PITCH
+        # a 0.3 um finger takes one contact at the least enclosure
+        count = max(1, (width - 240 + 180) // CONT_PITCH)
         first = y0 + 120 + ((width - 240) - (count * CONT_PITCH - 180)) // 2
         for index, net in enumerate(island.strips):
             sx = island.strip_x(index)
@@ -184,7 +189,9 @@ class Drawing:
     def spine(self, net, x):
         spans = self.tracks.get(net, []) + self.taps.get(net, [])
         ys = [y for y, _, _ in spans]
-        self.box(METAL3, x - TRACK_W // 2, min(ys) - VIA_SIZE // 2 - 50, x + TRACK_W // 2, max(ys) + VIA_SIZE // 2 + 50)
+        # a spine on one track is drawn 0.6 um long, for the Metal3 minimum area
+        reach = VIA_SIZE // 2 + 50 if max(ys) > min(ys) else 300
+        self.box(METAL3, x - TRACK_W // 2, min(ys) - reach, x + TRACK_W // 2, max(ys) + reach)
         for y, xmin, xmax in self.tracks.get(net, []):
             self.box(METAL2, min(x, xmin) - 150, y - TRACK_W // 2, max(x, xmax) + 150, y + TRACK_W // 2)
             self.via2(x, y)
@@ -214,7 +221,11 @@ class Drawing:
 
     def place(self, plan, left, right, labelled):
         """Bands from the top down, then ties, wells, spines either side and labels."""
-        y = 0
+        self.stack(plan)
+        self.route(left, right, labelled)
+
+    def stack(self, plan, y=0):
+        """Bands from y down, with their ties and wells; returns the y below the last tie."""
         for islands, gap, top_nets, bottom_nets in plan:
             height = max(island.width for island in islands)
             top_extent = HEAD_GAP + CONT_SIZE + 70 + 450 + TRACK_PITCH * len(top_nets)
@@ -237,7 +248,10 @@ class Drawing:
                 if net in ("vdd", "vss"):
                     self.taps.setdefault(net, []).append((tap_y, x1, x2))
             y = tap_y - 600
+        return y
 
+    def route(self, left, right, labelled):
+        """Spines either side of everything drawn, local tracks and labels."""
         # spines outside the widest band, pairs mirrored
         edge = max(max(abs(x1), abs(x2)) for spans in self.tracks.values() for _, x1, x2 in spans)
         edge = max([edge] + [max(abs(x1), abs(x2)) for spans in self.taps.values() for _, x1, x2 in spans])
