@@ -15,7 +15,7 @@ GROUPS = ["reference"] + [str(bit) for bit in range(6)] + ["fixed", "centring"]
 
 @dataclass(frozen=True)
 class Device:
-    """One NMOS of the DAC. group is the section it belongs to, role is unit, cascode or switch."""
+    """One NMOS of the DAC, with its netlist section (group) and its role (unit, cascode or switch)."""
 
     name: str
     drain: str
@@ -30,7 +30,7 @@ class Device:
 
 
 def devices():
-    """Every NMOS of the DAC in netlist order; the layout draws from the same list."""
+    """Every NMOS of the DAC in netlist order, as layout/trim_dac.py draws them too."""
     found = []
 
     def add(name, drain, gate, source, width, length, fingers, note, group, role):

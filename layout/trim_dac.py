@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import METAL1, METAL2, TRACK_PITCH, TRACK_W, VIA_SIZE, Drawing, Island, um
+from draw import METAL2, STRIP, TRACK_PITCH, TRACK_W, Drawing, Island
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["vdd", "vss", "idac"] + [f"code{bit}" for bit in range(6)] + ["cal", "trim_p", "trim_n"]
@@ -15,11 +15,13 @@ INVERTER = "sg13g2_inv_1"
 INVERTER_WIDTH = 1440
 INVERTER_PINS = {"A": (465, 1685), "Y": (970, 1690)}
 INVERTER_RAILS = {"vss": 0, "vdd": 3780}
+INVERTER_WELL_TOP = 4170
+OUTPUT_DROP = 720
 
 # array of unit cells, columns -HALF_COLUMNS..HALF_COLUMNS inside the end dummies
 HALF_COLUMNS, HALF_ROWS = 6, 4
 BREAK = 300
-ROW_PITCH_GUESS = 6.5
+ROW_PITCH_GUESS = 6.5   # um, only to order the pair slots by distance
 GROUP_NETS = ["sr", "s5", "s4", "s3", "s2", "s1", "s0", "sf", "sc"]
 
 
@@ -45,6 +47,7 @@ def plan_array(devices):
     for device in devices:
         if device.role == "unit":
             groups.setdefault(device.group, []).append(device)
+    column_pitch = STRIP / 1000 + next(iter(groups.values()))[0].length
     queues = {group: list(units) for group, units in groups.items()}
 
     rows = range(-HALF_ROWS, HALF_ROWS + 1)
@@ -89,7 +92,7 @@ def plan_array(devices):
                 left = min(run[start], run[start + 1])
                 slots.append((row, left))
             run = []
-    slots.sort(key=lambda slot: ((slot[1] + 0.5) * 13.88) ** 2 + (slot[0] * ROW_PITCH_GUESS) ** 2)
+    slots.sort(key=lambda slot: ((slot[1] + 0.5) * column_pitch) ** 2 + (slot[0] * ROW_PITCH_GUESS) ** 2)
 
     # couples dealt out in proportion, so every group spreads from the centre outwards
     couples = {group: len(groups[group]) // 4 for group in groups}
@@ -112,8 +115,8 @@ def plan_array(devices):
     return cells
 
 
-def row_islands(row, cells, dummies):
-    """One row's diffusions, split where two facing strips are on different nets.
+def row_islands(row, cells, dummies, width, length):
+    """One row's diffusions of unit fingers, split where two facing strips are on different nets.
 
     Returns the islands and, for every gate, (island, index, name).
     """
@@ -122,7 +125,7 @@ def row_islands(row, cells, dummies):
     strips, fingers, names = None, [], []
 
     def close():
-        island = Island(f"row{row}_{len(islands)}", "n", 0.3, 13.5, fingers, strips, tap="vss")
+        island = Island(f"row{row}_{len(islands)}", "n", width, length, fingers, strips, tap="vss")
         islands.append(island)
         gates.extend((island, index, name) for index, name in enumerate(names))
 
@@ -171,7 +174,7 @@ def switch_pair(devices):
                   gates, strips, tap="vss")
 
 
-def band(islands, gap, top_first=()):
+def band(islands, gap):
     top, bottom = [], []
     for island in islands:
         for net in island.gates:
@@ -180,7 +183,7 @@ def band(islands, gap, top_first=()):
         for net in island.strips:
             if net != island.tap and net not in bottom:
                 bottom.append(net)
-    top.sort(key=lambda net: (net not in top_first, net))
+    top.sort()
     return islands, [gap] * (len(islands) - 1), top, bottom
 
 
@@ -193,15 +196,16 @@ def place_inverters(dac, inverters, y):
     cell.copy_tree(library.cell(INVERTER))
 
     count = len(inverters)
-    origin_y = y - TRACK_PITCH * count - 500 - 4170
+    origin_y = y - TRACK_PITCH * count - 500 - INVERTER_WELL_TOP
     left = -count * INVERTER_WIDTH // 2
     for index, (_, output, driven) in enumerate(inverters):
         x = left + index * INVERTER_WIDTH
         dac.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, origin_y)))
 
-        # input rises to a track that climbs with the column, output drops to one that rises
-        for pin, net, track_y in (("A", driven, y - TRACK_PITCH * (count - 1 - index)),
-                                  ("Y", output, origin_y - 720 - TRACK_PITCH * (count - 1 - index))):
+        # Tracks step up from left to right above and below the row, so that no stub
+        # crosses the track of another inverter on its way to the spines either side.
+        step = TRACK_PITCH * (count - 1 - index)
+        for pin, net, track_y in (("A", driven, y - step), ("Y", output, origin_y - OUTPUT_DROP - step)):
             px, py = INVERTER_PINS[pin]
             px, py = x + px, origin_y + py
             dac.via1(px, py)
@@ -224,9 +228,10 @@ def build():
 
     # unit array, one band a row, every row as tall as the tallest
     cells = plan_array(devices)
+    unit = next(device for device in devices if device.role == "unit")
     dummies, rows, gates = [], [], []
     for row in range(HALF_ROWS, -HALF_ROWS - 1, -1):
-        islands, row_gates = row_islands(row, cells, dummies)
+        islands, row_gates = row_islands(row, cells, dummies, unit.width, unit.length)
         rows.append(islands)
         gates += row_gates
     depth = max(len({net for island in islands for net in island.strips} - {"vss"}) for islands in rows)
