@@ -30,7 +30,7 @@ XMN2 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 * pair gates, so the replica tail works at the frontend tail's Vds over temperature.
 XMS upper ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one bias unit, 4.25 uA
 XRD upper lower vss rppd w=1u l=26u ; 29 mV across the replica gates, about 0.4 of 2nkT/q at tt
-XRC lower level vss rppd w=0.5u l=100u ; about 0.22 V, stands in for the threshold line below the followers
+XRC lower level vss rppd w=0.5u l=49.635u b=1 ; about 0.22 V, stands in for the threshold line below the followers, folded once to 100 um
 XML vss vss level level sg13_lv_pmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u ; half a follower at half its current, so the same Vsg
 
 * replica pair
@@ -48,11 +48,20 @@ XMYC difference side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.
 XMX difference difference vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; same as XMY, carries the difference, about 6.3 uA at tt
 XMR idac difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4/5 copy, about 5.8 uA into the DAC's 32-unit diode
 
-* wire estimates
-Cw_upper upper vss 3f
-Cw_lower lower vss 3f
-Cw_level level vss 2f
-Cw_replica_tail replica_tail vss 3f
-Cw_side side vss 3f
-Cw_difference difference vss 4f
+* dummies
+* Every matched row ends in dummy fingers on the same diffusion, gates on the rail. Where
+* the end strip is a signal net, the dummy has drain and source on that net and carries no
+* current, but it stays in the extracted netlist and is listed here.
+XDS upper vdd upper vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; end of the bias row, beside XMS
+XDY side vdd side vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; end of the mirror row, beside the odd XMY finger
+XDT1 replica_tail vss replica_tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ends of the NMOS bias row
+XDT2 replica_tail vss replica_tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XDA1 difference vss difference vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; replica row ends, drain and source on the end strip
+XDA2 difference vss difference vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA3 difference vss difference vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA4 side vss side vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA5 replica_tail vss replica_tail vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA6 replica_tail vss replica_tail vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA7 replica_tail vss replica_tail vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDA8 replica_tail vss replica_tail vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 .ends bias_mirror

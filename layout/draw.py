@@ -36,7 +36,7 @@ class Island:
         self.gates, self.strips = gates, strips
         self.well = well          # net of the NWell for PMOS
         self.tap = tap            # tap net joined by its strips
-        self.x = 0
+        self.x = self.y = 0
 
     @property
     def span(self):
@@ -106,7 +106,7 @@ class Drawing:
         total = sum(island.span for island in islands) + sum(gap[: len(islands) - 1])
         x = -total // 2
         for index, island in enumerate(islands):
-            island.x = x
+            island.x, island.y = x, y0
             x += island.span + (gap[index] if index < len(gap) else 0)
         height = max(island.width for island in islands)
 
