@@ -46,7 +46,7 @@ XMB side lower replica_tail vss sg13_lv_nmos w=50u l=1u ng=5 ad=11p as=11p pd=62
 XMY side side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; wide so the replica keeps 0.2 V of Vds at slow_cold
 XMYC difference side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; takes the low side's current out of the high side
 XMX difference difference vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; same as XMY, carries the difference, about 6.3 uA at tt
-XMR idac difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4/5 copy, about 5.8 uA into the DAC's 32-unit diode
+XMR idac difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4/5 copy, about 5.1 uA at tt into the DAC's 32-unit diode
 
 * dummies
 * Every matched row ends in dummy fingers on the same diffusion, gates on the rail. Where
