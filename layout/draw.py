@@ -20,6 +20,7 @@ TRACK_PITCH = 500
 VIA_SIZE = 190
 SPINE_PITCH = 500
 TAP_H = 300
+HEAD_PAD = 300       # poly pad under a gate contact on a gate shorter than this
 
 
 def um(value):
@@ -142,6 +143,8 @@ class Drawing:
             gx = island.gate_x(index)
             gl = island.length
             self.box(GATPOLY, gx - gl // 2, y0 - POLY_END, gx + gl // 2, head_bottom + CONT_SIZE + 70)
+            if gl < HEAD_PAD:
+                self.box(GATPOLY, gx - HEAD_PAD // 2, head_bottom - 70, gx + HEAD_PAD // 2, head_bottom + CONT_SIZE + 70)
             self.box(CONT, gx - 80, head_bottom, gx + 80, head_bottom + CONT_SIZE)
             ty = top[net]
             self.box(METAL1, gx - STRIP_M1 // 2, head_bottom - 50, gx + STRIP_M1 // 2, ty + VIA_SIZE // 2 + 50)
@@ -177,6 +180,19 @@ class Drawing:
             self.box(CONT, x, y - 80, x + CONT_SIZE, y + 80)
             x += 2 * CONT_PITCH
         self.box(METAL1, x1, y - 130, x2, y + 130)
+
+    def instance(self, library, name, x, y):
+        """A cell of a library GDS placed at x, y (its origin), read from the library at build time."""
+        cell = self.layout.cell(name)
+        if cell is None:
+            source = db.Layout()
+            source.read(library)
+            master = source.cell(name)
+            assert master is not None, (library, name)
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(master)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        return cell
 
     def nwell(self, x1, y1, x2, y2):
         self.box(NWELL, x1, y1, x2, y2)
