@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance (LU.b) and wide-metal spacing, measured on a drawn GDS."""
+"""Latch-up tie distance (LU.b), wide-metal spacing and n-well spacing (NW.b1), measured on drawn GDS files."""
 
 import math
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -18,10 +20,27 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
+TOPVIA2 = (133, 0)
+
+# metal stack from Metal1 up, each with the via above it
+STACK = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4),
+         (METAL5, TOPVIA1), (TOPMETAL1, TOPVIA2), (TOPMETAL2, None)]
+
+# label datatypes on each metal: drawing, pin and text
+LABEL_TYPES = (0, 2, 25)
 
 # LU.b reach from a substrate tie, um
 TIE_REACH = 20.0
+
+# NW.b1 space between n-wells of different nets, um
+NWELL_SPACE = 1.8
 
 # Wide-metal rules: width above, parallel run above, minimum space, in um
 METAL1_WIDE = (0.3, 1.0, 0.22)
@@ -228,24 +247,181 @@ def metal_spacing(layout, top):
     return figures
 
 
+def well_nets(layout, top):
+    """Merged n-well pieces, each with the names of its net and a key that is the same for one net."""
+    flat = layout.dup()
+    flat_top = flat.cell(top.name)
+    flat.flatten(flat_top.cell_index(), -1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
+
+    def layer(spec):
+        return l2n.make_layer(flat.layer(*spec), f"{spec[0]}_{spec[1]}")
+
+    # Well ties are N+ Activ in the well, off the gates. Device diffusion is left out,
+    # since a transistor's channel would join its source to its drain.
+    nwell = layer(NWELL)
+    activ, psd, nsd, poly, cont = (layer(spec) for spec in (ACTIV, PSD, NSD, GATPOLY, CONT))
+    ntap = (activ & nwell) - (psd - nsd) - poly
+    l2n.register(ntap, "ntap")
+    for shapes in (nwell, ntap, cont):
+        l2n.connect(shapes)
+    l2n.connect(nwell, ntap)
+    l2n.connect(ntap, cont)
+
+    below = cont
+    for metal_spec, via_spec in STACK:
+        metal = layer(metal_spec)
+        l2n.connect(metal)
+        l2n.connect(below, metal)
+        for datatype in LABEL_TYPES:
+            texts = l2n.make_text_layer(flat.layer(metal_spec[0], datatype), f"{metal_spec[0]}_{datatype}_text")
+            l2n.connect(metal, texts)
+        if via_spec:
+            below = layer(via_spec)
+            l2n.connect(below)
+            l2n.connect(metal, below)
+    l2n.extract_netlist()
+
+    # A layout with nothing to connect gives no circuit at all
+    wells = []
+    circuit = l2n.netlist().circuit_by_name(flat_top.name)
+    if circuit is None:
+        if not nwell.is_empty():
+            raise RulesError(f"no net was extracted from the n-wells of {top.name}")
+        return wells
+    for net in circuit.each_net():
+        pieces = l2n.shapes_of_net(net, nwell, True)
+        if pieces.is_empty():
+            continue
+        names = frozenset(name.strip().lower() for name in net.name.split(",") if name.strip()) if net.name else frozenset()
+        for polygon in pieces.merged().each():
+            wells.append((polygon, names, net.cluster_id))
+    return wells
+
+
+def same_net(first, second):
+    """Two wells are on one net when they share a net, or a label name across pieces the level above joins."""
+    _, names_a, cluster_a = first
+    _, names_b, cluster_b = second
+    return cluster_a == cluster_b or bool(names_a & names_b)
+
+
+def edges_of(polygon):
+    return [(edge.p1, edge.p2) for edge in polygon.each_edge()]
+
+
+def point_segment_squared(point, start, end):
+    dx, dy = end.x - start.x, end.y - start.y
+    px, py = point.x - start.x, point.y - start.y
+    length = dx * dx + dy * dy
+    if length == 0:
+        return px * px + py * py
+    t = max(0.0, min(1.0, (px * dx + py * dy) / length))
+    ex, ey = px - t * dx, py - t * dy
+    return ex * ex + ey * ey
+
+
+def polygon_distance(first, second):
+    """Smallest distance between two disjoint polygons, in database units."""
+    best = math.inf
+    edges_b = edges_of(second)
+    for a1, a2 in edges_of(first):
+        for b1, b2 in edges_b:
+            best = min(best,
+                       point_segment_squared(a1, b1, b2), point_segment_squared(a2, b1, b2),
+                       point_segment_squared(b1, a1, a2), point_segment_squared(b2, a1, a2))
+    return math.sqrt(best)
+
+
+def nwell_spacing(layout, top):
+    dbu = layout.dbu
+    wells = well_nets(layout, top)
+    limit = round(NWELL_SPACE / dbu)
+
+    violations = 0
+    closest = None
+    for index, first in enumerate(wells):
+        for second in wells[index + 1:]:
+            if same_net(first, second):
+                continue
+            distance = polygon_distance(first[0], second[0])
+            if distance < limit:
+                violations += 1
+            closest = distance if closest is None else min(closest, distance)
+
+    figures = {"nwell_spacing_violations": violations, "nwell_wells": len(wells)}
+    if closest is not None:
+        figures["nwell_spacing_worst_um"] = closest * dbu
+    return figures
+
+
+def block_figures(layout, top):
+    figures = {}
+    figures.update(latchup(layout, top))
+    figures.update(metal_spacing(layout, top))
+    figures.update(nwell_spacing(layout, top))
+    return figures
+
+
+# How the blocks' figures add up: counts sum, distances keep the worst
+WORST_HIGH = {"lub_worst_um", "metal_spacing_worst_shortfall_um"}
+WORST_LOW = {"nwell_spacing_worst_um"}
+
+
+def combine(blocks):
+    total = {}
+    for figures in blocks.values():
+        for name, value in figures.items():
+            if name not in total:
+                total[name] = value
+            elif name in WORST_HIGH:
+                total[name] = max(total[name], value)
+            elif name in WORST_LOW:
+                total[name] = min(total[name], value)
+            else:
+                total[name] += value
+    return total
+
+
+def block_name(path):
+    name = Path(path).stem.lower()
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise RulesError(f"{path}: block name {name!r} is not a figure name")
+    return name
+
+
+def show(name, value):
+    if isinstance(value, float):
+        print(f"{name} = {value:.4f}")
+    else:
+        print(f"{name} = {value}")
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: rules.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: rules.py LAYOUT.gds [LAYOUT.gds ...]", file=sys.stderr)
         return 2
+
+    # every block is read before anything is printed, so one bad file fails the whole run
+    blocks = {}
     try:
-        layout, top = load_top(argv[1])
+        loaded = {}
+        for path in argv[1:]:
+            name = block_name(path)
+            if name in loaded:
+                raise RulesError(f"block {name} given twice")
+            loaded[name] = load_top(path)
+        for name, (layout, top) in loaded.items():
+            blocks[name] = block_figures(layout, top)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
-    figures = {}
-    figures.update(latchup(layout, top))
-    figures.update(metal_spacing(layout, top))
-    for name, value in figures.items():
-        if isinstance(value, float):
-            print(f"{name} = {value:.4f}")
-        else:
-            print(f"{name} = {value}")
+    for name, value in combine(blocks).items():
+        show(name, value)
+    for block, figures in blocks.items():
+        for name, value in figures.items():
+            show(f"{block}_{name}", value)
     return 0
 
 

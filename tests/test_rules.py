@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -22,13 +23,15 @@ METALS = {"metal1": rules.METAL1, "metal2": rules.METAL2, "metal3": rules.METAL3
 TURNS = [0, 90, 180, 270]
 
 
-def draw(path, shapes, turn=0, extra_top=False):
+def draw(path, shapes, turn=0, extra_top=False, texts=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
     rotation = db.DCplxTrans(1.0, turn, False, 0.0, 0.0)
     for layer, box in shapes:
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box).transformed(rotation))
+    for layer, name, x, y in texts:
+        top.shapes(layout.layer(*layer)).insert(db.DText(name, db.DTrans(x, y)).transformed(rotation))
     if extra_top:
         other = layout.create_cell("other")
         other.shapes(layout.layer(*rules.METAL1)).insert(db.DBox(0, 0, 1, 1))
@@ -36,13 +39,13 @@ def draw(path, shapes, turn=0, extra_top=False):
     return path
 
 
-def run(path):
-    result = subprocess.run([sys.executable, str(RULES), str(path)], capture_output=True, text=True)
+def run(*paths):
+    result = subprocess.run([sys.executable, str(RULES), *map(str, paths)], capture_output=True, text=True)
     return result
 
 
-def figures(path):
-    result = run(path)
+def figures(*paths):
+    result = run(*paths)
     assert result.returncode == 0, result.stderr
     values = {}
     for line in result.stdout.splitlines():
@@ -231,6 +234,170 @@ def test_worst_of_two_spaces(tmp_path, left, right):
     assert values["metal_spacing_worst_shortfall_um"] == pytest.approx(0.07, abs=1e-4)
 
 
+# N-well spacing between different nets (NW.b1)
+
+METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+
+
+def well(x1, y1, x2, y2, tap=True, p_plus=False):
+    """A 3 um n-well piece with a contacted tie on Metal1 at its centre."""
+    shapes = [(NWELL, (x1, y1, x2, y2))]
+    if tap:
+        x, y = (x1 + x2) / 2, (y1 + y2) / 2
+        shapes += [(ACTIV, (x - 0.3, y - 0.3, x + 0.3, y + 0.3)),
+                   (CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)),
+                   (rules.METAL1, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))]
+        if p_plus:
+            shapes.append((PSD, (x - 0.5, y - 0.5, x + 0.5, y + 0.5)))
+    return shapes
+
+
+def label(name, box, layer=METAL1_TEXT):
+    return (layer, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def wells_in_row(spaces, names):
+    """3 um wells left to right, spaces[i] um between well i and i + 1, each tied and labelled."""
+    shapes, texts, x = [], [], 0.0
+    for index, name in enumerate(names):
+        box = (x, 0, x + 3, 3)
+        shapes += well(*box)
+        texts.append(label(name, box))
+        if index < len(spaces):
+            x += 3 + spaces[index]
+    return shapes, texts
+
+
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("space, count", [(1.79, 1), (1.81, 0)])
+def test_nwell_different_nets_at_limit(tmp_path, turn, space, count):
+    shapes, texts = wells_in_row([space], ["fp", "fn"])
+    values = figures(draw(tmp_path / "nw.gds", shapes, turn, texts=texts))
+    assert values["nwell_spacing_violations"] == count
+    assert values["nwell_spacing_worst_um"] == pytest.approx(space, abs=1e-3)
+    assert values["nwell_wells"] == 2
+
+
+@pytest.mark.parametrize("step, count", [(1.2, 1), (1.3, 0)])
+def test_nwell_distance_is_euclidean(tmp_path, step, count):
+    # corner to corner, step um across and step um up
+    first, second = (0, 0, 3, 3), (3 + step, 3 + step, 6 + step, 6 + step)
+    shapes = well(*first) + well(*second)
+    texts = [label("a", first), label("b", second)]
+    values = figures(draw(tmp_path / "diagonal.gds", shapes, texts=texts))
+    assert values["nwell_spacing_violations"] == count
+    assert values["nwell_spacing_worst_um"] == pytest.approx(step * math.sqrt(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("names", [("vdd", "vdd"), ("VDD", "vdd")])
+def test_nwell_same_label_not_counted(tmp_path, names):
+    shapes, texts = wells_in_row([1.0], names)
+    values = figures(draw(tmp_path / "same.gds", shapes, texts=texts))
+    assert values["nwell_spacing_violations"] == 0
+    assert values["nwell_wells"] == 2
+    assert "nwell_spacing_worst_um" not in values
+
+
+def test_nwell_joined_by_metal_not_counted(tmp_path):
+    # no labels, the two ties joined on Metal2 through Via1
+    shapes, _ = wells_in_row([1.0], ["a", "b"])
+    shapes += [(rules.VIA1, (1.405, 1.405, 1.595, 1.595)), (rules.VIA1, (5.405, 1.405, 5.595, 1.595)),
+               (rules.METAL2, (1.3, 1.3, 5.7, 1.7))]
+    values = figures(draw(tmp_path / "joined.gds", shapes))
+    assert values["nwell_spacing_violations"] == 0
+
+
+def test_nwell_label_on_upper_metal_names_the_net(tmp_path):
+    # one well named on Metal2 above its tie, the other on Metal1, both vdd
+    shapes, _ = wells_in_row([1.0], ["vdd", "vdd"])
+    shapes += [(rules.VIA1, (1.405, 1.405, 1.595, 1.595)), (rules.METAL2, (1.3, 1.3, 1.7, 1.7))]
+    texts = [(METAL2_TEXT, "vdd", 1.5, 1.5), (METAL1_TEXT, "vdd", 5.5, 1.5)]
+    values = figures(draw(tmp_path / "upper.gds", shapes, texts=texts))
+    assert values["nwell_spacing_violations"] == 0
+
+
+def test_nwell_untied_wells_are_apart(tmp_path):
+    shapes = well(0, 0, 3, 3, tap=False) + well(4, 0, 7, 3, tap=False)
+    values = figures(draw(tmp_path / "untied.gds", shapes))
+    assert values["nwell_spacing_violations"] == 1
+    assert values["nwell_spacing_worst_um"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_nwell_p_plus_in_well_is_no_tie(tmp_path):
+    # P+ Activ under vdd's label ties nothing, so the right well is not on vdd
+    shapes = well(0, 0, 3, 3) + well(4, 0, 7, 3, p_plus=True)
+    texts = [label("vdd", (0, 0, 3, 3)), label("vdd", (4, 0, 7, 3))]
+    values = figures(draw(tmp_path / "pplus.gds", shapes, texts=texts))
+    assert values["nwell_spacing_violations"] == 1
+
+
+@pytest.mark.parametrize("spaces", [(1.2, 2.5), (2.5, 1.2)])
+def test_nwell_worst_of_two_spaces(tmp_path, spaces):
+    shapes, texts = wells_in_row(spaces, ["a", "b", "c"])
+    values = figures(draw(tmp_path / "three.gds", shapes, texts=texts))
+    assert values["nwell_spacing_violations"] == 1
+    assert values["nwell_spacing_worst_um"] == pytest.approx(1.2, abs=1e-3)
+    assert values["nwell_wells"] == 3
+
+
+def frontend_gds(path, well_space=None):
+    """The frontend as layout/frontend.py draws it, or with its wells of different nets well_space um apart."""
+    import frontend
+
+    drawing, plan = frontend.build()
+    if well_space is not None:
+        # a well reaches 0.5 um past its islands on either side
+        for islands, gaps, _, _ in plan:
+            for index, (left, right) in enumerate(zip(islands, islands[1:])):
+                if left.well and right.well and left.well != right.well:
+                    gaps[index] = round(well_space * 1000) + 1000
+    drawing.place(plan, frontend.LEFT, frontend.RIGHT, frontend.PORTS + frontend.PROBED)
+    drawing.layout.write(str(path))
+    return path
+
+
+def test_frontend_follower_wells_clear(tmp_path):
+    values = figures(frontend_gds(tmp_path / "frontend.gds"))
+    assert values["nwell_spacing_violations"] == 0
+    assert values["nwell_spacing_worst_um"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_frontend_follower_wells_moved_together(tmp_path):
+    values = figures(frontend_gds(tmp_path / "frontend.gds", well_space=1.0))
+    assert values["nwell_spacing_violations"] >= 1
+    assert values["nwell_spacing_worst_um"] == pytest.approx(1.0, abs=1e-3)
+
+
+# Several blocks
+
+def block_one(path):
+    shapes, texts = wells_in_row([1.2], ["a", "b"])
+    return draw(path, shapes + tie(-25, -5, -15, 5) + n_plus(-15 + 11, -3, -15 + 12, 3), texts=texts)
+
+
+def block_two(path):
+    shapes, texts = wells_in_row([1.5, 1.0], ["a", "b", "c"])
+    return draw(path, shapes + tie(-45, -5, -35, 5) + n_plus(-35 + 24, -3, -35 + 25, 3), texts=texts)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_blocks_add_up(tmp_path, order):
+    paths = [block_one(tmp_path / "one.gds"), block_two(tmp_path / "two.gds")]
+    values = figures(*[paths[index] for index in order])
+    assert values["one_nwell_spacing_violations"] == 1
+    assert values["one_nwell_spacing_worst_um"] == pytest.approx(1.2, abs=1e-3)
+    assert values["two_nwell_spacing_violations"] == 2
+    assert values["two_nwell_spacing_worst_um"] == pytest.approx(1.0, abs=1e-3)
+    assert values["nwell_spacing_violations"] == 3
+    assert values["nwell_spacing_worst_um"] == pytest.approx(1.0, abs=1e-3)
+    assert values["nwell_wells"] == 5
+    assert values["one_lub_worst_um"] == pytest.approx(12.0, abs=0.003)
+    assert values["two_lub_worst_um"] == pytest.approx(25.0, abs=0.003)
+    assert values["lub_worst_um"] == pytest.approx(25.0, abs=0.003)
+    assert values["lub_violations"] == 1
+    assert values["lub_n_plus_areas"] == 2
+
+
 # Inputs that must fail
 
 def test_missing_gds_fails(tmp_path):
@@ -254,6 +421,33 @@ def test_truncated_gds_fails(tmp_path):
     result = run(cut)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_second_gds_missing_fails(tmp_path):
+    result = run(block_one(tmp_path / "one.gds"), tmp_path / "absent.gds")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+def test_second_gds_garbled_fails(tmp_path):
+    result = run(block_one(tmp_path / "one.gds"), CASES / "garbled_frontend.gds")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert not re.search(r"^[a-z0-9_]+ = ", result.stdout, re.M)
+
+
+def test_block_given_twice_fails(tmp_path):
+    path = block_one(tmp_path / "one.gds")
+    result = run(path, path)
+    assert result.returncode != 0
+    assert "twice" in result.stderr
+
+
+def test_no_gds_fails():
+    result = run()
+    assert result.returncode != 0
+    assert "usage" in result.stderr
 
 
 def test_two_top_cells_fail(tmp_path):
@@ -281,6 +475,10 @@ def test_layers_match_kit():
             kit[name.group(1)] = (int(source.group(1)), int(source.group(2)))
     ours = {"Activ": ACTIV, "GatPoly": GATPOLY, "Cont": CONT, "nSD": NSD, "pSD": PSD, "NWell": NWELL,
             "Metal1": rules.METAL1, "Metal2": rules.METAL2, "Metal3": rules.METAL3,
-            "Metal4": rules.METAL4, "Metal5": rules.METAL5, "TopMetal2": rules.TOPMETAL2}
+            "Metal4": rules.METAL4, "Metal5": rules.METAL5, "TopMetal1": rules.TOPMETAL1,
+            "TopMetal2": rules.TOPMETAL2, "Via1": rules.VIA1, "Via2": rules.VIA2, "Via3": rules.VIA3,
+            "Via4": rules.VIA4, "TopVia1": rules.TOPVIA1, "TopVia2": rules.TOPVIA2}
     for name, layer in ours.items():
         assert kit[f"{name}.drawing"] == layer, name
+    for datatype in rules.LABEL_TYPES[1:]:
+        assert kit["Metal1.pin" if datatype == 2 else "Metal1.text"] == (rules.METAL1[0], datatype)
