@@ -7,10 +7,19 @@ XM9B fp vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.
 XM10A fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XM10B fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
+* Dummy end fingers of the drawn rows, off, with both strips on the end strip's net.
+* They keep every matched finger away from a diffusion end. LVS keeps those whose gate
+* is apart from their strips, so they are listed here. The dummies at the fp ends of M7
+* and at both ends of M8 have every terminal on their well's net and are dropped.
+XMD9A fp vdd fp vdd sg13_lv_pmos w=5u l=4u ng=1 ad=0 as=1.9p pd=0 ps=10.76u ; M9's end fingers, outer strip only
+XMD9B fp vdd fp vdd sg13_lv_pmos w=5u l=4u ng=1 ad=0 as=1.9p pd=0 ps=10.76u ; same
+
 * source followers, bulk on source in their own wells
 * 100 um2 for matching. W/L of 100 puts them in weak inversion (Vsg 0.43 V at slow_cold).
 XM7 vss inp fp fp sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 XM8 vss inn fn fn sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+XMD7A vss fp vss fp sg13_lv_pmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; dummy at the vss end of each M7 half, as a finger
+XMD7B vss fp vss fp sg13_lv_pmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; same
 
 * tail, four bias units (34 uA)
 XM1A tail vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -22,6 +31,8 @@ XM1D tail vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 * 100 um2 for matching. W/L of 100 gives gm/Id near 27 at 17 uA, which sets the trim step.
 XM2 trim_p fp tail vss sg13_lv_nmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 XM3 trim_n fn tail vss sg13_lv_nmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+XMD2A trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; dummy at each end of the pair row, as a finger
+XMD2B trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; same
 
 * mirror masters
 * W/L of 80 holds Vsg at 0.485 V at slow_cold with 22 uA, which leaves the pair 0.17 V of Vds.
@@ -48,6 +59,8 @@ XM16 gain vcp mid12 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.7
 * Drawn as two 4 um fingers each, same W and L, so the pair can be laid out common-centroid.
 XM14 mid14 mir vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
 XM13 mid13 mir vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=3.04p as=1.52p pd=17.52u ps=8.76u
+XMD13A mid13 vss mid13 vss sg13_lv_nmos w=4u l=4u ng=1 ad=0 as=1.52p pd=0 ps=8.76u ; dummy at each end of the mirror row, as a finger
+XMD13B mid13 vss mid13 vss sg13_lv_nmos w=4u l=4u ng=1 ad=0 as=1.52p pd=0 ps=8.76u ; same
 
 * NMOS cascodes
 * M13 needs its Vdsat plus about 30 mV, since below that its output resistance collapses

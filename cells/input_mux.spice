@@ -16,8 +16,8 @@ XN3 thr vdd inn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XP3 thr vss inn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as XP1
 
 * Dummy end fingers at both ends of every switch's diffusion, so the three gates see the
-* same diffusion ends. Gates are off on the rail, and both strips sit on
-* the end strip's net, so no current flows. LVS keeps them, since only the gate is apart.
+* same diffusion ends. Their gates are off on a rail and both strips sit on the end
+* strip's net, so no current flows. LVS keeps them, since the gate is apart.
 XDP1S sense vdd sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0 as=0.38p pd=0 ps=2.76u ; switch finger, outer strip only
 XDP1D inp vdd inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0 as=0.38p pd=0 ps=2.76u ; same
 XDN1S sense vss sense vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0 as=0.38p pd=0 ps=2.76u ; same

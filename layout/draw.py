@@ -66,6 +66,15 @@ def with_dummies(gates, strips, net):
     return [net] + gates + [net], [net] + strips + [net]
 
 
+def end_dummies(gates, strips, off):
+    """Dummy fingers at both ends with their gates on off, each outer strip on its end strip's net.
+
+    Unless the end strips are on off too, the dummies are not shorted and LVS keeps them,
+    so the schematic must list them.
+    """
+    return [off] + gates + [off], [strips[0]] + strips + [strips[-1]]
+
+
 def dummy(kind, width, length, net):
     """A dummy finger on its own diffusion, every terminal on net, so LVS drops it."""
     return Island("dummy", kind, width, length, [net], [net, net], well=net if kind == "p" else None, tap=net)

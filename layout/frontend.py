@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import Drawing, Island, dummy, interleave, with_dummies
+from draw import Drawing, Island, end_dummies, interleave, with_dummies
 
 PORTS = ["vdd", "vss", "inp", "inn", "vbp", "vbn", "trim_p", "trim_n", "gain"]
 PROBED = ["fp", "fn", "tail", "mir"]
@@ -19,27 +19,34 @@ def build():
     m15 = Island("M15", "p", 8, 0.5, ["vcp", "vcp"], ["mid11", "mir", "mid11"], well="vdd", tap="vdd")
     m16 = Island("M16", "p", 8, 0.5, ["vcp", "vcp"], ["mid12", "gain", "mid12"], well="vdd", tap="vdd")
 
+    # Matched rows end in dummy fingers on their own diffusion, so that no device of a
+    # pair owns a diffusion end. Those not shorted on every terminal are in the schematic.
+
     # band 2: current sources M9 (fp) and M10 (fn) interdigitated, bias M19, M21
-    sources = Island("sources", "p", 5, 4, ["vbp"] * 4, ["fp", "vdd", "fn", "vdd", "fp"], well="vdd", tap="vdd")
+    gates, strips = end_dummies(["vbp"] * 4, ["fp", "vdd", "fn", "vdd", "fp"], "vdd")
+    sources = Island("sources", "p", 5, 4, gates, strips, well="vdd", tap="vdd")
     m19 = Island("M19", "p", 1, 1.5, ["vcp"], ["vdd", "vcp"], well="vdd", tap="vdd")
     m21 = Island("M21", "p", 5, 4, ["vbp"], ["vdd", "vcn"], well="vdd", tap="vdd")
 
     # band 3: followers, M7 halves in the outer wells and M8 in the middle one
-    gates, strips = ["inp"] * 5, ["fp", "vss", "fp", "vss", "fp", "vss"]
+    gates, strips = end_dummies(["inp"] * 5, ["fp", "vss", "fp", "vss", "fp", "vss"], "fp")
     m7_left = Island("M7a", "p", 10, 1, gates, strips, well="fp", tap="fp")
     m7_right = Island("M7b", "p", 10, 1, gates[::-1], strips[::-1], well="fp", tap="fp")
-    m8 = Island("M8", "p", 10, 1, ["inn"] * 10, ["fn", "vss"] * 5 + ["fn"], well="fn", tap="fn")
+    gates, strips = end_dummies(["inn"] * 10, ["fn", "vss"] * 5 + ["fn"], "fn")
+    m8 = Island("M8", "p", 10, 1, gates, strips, well="fn", tap="fn")
 
     # band 4: input pair M2 (a) and M3 (b), abba by finger around the shared tail
     gates = ["fp" if i % 4 in (0, 3) else "fn" for i in range(20)]
     strips = ["tail" if i % 2 else ("trim_p" if i % 4 == 0 else "trim_n") for i in range(21)]
+    gates, strips = end_dummies(gates, strips, "vss")
     pair = Island("pair", "n", 10, 1, gates, strips, tap="vss")
 
     # band 5: tail M1A-D, M20, mirror M13 (a) and M14 (b) split in 4 um fingers, abba
     gates, strips = with_dummies(["vbn"] * 4, ["vss", "tail", "vss", "tail", "vss"], "vss")
     tail = Island("tail", "n", 4, 2, gates, strips, tap="vss")
     m20 = Island("M20", "n", 2, 2, ["vbn"], ["vss", "vcp"], tap="vss")
-    mirror = Island("mirror", "n", 4, 4, ["mir"] * 4, ["mid13", "vss", "mid14", "vss", "mid13"], tap="vss")
+    gates, strips = end_dummies(["mir"] * 4, ["mid13", "vss", "mid14", "vss", "mid13"], "vss")
+    mirror = Island("mirror", "n", 4, 4, gates, strips, tap="vss")
 
     # band 6: NMOS cascodes, the vcn self-cascode M25 over M22 and the bypass capacitors
     m23 = Island("M23", "p", 10, 10, ["vcp"], ["vdd", "vdd"], well="vdd", tap="vdd")
@@ -50,18 +57,13 @@ def build():
     m22 = Island("M22", "n", 1.5, 10, ["vcn"], ["mid22", "vss"], tap="vss")
 
     near, apart, well_apart, well_gap = 300, 1000, 1500, 3000
-    fp_dummy, fn_dummy = (lambda: dummy("p", 10, 1, "fp")), (lambda: dummy("p", 10, 1, "fn"))
     plan = [
         ([m15, masters, m16], [apart] * 2, ["trim_p", "trim_n", "vdd", "vcp"],
          ["trim_p", "trim_n", "mid11", "mid12", "mir", "gain"]),
-        ([m19, dummy("p", 5, 4, "vdd"), sources, dummy("p", 5, 4, "vdd"), m21],
-         [apart, near, near, apart], ["vbp", "vdd", "vcp"], ["fp", "fn", "vcn", "vcp"]),
-        ([fp_dummy(), m7_left, fp_dummy(), fn_dummy(), m8, fn_dummy(), fp_dummy(), m7_right, fp_dummy()],
-         [near, near, well_gap, near, near, well_gap, near, near], ["inp", "inn", "fp", "fn"], ["vss", "fp", "fn"]),
-        ([dummy("n", 10, 1, "vss"), pair, dummy("n", 10, 1, "vss")],
-         [near, near], ["fp", "fn", "vss"], ["tail", "trim_p", "trim_n"]),
-        ([tail, m20, dummy("n", 4, 4, "vss"), mirror, dummy("n", 4, 4, "vss")],
-         [apart, apart, near, near], ["vbn", "vss", "mir"], ["tail", "vcp", "mid13", "mid14"]),
+        ([m19, sources, m21], [apart] * 2, ["vbp", "vdd", "vcp"], ["fp", "fn", "vcn", "vcp"]),
+        ([m7_left, m8, m7_right], [well_gap] * 2, ["inp", "inn", "fp", "fn"], ["vss", "fp", "fn"]),
+        ([pair], [], ["fp", "fn", "vss"], ["tail", "trim_p", "trim_n"]),
+        ([tail, m20, mirror], [apart] * 2, ["vbn", "vss", "mir"], ["tail", "vcp", "mid13", "mid14"]),
         ([m24, m17, m25, m22, m18, m23], [apart, apart, near, apart, well_apart], ["vcn", "vcp"],
          ["mid14", "mir", "mid13", "gain", "vcn", "mid22"]),
     ]
