@@ -61,8 +61,8 @@ RIGHT = ["inp", "inn", "cal_b", "vdd"]
 def main(path):
     mux, plan = build()
 
-    # The inverter goes in first, so the spines reach its pins. Its substrate tie
-    # sits 0.6 um above the highest gate track of the first band.
+    # The inverter goes in first, so that the spines reach its pins. Its vss rail
+    # sits 0.6 um above the top of the first band.
     place_inverter(mux, 600)
     mux.place(plan, LEFT, RIGHT, PORTS + PROBED)
     mux.layout.write(path)
