@@ -16,6 +16,7 @@ Vsense sense_src 0 DC {vsense} PWL(0 {vstart} 20n {vstart} 21n {vend})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set root = $ROOT
 op
 let line = v(thr)
 set vt = $&line

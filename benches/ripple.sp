@@ -11,6 +11,7 @@ Vsense sense_src 0 {vsense}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set root = $ROOT
 op
 let line = v(thr)
 set vt = $&line

@@ -10,6 +10,10 @@ Vsense sense_src 0 {vsense}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set root = $ROOT
+
+* Plain Newton never converges from the initial guess here, so go straight to gmin stepping
+option noopiter
 op
 let line = v(thr)
 set vt = $&line
@@ -18,7 +22,8 @@ set vt = $&line
 source $ROOT/benches/common/calibrate.ngs
 echo "code = $code"
 
-* trip point in normal mode
+* trip point in normal mode, within a step of the line
+set guess = $vt
 source $ROOT/benches/common/trip.ngs
 wrdata trip_cal.dat v(sense) v(out) v(vdd) v(thr)
 
@@ -30,19 +35,19 @@ foreach level low high
   else
     let shifted = $vt + 0.03
   end
-  set shifted = $&shifted
-  alterparam vthr_line = $shifted
-  alterparam vsense = $shifted
-  reset
+  alter vthr dc = $&shifted
+  alter vsense dc = $&shifted
   op
   wrdata headroom_{$level}.dat v(vdd) v(xdut.xfront.fp) v(xdut.xfront.fn) v(xdut.xfront.tail) v(xdut.trim_p) v(xdut.trim_n)
 end
-alterparam vthr_line = $vt
-alterparam vsense = $vt
+alter vthr dc = $vt
+alter vsense dc = $vt
 
 * range at codes 0 and 63, and the offset before trim at code 32
+unset guess
 foreach ends 0 32 63
-  alterparam code = $ends
+  set code = $ends
+  source $ROOT/benches/common/code.ngs
   source $ROOT/benches/common/trip.ngs
   wrdata trip_code{$ends}.dat v(sense) v(out) v(vdd) v(thr)
 end
@@ -56,6 +61,7 @@ foreach calibrated cold hot
     set celsius = 105
   end
   source $ROOT/benches/common/calibrate.ngs
+  set guess = $vt
   foreach measured cold hot
     strcmp same $measured "cold"
     if $same = 0
@@ -65,6 +71,7 @@ foreach calibrated cold hot
     end
     source $ROOT/benches/common/trip.ngs
     wrdata drift_{$calibrated}_{$measured}.dat v(sense) v(out) v(vdd) v(thr)
+    set guess = $trip
   end
 end
 .endc

@@ -149,6 +149,44 @@ def dac_currents(folder):
     return groups, fixed, centring
 
 
+# DAC unit gm/Id, from the reference line's move under a little extra current
+
+def unit_deck(setting, master, extra):
+    return (preamble(setting, "trim_dac reference line with a little extra current")
+            + "Vdd vdd 0 {vsup}\n"
+            "Ibias ibias 0 17u\n"
+            "Xbias vdd 0 ibias vbn idac bias_mirror\n"
+            "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
+            "Iextra vdd idac 0\n"
+            f"Vtp trim_p 0 {master:.9g}\n"
+            f"Vtn trim_n 0 {master:.9g}\n"
+            + code_sources()
+            + CONTROL_START
+            + "op\nlet line = v(idac)\nset line_before = $&line\n"
+            f"alter iextra dc = {extra:.9g}\n"
+            "op\nlet line = v(idac)\n"
+            'echo "line_before line_after" > unit.dat\n'
+            'echo "$line_before $&line" >> unit.dat\n'
+            + CONTROL_END)
+
+
+def unit_gm_over_id(setting, folder, master, groups, fixed, share=0.02):
+    """gm/Id of the DAC's units, from ln(1 + dI/I) over the move of their common gate.
+
+    The reference diode holds 32 of the 64 units that the groups and the fixed unit hold,
+    so its current is half of theirs. The bias mirror's output takes a little of the
+    extra current, which reads gm/Id a fraction of a percent high.
+    """
+    reference = 0.5 * (sum(groups) + fixed)
+    folder = Path(folder)
+    run_deck(folder, "unit", unit_deck(setting, master, share * reference))
+    table = measure.read_table(folder / "unit.dat", least_rows=1)
+    move = measure.column(table, "line_after")[0] - measure.column(table, "line_before")[0]
+    if not move > 0:
+        raise ModelError(f"{folder}: the reference line moved {move:g} V under extra current")
+    return float(np.log1p(share) / move)
+
+
 # frontend with equal loads: systematic offset and the masters' level
 
 FRONTEND_BENCH = """Vdd vdd 0 {vsup}
@@ -286,9 +324,12 @@ def kit_cell(name, pdk_root=None):
 
 
 def channel_deck(setting, drivers, codes=range(CODES)):
-    loop = "".join(f"alterparam code = {code}\n"
+    """Every code by alter, no reset, each sweep started where the last two trips point."""
+    loop = "".join(f"set code = {code}\n"
+                   f"source {ROOT}/benches/common/code.ngs\n"
                    f"source {ROOT}/benches/common/trip.ngs\n"
-                   f"wrdata channel_code{code}.dat v(sense) v(out) v(vdd) v(thr)\n" for code in codes)
+                   f"wrdata channel_code{code}.dat v(sense) v(out) v(vdd) v(thr)\n"
+                   + PREDICTION for code in codes)
     return (preamble(setting, "megsense-autotrim channel, trip point at every code in normal mode", levels=False)
             + drivers
             + f".include {ROOT}/cells/autotrim.spice\n"
@@ -296,10 +337,24 @@ def channel_deck(setting, drivers, codes=range(CODES)):
             "Vsense sense_src 0 {vsense}\n"
             f".include {ROOT}/benches/common/channel_dc.spice\n"
             + CONTROL_START
-            + "op\nlet line = v(thr)\nset vt = $&line\n"
-            "alterparam calmode = 0\n"
+            + "* Plain Newton never converges from the initial guess here, so go straight to gmin stepping\n"
+            "option noopiter\n"
+            "op\nlet line = v(thr)\nset vt = $&line\n"
+            "set calmode = 0\n"
             + loop
             + CONTROL_END)
+
+
+# The next code's trip lies one step on, so the sweep starts at the last trip plus the last
+# step. Where the guess misses by over 2 mV, trip.ngs falls back to its full sweep.
+PREDICTION = """if $?previous
+  let predicted = 2 * $trip - $previous
+  set guess = $&predicted
+else
+  set guess = $trip
+end
+set previous = $trip
+"""
 
 
 def channel_trips(folder, codes=range(CODES)):

@@ -1,0 +1,87 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests"))
+import gradient  # noqa: E402
+from autotrim_model import ModelError  # noqa: E402
+from test_model import tanh_parameters  # noqa: E402
+
+
+def row_placement(msb_x=0.0):
+    """Reference units and the small groups at x = 0, the MSB group at msb_x, two dummies."""
+    units = [(f"R{index}", 0.0, float(index)) for index in range(1, 33)]
+    for bit in range(5):
+        units += [(f"U{bit}_{index}", 0.0, 100.0 + index) for index in range(1, (1 << bit) + 1)]
+    units += [(f"U5_{index}", msb_x, float(index)) for index in range(1, 33)]
+    return units + [("UF", 0.0, 0.0), ("UC", 0.0, 0.0), ("dummy1", 500.0, 0.0), ("dummy2", -500.0, 0.0)]
+
+
+def test_roles():
+    assert gradient.role("U5_12") == 5
+    assert gradient.role("R7") == "reference"
+    assert gradient.role("UF") == "fixed"
+    assert gradient.role("UC") == "centring"
+    assert gradient.role("dummy3") is None
+
+
+def test_shifts_are_against_the_reference_and_ignore_dummies():
+    shifts = gradient.unit_shifts(row_placement(msb_x=10.0), 1e-4, "x")
+    assert shifts["U5_1"] == pytest.approx(1e-3)
+    assert shifts["R1"] == pytest.approx(0.0)
+    assert "dummy1" not in shifts
+    assert gradient.unit_shifts(row_placement(msb_x=-10.0), 1e-4, "x")["U5_1"] == pytest.approx(-1e-3)
+
+
+def test_msb_shift_moves_the_middle_step():
+    # A 1 mV higher threshold at gm/Id 10 takes 1% from the MSB group, which the
+    # middle step loses twice over against a two-unit step: about 32 x 1% of a step.
+    change = gradient.gradient_dnl(tanh_parameters(), row_placement(msb_x=10.0), 1e-4, "x", 10.0)
+    assert change == pytest.approx(-0.315, rel=0.05)
+    raised = gradient.gradient_dnl(tanh_parameters(), row_placement(msb_x=-10.0), 1e-4, "x", 10.0)
+    assert raised == pytest.approx(0.315, rel=0.05)
+
+
+def test_no_gradient_along_the_other_axis():
+    assert gradient.gradient_dnl(tanh_parameters(), row_placement(msb_x=10.0), 1e-4, "y", 10.0) != 0
+    flat = [(name, x, 0.0) for name, x, _ in row_placement(msb_x=10.0)]
+    assert gradient.gradient_dnl(tanh_parameters(), flat, 1e-4, "y", 10.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_group_by_group_keeps_sites_and_counts():
+    placement = row_placement(msb_x=10.0)
+    rearranged = gradient.group_by_group(placement)
+    assert sorted((x, y) for _, x, y in rearranged) == sorted((x, y) for _, x, y in placement)
+    gradient.check_placement(rearranged)
+
+
+def test_placement_with_a_unit_missing_fails():
+    with pytest.raises(ModelError):
+        gradient.unit_shifts(row_placement()[1:], 1e-4, "x")
+
+
+def test_garbled_axis_fails():
+    with pytest.raises(KeyError):
+        gradient.unit_shifts(row_placement(), 1e-4, "z")
+
+
+def test_replica_offset_sign_and_size():
+    fingers = [("XMA", 0.0, 0.0), ("XMA", 10.0, 0.0), ("XMB", 5.0, 0.0), ("XMB", 15.0, 0.0), ("dummy", 20.0, 0.0)]
+    assert gradient.replica_offset(fingers, 1e-3, "x") == pytest.approx(-5e-3)
+    swapped = [("XMB" if name == "XMA" else "XMA" if name == "XMB" else name, x, y) for name, x, y in fingers]
+    assert gradient.replica_offset(swapped, 1e-3, "x") == pytest.approx(5e-3)
+    assert gradient.replica_offset(fingers, 1e-3, "y") == pytest.approx(0.0)
+
+
+def test_side_by_side_splits_the_sites():
+    fingers = [("XMA", 0.0, 0.0), ("XMB", 10.0, 0.0), ("XMB", 20.0, 0.0), ("XMA", 30.0, 0.0)]
+    assert gradient.replica_offset(fingers, 1e-3, "x") == pytest.approx(0.0)
+    assert gradient.replica_offset(gradient.side_by_side(fingers), 1e-3, "x") == pytest.approx(-20e-3)
+
+
+def test_replica_without_one_device_fails():
+    with pytest.raises(ModelError):
+        gradient.replica_offset([("XMA", 0.0, 0.0)], 1e-3, "x")
