@@ -9,6 +9,8 @@ CONFIG := signoff/autotrim.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
+BLOCK_LAYOUTS := build/layout/trim_dac.gds build/layout/bias_mirror.gds build/layout/input_mux.gds
+STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 LAYOUT_PLOT := doc/plots/frontend_layout.png
 
 MODEL_CORNERS := tt slow_cold fast_hot
@@ -18,7 +20,7 @@ MODEL_RECORDS := build/model/records
 .PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean \
 	model-curves model-residual model-drift model-linearity plots plots-transistors plots-model
 
-all: cosim $(SPICEINIT) $(LAYOUT) model-curves
+all: cosim $(SPICEINIT) $(LAYOUT) $(BLOCK_LAYOUTS) model-curves
 
 # ngspice start-up file for decks run outside signoff
 # It loads the kit's compiled PSP models, which signoff loads for its own runs.
@@ -50,12 +52,26 @@ cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
 		| tee $(COSIM_DIR)/cosim_smoke.figures
 	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 4
 
-# Drawn frontend, written by its klayout.db script
-layout: $(LAYOUT)
+# Drawn analog blocks, each written by its klayout.db script
+layout: $(LAYOUT) $(BLOCK_LAYOUTS)
 
 $(LAYOUT): layout/frontend.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/frontend.py $@
+
+# The DAC's array follows the generator's device list, so a change there redraws it.
+build/layout/trim_dac.gds: layout/trim_dac.py cells/trim_dac.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/trim_dac.py $@
+
+build/layout/bias_mirror.gds: layout/bias_mirror.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/bias_mirror.py $@
+
+# The kit's inverter is placed from its library GDS, never copied.
+build/layout/input_mux.gds: layout/input_mux.py layout/draw.py $(STDCELL_GDS)
+	mkdir -p $(dir $@)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/input_mux.py $@
 
 # Picture of the drawn frontend for the documents
 layout-plot: $(LAYOUT) layout/plot.py

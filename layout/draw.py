@@ -142,7 +142,6 @@ class Drawing:
         x1, x2 = island.x, island.x + island.span
         pmos = island.kind == "p"
 
-        island.y = y0
         self.box(ACTIV, x1, y0, x2, y0 + width)
         if pmos:
             self.box(PSD, x1 - 180, y0 - 300, x2 + 180, y0 + width + 500)
@@ -156,9 +155,6 @@ class Drawing:
             if gl < HEAD_PAD:
                 self.box(GATPOLY, gx - HEAD_PAD // 2, head_bottom - 70, gx + HEAD_PAD // 2, head_bottom + CONT_SIZE + 70)
             self.box(CONT, gx - 80, head_bottom, gx + 80, head_bottom + CONT_SIZE)
-            if gl < CONT_SIZE + 140:
-                # a gate narrower than its contact gets a poly pad around it
-                self.box(GATPOLY, gx - 150, head_bottom - 70, gx + 150, head_bottom + CONT_SIZE + 70)
             ty = top[net]
             self.box(METAL1, gx - STRIP_M1 // 2, head_bottom - 50, gx + STRIP_M1 // 2, ty + VIA_SIZE // 2 + 50)
             self.via1(gx, ty)
