@@ -55,21 +55,26 @@ Rtrim trim_src trim 1
 XCU trim ref su 0 sg13_lv_nmos w=260u l=1u ng=65 ad=49.4p as=50.6p pd=284.7u ps=293.3u
 XU su ref 0 0 sg13_lv_nmos w=19.5u l=13.5u ng=65 ad=6.63p as=6.63p pd=83.2u ps=83.2u
 
+* the drawn DAC's wiring on idac, 0.79 pF in its extraction
+Cdac_wiring ref 0 0.79p
+
 * frontend bias gates: tail units and M20 on vbn, current sources and M21 on ibias
 XFN vdd vbn 0 0 sg13_lv_nmos w=18u l=2u ng=5 ad=5.4p as=5.4p pd=30u ps=30u
 XFP 0 ibias vdd vdd sg13_lv_pmos w=25u l=4u ng=5 ad=7.5p as=7.5p pd=40u ps=40u
 
-* The figure is the last time the current leaves 1% of its final value, counted from the
-* ramp's end at 0.5 us. The run goes on to 8 us so that the final value is a settled one.
+* The figure is the last time the units' current leaves 1% of its final value, counted
+* from the ramp's end at 0.5 us. It is read in the sinks, not in idac, because the mirror's
+* output settles long before the line's gate load has charged. The run goes on to 8 us so
+* that the final value is a settled one.
 .control
 set num_threads=1
 tran 2n 8u
-let iref = i(vidac)
+let iref = i(vtrim)
 let final = iref[length(iref) - 1]
 let error = abs(iref / final - 1)
 meas tran last_out when error=0.01 cross=last
 let settle_ns = (last_out - 0.5u) * 1e9
-let idac_ua = final * 1e6
+let idac_ua = i(vidac)[length(iref) - 1] * 1e6
 print settle_ns
 print idac_ua
 .endc

@@ -1,4 +1,4 @@
-megsense-autotrim delay bench: each edge its own step, 10 mV overdrive into 50 fF
+megsense-autotrim delay bench: each edge its own step, from 30 mV and from the input range's far end, 10 mV overdrive into 50 fF
 .include $ROOT/cells/autotrim.spice
 
 * overdrive past the trip point, 10 mV for sign-off
@@ -55,5 +55,25 @@ alterparam vend = $&level
 reset
 tran 20p $stop
 wrdata delay_fall.dat v(sense) v(out) v(vdd)
+
+* the input range's far ends, 0.2 V below and 0.3 V above, where more than 30 mV away
+let gap = $trip - 0.2
+if gap > 0.03
+  alterparam vstart = 0.2
+  let level = $trip + $overdrive
+  alterparam vend = $&level
+  reset
+  tran 20p $stop
+  wrdata delay_rise_far.dat v(sense) v(out) v(vdd)
+end
+let gap = 0.3 - $trip
+if gap > 0.03
+  alterparam vstart = 0.3
+  let level = $trip - $overdrive
+  alterparam vend = $&level
+  reset
+  tran 20p $stop
+  wrdata delay_fall_far.dat v(sense) v(out) v(vdd)
+end
 .endc
 .end

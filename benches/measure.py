@@ -127,10 +127,25 @@ def headroom_figures(table):
             ("pair_vds_mv", 1e3 * (min(node["trim_p"], node["trim_n"]) - tail))]
 
 
+INPUT_RANGE = (0.2, 0.3)
+FAR_END_MARGIN = 0.03
+
+
 def delay_figures(folder):
+    """Each edge from 30 mV past the trip point, and again from the input range's far end
+    wherever that lies more than 30 mV beyond it."""
     folder = Path(folder)
-    return [("rise_ns", 1e9 * propagation_delay(read_table(folder / "delay_rise.dat"), rising=True)),
-            ("fall_ns", 1e9 * propagation_delay(read_table(folder / "delay_fall.dat"), rising=False))]
+    calibrated = read_table(folder / "trip_cal.dat")
+    trip = trip_point(calibrated)
+    figures = [("rise_ns", 1e9 * propagation_delay(read_table(folder / "delay_rise.dat"), rising=True)),
+               ("fall_ns", 1e9 * propagation_delay(read_table(folder / "delay_fall.dat"), rising=False))]
+    for name, rising, distance in (("rise", True, trip - INPUT_RANGE[0]), ("fall", False, INPUT_RANGE[1] - trip)):
+        path = folder / f"delay_{name}_far.dat"
+        if distance > FAR_END_MARGIN:
+            figures.append((f"{name}_ns", 1e9 * propagation_delay(read_table(path), rising=rising)))
+        elif path.exists():
+            raise MeasureError(f"{path}: a far-end step within {FAR_END_MARGIN * 1e3:g} mV of the trip point")
+    return figures
 
 
 def supply_figures(folder):

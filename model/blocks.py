@@ -189,6 +189,7 @@ def unit_gm_over_id(setting, folder, master, groups, fixed, share=0.02):
 
 # frontend with equal loads: systematic offset and the masters' level
 
+# The output inverter is the kit's, which an extracted netlist of the drawn blocks no longer carries.
 FRONTEND_BENCH = """Vdd vdd 0 {vsup}
 Ibias ibias 0 17u
 Xbias vdd 0 ibias vbn idac bias_mirror
@@ -205,6 +206,7 @@ Xout out gain vdd 0 sg13g2_inv_1
 
 def balance_deck(setting, load):
     return (preamble(setting, "frontend with equal loads on both masters")
+            + kit_cell("sg13g2_inv_1")
             + FRONTEND_BENCH
             + f"Iload_p trim_p 0 {load:.9g}\n"
             f"Iload_n trim_n 0 {load:.9g}\n"
@@ -232,6 +234,7 @@ def balance_figures(folder):
 
 def transfer_deck(setting, master, span=0.04, step=0.1e-3):
     return (preamble(setting, "frontend pair transfer with both masters held")
+            + kit_cell("sg13g2_inv_1")
             + FRONTEND_BENCH
             + f"Vtp trim_p 0 {master:.9g}\n"
             f"Vtn trim_n 0 {master:.9g}\n"
@@ -263,6 +266,7 @@ def transfer_curve(folder, fit_span=2e-3):
 
 def noise_deck(setting):
     return (preamble(setting, "frontend and trim_dac at code 32, noise at the trip point")
+            + kit_cell("sg13g2_inv_1")
             + FRONTEND_BENCH.replace("Vsense sense_src 0 {vline}", "Vsense sense_src 0 DC {vline} AC 1")
             + "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
             + "".join(f"Vc{bit} code{bit} 0 {'{vsup}' if bit == 5 else 0}\n" for bit in range(BITS))
@@ -324,12 +328,20 @@ def kit_cell(name, pdk_root=None):
 
 
 def channel_deck(setting, drivers, codes=range(CODES)):
-    """Every code by alter, no reset, each sweep started where the last two trips point."""
-    loop = "".join(f"set code = {code}\n"
-                   f"source {ROOT}/benches/common/code.ngs\n"
-                   f"source {ROOT}/benches/common/trip.ngs\n"
-                   f"wrdata channel_code{code}.dat v(sense) v(out) v(vdd) v(thr)\n"
-                   + PREDICTION for code in codes)
+    """Every code by alter, no reset, each sweep from the line out to the last two trips."""
+    steps = []
+    for index, code in enumerate(codes):
+        steps.append(f"set code = {code}\n"
+                     f"source {ROOT}/benches/common/code.ngs\n")
+        if index < 2:
+            steps.append(f"unset guess\nsource {ROOT}/benches/common/trip.ngs\n")
+        else:
+            steps.append("let predicted = 2 * $trip - $previous\n"
+                         "set guess = $&predicted\n"
+                         f"source {ROOT}/benches/common/trip_near.ngs\n")
+        steps.append("set previous = $last_trip\n" if index else "")
+        steps.append("set last_trip = $trip\n"
+                     f"wrdata channel_code{code}.dat v(sense) v(out) v(vdd) v(thr)\n")
     return (preamble(setting, "megsense-autotrim channel, trip point at every code in normal mode", levels=False)
             + drivers
             + f".include {ROOT}/cells/autotrim.spice\n"
@@ -337,24 +349,13 @@ def channel_deck(setting, drivers, codes=range(CODES)):
             "Vsense sense_src 0 {vsense}\n"
             f".include {ROOT}/benches/common/channel_dc.spice\n"
             + CONTROL_START
-            + "* Plain Newton never converges from the initial guess here, so go straight to gmin stepping\n"
+            + f"set root = {ROOT}\n"
+            "* Plain Newton never converges from the initial guess here, so go straight to gmin stepping\n"
             "option noopiter\n"
             "op\nlet line = v(thr)\nset vt = $&line\n"
             "set calmode = 0\n"
-            + loop
+            + "".join(steps)
             + CONTROL_END)
-
-
-# The next code's trip lies one step on, so the sweep starts at the last trip plus the last
-# step. Where the guess misses by over 2 mV, trip.ngs falls back to its full sweep.
-PREDICTION = """if $?previous
-  let predicted = 2 * $trip - $previous
-  set guess = $&predicted
-else
-  set guess = $trip
-end
-set previous = $trip
-"""
 
 
 def channel_trips(folder, codes=range(CODES)):

@@ -1,6 +1,6 @@
 // This is the start-up trim search of the autotrim comparator. While rst_n is low
 // the DAC sits at mid code and cal holds both comparator inputs on thr. After release
-// the search waits 8 cycles for the front end to settle, then tries each code bit from the MSB
+// the search waits 10 cycles for the front end to settle, then tries each code bit from the MSB
 // down and keep it when the synchronised comparator output is still high five cycles
 // after the bit was set. After the last bit cal falls and done follows two cycles
 // later, 40 cycles from release.

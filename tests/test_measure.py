@@ -120,12 +120,42 @@ def test_delay_wrong_edge_fails():
         measure.propagation_delay(step_run(True), rising=False)
 
 
+def delay_folder(folder, trip, rise=12e-9, fall=30e-9, far=None):
+    write_table(folder / "trip_cal.dat", sweep(trip, threshold=trip))
+    write_table(folder / "delay_rise.dat", step_run(True, delay=rise))
+    write_table(folder / "delay_fall.dat", step_run(False, delay=fall))
+    for name, delay in (far or {}).items():
+        write_table(folder / f"delay_{name}_far.dat", step_run(name == "rise", delay=delay))
+
+
 def test_delay_figures_keep_edges_apart(tmp_path):
-    write_table(tmp_path / "delay_rise.dat", step_run(True, delay=12e-9))
-    write_table(tmp_path / "delay_fall.dat", step_run(False, delay=30e-9))
-    figures = dict(measure.delay_figures(tmp_path))
-    assert figures["rise_ns"] == pytest.approx(12, abs=0.05)
-    assert figures["fall_ns"] == pytest.approx(30, abs=0.05)
+    delay_folder(tmp_path, 0.25, far={"rise": 14e-9, "fall": 33e-9})
+    figures = measure.delay_figures(tmp_path)
+    assert [name for name, _ in figures] == ["rise_ns", "fall_ns", "rise_ns", "fall_ns"]
+    assert [value for _, value in figures] == pytest.approx([12, 30, 14, 33], abs=0.05)
+
+
+def test_far_end_step_only_beyond_30_mv(tmp_path):
+    # a trip point at 0.21 V leaves only the falling step from 0.3 V
+    delay_folder(tmp_path, 0.21, rise=20e-9, fall=8e-9, far={"fall": 36e-9})
+    assert [value for _, value in measure.delay_figures(tmp_path)] == pytest.approx([20, 8, 36], abs=0.05)
+
+
+def test_far_end_step_from_the_top_end(tmp_path):
+    delay_folder(tmp_path, 0.29, rise=8e-9, fall=20e-9, far={"rise": 37e-9})
+    assert [value for _, value in measure.delay_figures(tmp_path)] == pytest.approx([8, 20, 37], abs=0.05)
+
+
+def test_missing_far_end_step_fails(tmp_path):
+    delay_folder(tmp_path, 0.25, far={"rise": 14e-9})
+    with pytest.raises(MeasureError, match="missing"):
+        measure.delay_figures(tmp_path)
+
+
+def test_far_end_step_too_close_fails(tmp_path):
+    delay_folder(tmp_path, 0.21, far={"rise": 14e-9, "fall": 36e-9})
+    with pytest.raises(MeasureError, match="far-end"):
+        measure.delay_figures(tmp_path)
 
 
 # supply shift

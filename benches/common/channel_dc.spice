@@ -15,8 +15,9 @@
 Rrail vsup_src vdd_l 2 noisy=0
 Lrail vdd_l vdd 1n
 
-* bench bias sink
-Ibias ibias 0 17u
+* bench bias sink, 17 uA nominal
+.param bench_bias=17u
+Ibias ibias 0 {bench_bias}
 Rbias_out ibias 0 100meg noisy=0
 
 * inputs behind their source impedances

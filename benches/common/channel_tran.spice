@@ -12,8 +12,9 @@ Lrail vdd_l vdd 1n
 Vlogic vlogic_src 0 PWL(0 0 {ramp} {vdd})
 Rlogic vlogic_src vlogic 2
 
-* bench bias sink, coming up with the supply
-Ibias ibias 0 PWL(0 0 {ramp} 17u)
+* bench bias sink, 17 uA nominal, coming up with the supply
+.param bench_bias=17u
+Ibias ibias 0 PWL(0 0 {ramp} {bench_bias})
 Rbias_out ibias 0 100meg
 
 * threshold line and sense, 10 mV below the line until the ramps
