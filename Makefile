@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/frontend.gds
 BLOCK_LAYOUTS := build/layout/trim_dac.gds build/layout/bias_mirror.gds build/layout/input_mux.gds
 STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-LAYOUT_PLOT := doc/plots/frontend_layout.png
+LAYOUT_PLOT := doc/plots/blocks_layout.png
 
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt)
@@ -73,9 +73,9 @@ build/layout/input_mux.gds: layout/input_mux.py layout/draw.py $(STDCELL_GDS)
 	mkdir -p $(dir $@)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/input_mux.py $@
 
-# Picture of the drawn frontend for the documents
-layout-plot: $(LAYOUT) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $(LAYOUT_PLOT)
+# Picture of the drawn blocks for the documents
+layout-plot: $(LAYOUT) $(BLOCK_LAYOUTS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_PLOT) $(LAYOUT) $(BLOCK_LAYOUTS)
 
 # Logic benches
 logic: model-curves

@@ -53,6 +53,9 @@ foreach ends 0 32 63
 end
 
 * drift, calibrated at one end of -20 to 105 C and measured at both
+* Where the hot search lands on the cold search's code, its two trip points are those
+* already swept, so their sweeps are written again rather than run twice.
+set cold_code = -1
 foreach calibrated cold hot
   strcmp same $calibrated "cold"
   if $same = 0
@@ -61,17 +64,38 @@ foreach calibrated cold hot
     set celsius = 105
   end
   source $ROOT/benches/common/calibrate.ngs
+  set repeated = 0
+  if $code = $cold_code
+    set repeated = 1
+  end
+  strcmp same $calibrated "cold"
+  if $same = 0
+    set cold_code = $code
+  end
   set guess = $vt
   foreach measured cold hot
-    strcmp same $measured "cold"
-    if $same = 0
-      set celsius = -20
+    strcmp cold_end $measured "cold"
+    if $repeated = 1
+      if $cold_end = 0
+        setplot $cold_sweep
+      else
+        setplot $hot_sweep
+      end
     else
-      set celsius = 105
+      if $cold_end = 0
+        set celsius = -20
+      else
+        set celsius = 105
+      end
+      source $ROOT/benches/common/trip.ngs
+      set guess = $trip
+      if $cold_end = 0
+        set cold_sweep = $curplot
+      else
+        set hot_sweep = $curplot
+      end
     end
-    source $ROOT/benches/common/trip.ngs
     wrdata drift_{$calibrated}_{$measured}.dat v(sense) v(out) v(vdd) v(thr)
-    set guess = $trip
   end
 end
 .endc

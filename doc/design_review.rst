@@ -136,3 +136,78 @@ The frontend is drawn by ``layout/frontend.py`` with the followers, the pair, th
      - major
      - The DAC reference is the difference current of a replica of the pair (half the pair at its current density, two tail units) with 29 mV from an rppd resistor across its gates, so it follows the pair's gm. The step now changes about 10% over temperature. In the CI run of this revision the worst drift is 0.39 mV (fast_hot, 20 samples, frontend extracted) and the range is 21 to 23 mV at every corner. The supply shift at slow_cold rose to 0.78 mV and the supply current to 168 uA. See the note on the trim step and temperature.
      - Own row ``trim_drift`` on 20 samples at every corner, ``supply_shift``, ``trim_range_low`` and ``trim_range_high``, the passives crossing in ``doc/crossings.rst``, and ``benches/blocks/idac_settling.sp`` for the settling that R12 needs.
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel (frontend drawn, the other blocks as schematics) was read again with the specification, the plan and the project to hand, and its CI was rerun from a clean clone. Further runs tried another mismatch seed, the bench current 15% low and high, ripple during the whole calibration, a line moved across 0.2 to 0.3 V after calibration, the supply bench on mismatch samples and steps from the input range's far end. Every binding row held. The reading found four smaller faults, and the far-end steps found a major one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The trim step grows 7 to 10% from -20 C to 105 C, so a part with 12 mV of offset calibrated cold lands about 17 codes from mid scale and trips about 1.2 mV off when hot. The own drift row passed at 0.39 mV only because its samples carry less than 2 mV of offset.
+     - minor
+     - Background recalibration, which trims the part again once it is hot, and a drift case on parts with about 12 mV of offset planted as a threshold shift.
+     - Not yet covered. The rows of the background recalibration, which come with that work, will cover it.
+   * - R17
+     - With the follower wells (nets ``fp`` and ``fn``) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck passed, although NW.b1 asks 1.8 um between n-wells of different nets.
+     - tool
+     - ``layout/rules.py`` measures NW.b1 itself. Each well takes its net from its ties through contact and metal, with the labels giving names. It runs on all four drawn blocks. The frontend's closest wells of different nets are 2.0 um apart. The 1.0 um copy gives two violations in the tests.
+     - Own row ``nwell_spacing`` on the rules bench, and ``tests/test_rules.py``.
+   * - R18
+     - The dummies sat on diffusions of their own, so both end fingers of the input pair's abba row belonged to M2, and M7 had four island-end fingers to M8's two. A diffusion end shifts the threshold of its finger, and the extracted netlist does not model that.
+     - minor
+     - The pair, the followers, the current sources and the mirror now end in dummy fingers on their own diffusion, and the dummies that LVS keeps are in the schematic. The systematic offset is unchanged (0.06, 0.14 and -0.25 mV). The falling delay at fast_hot grew by about 1.7 ns from the added diffusion. The new blocks are drawn the same way. The DAC's one-unit groups (bit 0, the fixed and the centring unit) and the two bit 1 units cannot share a drain with a dummy, so those five units still end a diffusion (see the note on the DAC's lone units).
+     - The layout scripts, and ``tests/test_trim_dac_layout.py`` and ``tests/test_bias_layout.py`` for the new blocks.
+   * - R19
+     - The delay bench stepped from 30 mV past the trip point, but the input range allows a step from 0.2 V or 0.3 V. At fast_hot such steps gave 36.1 and 36.7 ns against 40 ns, before the other blocks were extracted.
+     - major
+     - The delay bench also steps from the far end of the range (rising from 0.2 V, falling from 0.3 V, each to 10 mV past the trip point) wherever that end lies more than 30 mV away, and every value is judged. With every block extracted, the worst step in the run with the line at both ends of its range is 38.6 ns (fast_hot, line at 0.3 V, rising from 0.2 V). The frontend was left as it is.
+     - ``delay_rise`` and ``delay_fall`` at every corner, and ``tests/test_measure.py``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's part beyond the specification (every block drawn, background recalibration, a second channel sharing the bias, the CI budget) was reviewed before design in the same way, working cases by hand from the run folders. It found four major faults and one minor one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - In normal mode with ``sense`` 30 mV or more from the line the gain node sits near a rail, and a one-step test gives at most half a step of overdrive. A part 0.1 mV from a code boundary with ``sense`` on alternating sides between slots toggles its code every slot pair.
+     - major
+     - A slot first waits at the present code, its waits are sized from a delay sweep at 0.1 to 0.7 mV from 100 mV on the far side, and where that is not enough the gain node is first driven to one known side.
+     - Not yet covered. ``recal_steady`` comes with the background recalibration.
+   * - R21
+     - The hold latch blinds ``out`` during a slot, and a slot that decided on the held port would keep every up test with ``sense`` 10 mV above the line and climb to code 63.
+     - major
+     - The inverter's output feeds the synchroniser and the latch, the latch feeds only ``out``, and ``valid`` rises one cycle after the latch opens.
+     - Not yet covered. ``recal_latency`` comes with the background recalibration.
+   * - R22
+     - Once the DAC has a layout key, the benches simulate the extracted GDS, which a patch of ``cells/trim_dac.py`` does not touch, so both planted DAC faults would crash in LVS rather than be caught.
+     - major
+     - ``layout/trim_dac.py`` draws the array from the generator's device list, and both faults rebuild the netlist and the layout. A third fault wires a pair of bit 4 units into the MSB group in the layout alone, and LVS catches it.
+     - Faults ``dac_msb_switches_swapped``, ``dac_group_unit_short`` and ``dac_pair_crossed``.
+   * - R23
+     - A capacitance-only extraction cannot move a DC figure, so a block's own row cannot judge its matching, and 97 units make no full rectangle with three one-unit cells at the centre.
+     - minor
+     - Each block's row shows that the extracted block still works, and the model judges the matching from the placed positions under a 60 mV/mm threshold gradient in x and in y. The drawn DAC moves no step by more than 3.2e-5 of a step, where the same units placed group by group move one by 0.12 to 0.31 step. The replica pair's offset is zero, against 0.71 mV for the same fingers side by side. Bit 0 takes the centre cell with the fixed and centring units beside it, and dummies fill the rectangle.
+     - Own row ``gradient_dnl``, with the group-by-group and side-by-side figures printed beside it.
+   * - R24
+     - The CI budget left out its own run counts, so the recalibration and dual-channel rows would have taken CI to 31 or 32 minutes before extraction slowed anything.
+     - major
+     - The DC benches change sources with ``alter`` instead of ``alterparam`` and ``reset``, start each sweep where the trip point is known, and go straight to gmin stepping. The trim bench fell from 38 to 45 CPU seconds a run to 15 to 17, the supply bench from 36 to 52 to 20 to 24, with every nominal trip point within 0.01 uV of the former bench's. The 64-code model run takes about 85 CPU seconds where the former deck took 300 on the same netlists, and the block figures where the model fault lands run apart from it in about 30 s.
+     - CI's wall and CPU time, reported with every landing.

@@ -92,7 +92,7 @@ def block_figures(folder):
         figures.append(("replica_offset_uv", 1e6 * gradient.replica_offset(fingers, gradient.THRESHOLD_GRADIENT, axis)))
     for axis in ("x", "y"):
         figures.append(("replica_side_by_side_uv", 1e6 * gradient.replica_offset(
-            gradient.side_by_side(fingers), gradient.THRESHOLD_GRADIENT, axis)))
+            gradient.side_by_side(fingers, axis), gradient.THRESHOLD_GRADIENT, axis)))
     return figures
 
 

@@ -101,9 +101,10 @@ def replica_offset(fingers, gradient, axis):
     return float(np.mean(shift["XMA"]) - np.mean(shift["XMB"]))
 
 
-def side_by_side(fingers):
-    """The same finger sites with XMA on the left half and XMB on the right."""
-    matched = sorted((x, y) for name, x, y in fingers if name in ("XMA", "XMB"))
+def side_by_side(fingers, axis="x"):
+    """The same finger sites with XMA on the lower half along the axis and XMB on the upper."""
+    column = {"x": 0, "y": 1}[axis]
+    matched = sorted(((x, y) for name, x, y in fingers if name in ("XMA", "XMB")), key=lambda site: site[column])
     half = len(matched) // 2
     return ([("XMA", x, y) for x, y in matched[:half]] + [("XMB", x, y) for x, y in matched[half:]]
             + [(name, x, y) for name, x, y in fingers if name not in ("XMA", "XMB")])

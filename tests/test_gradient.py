@@ -85,3 +85,9 @@ def test_side_by_side_splits_the_sites():
 def test_replica_without_one_device_fails():
     with pytest.raises(ModelError):
         gradient.replica_offset([("XMA", 0.0, 0.0)], 1e-3, "x")
+
+
+def test_side_by_side_along_y():
+    fingers = [("XMA", 0.0, 0.0), ("XMB", 0.0, 10.0), ("XMB", 5.0, 0.0), ("XMA", 5.0, 10.0)]
+    assert gradient.replica_offset(gradient.side_by_side(fingers, "y"), 1e-3, "y") == pytest.approx(-10e-3)
+    assert gradient.replica_offset(gradient.side_by_side(fingers, "x"), 1e-3, "x") == pytest.approx(-5e-3)

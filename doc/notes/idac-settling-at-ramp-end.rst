@@ -22,3 +22,11 @@ decision. The supply current rises by 3.7 uA.
 The channel bench now releases reset at the ramp end, and the ``large_offset`` bench runs
 the whole channel on parts with about 12 mV of planted offset of either sign at every
 corner.
+
+The deck ``benches/blocks/idac_settling.sp`` predated the replica reference and ran at
+typical only, so it was retired once the bias mirror was drawn. Its place is taken by the
+bias mirror's own row, ``dac_reference_settling`` in ``signoff/bias_mirror.toml``, which
+runs on the extracted mirror at every corner with the DAC's devices and its extracted
+``idac`` wiring as the load. It reads the current in the DAC's sinks, because the mirror's
+output settles within about 60 ns while the line's gate load is still charging. In that
+row's run the sinks reach 1% of final 396 to 617 ns after the ramp's end.
