@@ -25,13 +25,14 @@ def role(name):
 
 
 def check_placement(placement):
+    """Unit sinks as (name, x, y) in um, which must hold the reference units.
+
+    Groups are taken as placed, so a DAC built with a unit too few or too many is judged
+    as it is drawn.
+    """
     units = [(name, float(x), float(y)) for name, x, y in placement]
-    roles = [role(name) for name, _, _ in units]
-    counts = {key: roles.count(key) for key in list(range(BITS)) + ["reference", "fixed", "centring"]}
-    wanted = {**{bit: 1 << bit for bit in range(BITS)}, "reference": 32, "fixed": 1, "centring": 1}
-    if counts != wanted:
-        missing = {key: (counts[key], wanted[key]) for key in wanted if counts[key] != wanted[key]}
-        raise ModelError(f"placement has other unit counts than the DAC (found, wanted): {missing}")
+    if not any(role(name) == "reference" for name, _, _ in units):
+        raise ModelError("the placement holds no reference unit")
     return units
 
 
@@ -54,7 +55,7 @@ def scaled_parameters(parameters, placement, gradient, axis, gm_over_id):
 
     def scale(key):
         values = [value for name, value in shifts.items() if role(name) == key]
-        return 1 - gm_over_id * float(np.mean(values))
+        return 1 - gm_over_id * float(np.mean(values)) if values else 1.0
 
     groups = tuple(current * scale(bit) for bit, current in enumerate(parameters.groups))
     return replace(parameters, groups=groups, fixed=parameters.fixed * scale("fixed"),
@@ -73,18 +74,18 @@ def group_by_group(placement):
     """The same sites, filled in rows group by group (reference, then bit 5 down to bit 0,
     the fixed and the centring unit), with the dummies where they were."""
     units = check_placement(placement)
-    active = sorted(((y, x) for name, x, y in units if role(name) is not None))
+    active = sorted((y, x) for name, x, y in units if role(name) is not None)
     order = ["reference"] + list(reversed(range(BITS))) + ["fixed", "centring"]
     names = []
     for key in order:
-        count = 32 if key == "reference" else 1 if key in ("fixed", "centring") else 1 << key
-        prefix = {"reference": "R", "fixed": "UF", "centring": "UC"}.get(key)
-        if prefix in ("UF", "UC"):
-            names.append(prefix)
-        else:
-            names += [f"{prefix}{index}" if prefix else f"U{key}_{index}" for index in range(1, count + 1)]
+        names += sorted((name for name, _, _ in units if role(name) == key), key=natural)
     rearranged = [(name, x, y) for name, (y, x) in zip(names, active)]
     return rearranged + [(name, x, y) for name, x, y in units if role(name) is None]
+
+
+def natural(name):
+    """Sort key that puts R2 before R10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
 
 
 def replica_offset(fingers, gradient, axis):

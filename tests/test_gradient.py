@@ -58,9 +58,18 @@ def test_group_by_group_keeps_sites_and_counts():
     gradient.check_placement(rearranged)
 
 
-def test_placement_with_a_unit_missing_fails():
+def test_placement_without_reference_fails():
+    units = [unit for unit in row_placement() if gradient.role(unit[0]) != "reference"]
     with pytest.raises(ModelError):
-        gradient.unit_shifts(row_placement()[1:], 1e-4, "x")
+        gradient.unit_shifts(units, 1e-4, "x")
+
+
+def test_group_with_no_unit_keeps_its_current():
+    # a DAC drawn without its bit 0 unit is judged as drawn
+    units = [unit for unit in row_placement(msb_x=10.0) if unit[0] != "U0_1"]
+    change = gradient.gradient_dnl(tanh_parameters(), units, 1e-4, "x", 10.0)
+    assert change == pytest.approx(-0.315, rel=0.05)
+    assert len(gradient.group_by_group(units)) == len(units)
 
 
 def test_garbled_axis_fails():

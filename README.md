@@ -74,7 +74,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner, and CI runs `signoff run` on both configurations, `signoff/autotrim.toml` (the channel) and `signoff/frontend.toml` (the drawn frontend alone, with DRC, LVS and extraction). `make layout` draws the frontend into `build/layout/frontend.gds` and `make layout-plot` renews its picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
 
 ## Ports
 
@@ -97,9 +97,9 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
 | rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks of the sign-off benches with the netlist and control scripts that the DC and step benches share (`common/`), `measure.py`, block characterisation decks and the logic benches |
-| model/ | the Python model, its block simulations, the `model` bench and the record scripts |
+| model/ | the Python model, its block simulations, the `model` and `model_blocks` benches, the gradient figures of the drawn arrays and the record scripts |
 | flow/ | the stock flow's configuration, SDC, run script and the slack and routing read-out |
-| layout/ | the frontend's layout script, our own LU.b and wide-metal check (`rules.py`) and the layout picture script |
-| signoff/ | the two configurations, the locked limits copies and `pending` |
+| layout/ | one klayout.db script per drawn block with the shared drawing primitives (`draw.py`), our own LU.b, wide-metal and NW.b1 check (`rules.py`) and the layout picture script |
+| signoff/ | the five configurations, the locked limits copies and `pending` |
 | tests/ | pytest for the measurement code, the model, the flow read-out, the plot script and the rule check, with `cases/`, and the planted faults in `faults/` |
 | doc/ | the datasheet with its plots (`plots/`), the design review, the model records, the crossing runs and the notes on design failures |
