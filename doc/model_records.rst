@@ -23,8 +23,8 @@ Parameters
 ----------
 
 Every parameter comes from a block simulation at the corner the model is asked about. The
-blocks are simulated through the corner's header and netlist, so under ``signoff`` the
-frontend is the extracted layout and the other blocks are schematics.
+blocks are simulated through the corner's header and netlist, so under ``signoff`` every
+analog block is extracted from its layout, and the kit cells are the kit's schematics.
 
 .. list-table::
    :header-rows: 1
@@ -50,16 +50,22 @@ from that, and the DAC is measured again at the masters' level that the frontend
 The supply sensitivity repeats all of this at 1.08 and 1.32 V and keeps the code that the
 search found at the corner's own supply.
 
-The model bench
----------------
+The model benches
+-----------------
 
-``signoff sim signoff/autotrim.toml model --corner C --samples 0`` runs ``model/bench.py``.
-It characterises the blocks, then runs the whole channel with nominal devices at every
-code in normal mode (the trim bench's netlist, with ``trip.ngs`` at each code), and prints
-the worst ``|model - transistors|`` as ``model.threshold_error_mv`` together with the model's
-own figures. It writes ``trip_points.csv`` (code, transistor, model and model in calibration
-mode, in mV) for the datasheet's plot. The runs below were made on 2026-12-25 with the
-frontend extracted and the other blocks as schematics. Every figure except
+Two benches run ``model/bench.py``. ``model_blocks`` characterises the blocks at the corner
+and at both supply ends and prints the model's own figures, together with the drawn arrays'
+figures under a threshold gradient (below). ``model`` characterises the blocks at the
+corner's supply, runs the whole channel with nominal devices at every code in normal mode
+(the trim bench's netlist), and prints the worst ``|model - transistors|`` as
+``model.threshold_error_mv``. It also writes ``trip_points.csv`` (code, transistor, model
+and model in calibration mode, in mV) for the datasheet's plot. The channel run sets each
+code with ``alter`` and starts its sweep 0.15 mV either side of the trip point that the
+last two codes point to, so it needs one short sweep per code. The planted DAC fault that
+the model judges lands on the short bench only.
+
+The figures below come from ``signoff run signoff/autotrim.toml`` on revision b55603c
+(2026-12-25, five cores), with every analog block extracted. Every figure except
 ``threshold_error_mv`` comes from the model.
 
 .. list-table::
@@ -87,31 +93,72 @@ frontend extracted and the other blocks as schematics. Every figure except
      - +0.039
    * - Range, code 0 / code 63 (mV)
      - -22.70 / +21.94
-     - -23.01 / +22.37
-     - -22.64 / +21.29
+     - -23.01 / +22.36
+     - -22.65 / +21.29
    * - Residual after the search, nominal devices (mV)
      - +0.059
      - +0.138
-     - -0.253
+     - -0.254
    * - Input-referred noise, estimate (uV)
      - 152
-     - 166
+     - 165
      - 152
    * - Supply shift, 1.08 to 1.32 V, worst of the found code, 0 and 63 (mV)
      - 0.49
      - 0.76
      - 0.17
-   * - CPU time of the bench (s)
-     - 199
-     - 194
-     - 173
+   * - DAC unit gm/Id (1/V)
+     - 8.9
+     - 9.5
+     - 7.9
+   * - Step change under 60 mV/mm, drawn DAC, x / y (steps)
+     - 2.1e-5 / 0
+     - 3.1e-5 / 0
+     - 1.1e-5 / 0
+   * - Step change under 60 mV/mm, units placed group by group, x / y (steps)
+     - 0.140 / 0.289
+     - 0.149 / 0.306
+     - 0.125 / 0.258
+   * - Replica pair offset under 60 mV/mm, drawn / side by side in x (uV)
+     - 0 / -711
+     - 0 / -711
+     - 0 / -711
+   * - CPU time, ``model_blocks`` / ``model`` (s)
+     - 33 / 87
+     - 27 / 93
+     - 21 / 79
 
-The channel run takes about 160 s of each, 2.5 s per code. The block decks at three
-supplies take the rest. The own row ``model_dnl`` holds the model's worst DNL within half a
-step, because a missing or doubled step at the code the search ends on doubles the
-residual. The planted fault ``dac_group_unit_short`` builds every DAC group one unit short.
-The model bench then gave a worst DNL of +4.38 steps at tt and +4.42 at fast_hot, and it
-still agreed with the transistors to 0.009 and 0.021 mV.
+The former single bench took 173 to 199 s at each corner on schematic blocks, of which
+its channel run at 2.5 s per code took about 160 s. Its channel deck, rerun on the extracted
+netlist of tt, took 302 s against the 87 s of today's whole ``model`` bench.
+
+The own row ``model_dnl`` holds the model's worst DNL within half a step, because a missing
+or doubled step at the code the search ends on doubles the residual. The planted fault
+``dac_group_unit_short`` builds every DAC group one unit short, in the netlist and the
+array alike. On schematic blocks the model then gave a worst DNL of +4.38 steps at tt and
++4.42 at fast_hot, and it still agreed with the transistors to 0.009 and 0.021 mV.
+
+Matching of the drawn arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A capacitance-only extraction moves no DC figure, so the layout's matching is judged here.
+``layout/trim_dac.py`` gives the gate centre of every unit sink (``placement()``) and
+``layout/bias_mirror.py`` every finger of the replica pair (``replica_fingers()``). Under a
+linear threshold gradient ``g`` along x or y, a unit's threshold moves by ``g`` times its
+coordinate. Against the reference diode's mean, a unit's current moves by
+
+    dI / I = -(gm / Id) * (dVt - mean of dVt over the 32 reference units)
+
+and each group takes its units' mean, with ``gm/Id`` of the units read from the reference
+line's move under 2% more current (``model/blocks.py``). The bench prints the largest
+change of any step under the gradient (``gradient_dnl_steps``, own row ``gradient_dnl``
+within 0.1 step), and the same for the same sites filled group by group in rows
+(``group_order_dnl_steps``). The replica pair's offset is the mean threshold of XMA's
+fingers less XMB's, printed for the drawn fingers and for the same sites with XMA on one
+side. The 60 mV/mm gradient was chosen so that the group-by-group array misses 0.1 step
+at every corner, which shows that the row can fail.
+The drawn DAC's groups are each centred on the array, so only the second-order spread of
+the lone units remains.
 
 Curves for the logic testbench
 ------------------------------
