@@ -31,7 +31,7 @@ XMN2 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMS upper ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one bias unit, 4.25 uA
 XRD upper lower vss rppd w=1u l=26u ; 29 mV across the replica gates, about 0.4 of 2nkT/q at tt
 XRC lower level vss rppd w=0.5u l=49.635u b=1 ; about 0.22 V, stands in for the threshold line below the followers, folded once to 100 um
-XML vss vss level level sg13_lv_pmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u ; half a follower at half its current, so the same Vsg
+XML vss vss level level sg13_lv_pmos w=50u l=1u ng=5 ad=11p as=11p pd=62.2u ps=62.2u ; half a follower at a quarter of its current, so the replica tail sits 10 to 30 mV below the frontend's
 
 * replica pair
 XMT1 replica_tail vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two tail units, half the frontend tail

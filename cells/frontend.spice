@@ -1,11 +1,18 @@
 * frontend: source followers, NMOS pair, PMOS masters and the gain node
 .subckt frontend vdd vss inp inn vbp vbn trim_p trim_n gain
 
-* follower current sources, two bias units each (8.5 uA)
+* follower current sources, four bias units each (17 uA)
+* Only this source lifts fp when the input rises, and fp carries the follower's well and the
+* pair gate. At two units a rise from the far end of the input range took 11 ns to settle fp
+* at fast_hot and 15% low bias, and the delay reached 44 ns.
 XM9A fp vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XM9B fp vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM9C fp vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM9D fp vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XM10A fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XM10B fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM10C fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM10D fn vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * Dummy end fingers of the drawn rows, off, with both strips on the end strip's net.
 * They keep every matched finger away from a diffusion end. LVS keeps those whose gate
@@ -15,7 +22,7 @@ XMD9A fp vdd fp vdd sg13_lv_pmos w=5u l=4u ng=1 ad=0 as=1.9p pd=0 ps=10.76u ; M9
 XMD9B fp vdd fp vdd sg13_lv_pmos w=5u l=4u ng=1 ad=0 as=1.9p pd=0 ps=10.76u ; same
 
 * source followers, bulk on source in their own wells
-* 100 um2 for matching. W/L of 100 puts them in weak inversion (Vsg 0.43 V at slow_cold).
+* 100 um2 for matching. W/L of 100 puts them in weak inversion (Vsg 0.45 V at slow_cold).
 XM7 vss inp fp fp sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 XM8 vss inn fn fn sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 XMD7A vss fp vss fp sg13_lv_pmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; dummy at the vss end of each M7 half, as a finger
@@ -35,14 +42,16 @@ XMD2A trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20
 XMD2B trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; same
 
 * mirror masters
-* W/L of 80 holds Vsg at 0.485 V at slow_cold with 22 uA, which leaves the pair 0.17 V of Vds.
-* Short channel keeps the master node fast, since its gate area sets the delay.
-XM5 trim_p trim_p vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-XM4 trim_n trim_n vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+* W/L of 128 holds Vsg at 0.47 V at slow_cold with 22 uA. That leaves the pair 0.16 V of Vds
+* with the tail lifted by the larger follower current, where 0.8 um long gave 0.15 V.
+* At 0.5 um the gate area drops from 51 to 32 um2, and the master nodes recover faster after
+* a step from the far end of the input range, where one side of the pair was off.
+XM5 trim_p trim_p vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM4 trim_n trim_n vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 
 * PMOS copies, same geometry as the masters
-XM11 mid11 trim_p vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-XM12 mid12 trim_n vdd vdd sg13_lv_pmos w=64u l=0.8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM11 mid11 trim_p vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM12 mid12 trim_n vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 
 * Every copy and the NMOS mirror get a cascode, so their Vds no longer follows vdd.
 * Without them M11's Vsd moved 1:1 with the supply and shifted the trip point by 0.9 mV.

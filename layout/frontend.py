@@ -15,15 +15,15 @@ def build():
     units = {"a": ("trim_p", "trim_p"), "b": ("trim_n", "trim_n"), "c": ("trim_p", "mid11"), "d": ("trim_n", "mid12")}
     gates, strips = interleave("acbddbcaacbddbca", units, "vdd")
     gates, strips = with_dummies(gates, strips, "vdd")
-    masters = Island("masters", "p", 8, 0.8, gates, strips, well="vdd", tap="vdd")
+    masters = Island("masters", "p", 8, 0.5, gates, strips, well="vdd", tap="vdd")
     m15 = Island("M15", "p", 8, 0.5, ["vcp", "vcp"], ["mid11", "mir", "mid11"], well="vdd", tap="vdd")
     m16 = Island("M16", "p", 8, 0.5, ["vcp", "vcp"], ["mid12", "gain", "mid12"], well="vdd", tap="vdd")
 
     # Matched rows end in dummy fingers on their own diffusion, so that no device of a
     # pair owns a diffusion end. Those not shorted on every terminal are in the schematic.
 
-    # band 2: current sources M9 (fp) and M10 (fn) interdigitated, bias M19, M21
-    gates, strips = end_dummies(["vbp"] * 4, ["fp", "vdd", "fn", "vdd", "fp"], "vdd")
+    # band 2: current sources M9 (fp) and M10 (fn) abba twice, bias M19, M21
+    gates, strips = end_dummies(["vbp"] * 8, ["fp", "vdd", "fn", "vdd"] * 2 + ["fp"], "vdd")
     sources = Island("sources", "p", 5, 4, gates, strips, well="vdd", tap="vdd")
     m19 = Island("M19", "p", 1, 1.5, ["vcp"], ["vdd", "vcp"], well="vdd", tap="vdd")
     m21 = Island("M21", "p", 5, 4, ["vbp"], ["vdd", "vcn"], well="vdd", tap="vdd")
