@@ -58,7 +58,7 @@ Ports
      - threshold line
    * - ibias
      - in
-     - 17 uA sunk by the tile
+     - 17 uA within 15%, sunk by the tile
      - PMOS diode at the pin
    * - clk
      - in
@@ -90,7 +90,8 @@ Normal mode
 Once ``done`` is high, ``sense`` and ``thr`` drive the two followers and ``out`` is high
 while ``sense`` is above the trimmed trip point. The comparator is continuous-time, so
 ``out`` follows the input without a clock. With 10 mV of overdrive into 50 fF it answers
-within about 32 ns at the worst corner (fast_hot), and the delay plot gives smaller and
+within about 24 ns rising and 30 ns falling at the worst corner (fast_hot), the falling
+case on a step from the far end of the input range, and the delay plot gives smaller and
 larger overdrives. The code stays fixed until the next reset.
 
 Calibration
@@ -115,12 +116,13 @@ wait covers the settling of the DAC reference.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of 2026-12-25 on revision c83f0e3 (``signoff run`` of
-both configurations, records in ``build/signoff/autotrim/`` and
-``build/signoff/frontend/``). In that run the frontend is the drawn layout, extracted with
-its wiring capacitance, and the bias mirror, input switches, trim DAC and output inverter
-are schematics with estimated wire loads. "Extracted" in the source column means that
-netlist. The three corners are:
+The figures come from ``signoff run signoff/autotrim.toml`` on revision a7e5436
+(2026-12-25, records in ``build/signoff/autotrim/``) and from the four block
+configurations on revision 3003542, whose files a7e5436 leaves unchanged. Every run ended
+SIGNOFF PASS. Every analog block is the drawn layout, extracted with its wiring
+capacitance. The kit's cells (output inverter, control buffers, the inverters inside the
+DAC and the switches) are the kit's own netlists. "Extracted" in the source column means
+that netlist. The three corners are:
 
 .. list-table::
    :header-rows: 1
@@ -169,65 +171,65 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - Limit
      - Source
    * - Residual offset after trim, at the line (``trim`` bench, mismatch)
-     - -0.31 (tt)
-     - 0.22 (sigma)
+     - -0.33 (tt)
+     - 0.19 (sigma)
      - 0.34 (fast_hot)
      - mV
      - within 2, stretch 1
      - extracted
    * - Offset before trim, code 32 (``trim`` bench, mismatch)
-     - -1.55 (fast_hot)
-     - 0.83 (sigma)
-     - 1.79 (slow_cold)
+     - -1.59 (fast_hot)
+     - 1.02 (sigma)
+     - 2.16 (slow_cold)
      - mV
      - within 15
      - extracted
    * - Trip point at code 0 against the line
-     - -22.99 (slow_cold)
-     - -22.70
-     - -22.67 (fast_hot)
+     - -22.85 (slow_cold)
+     - -22.53
+     - -22.46 (fast_hot)
      - mV
      - at most -15
      - extracted
    * - Trip point at code 63 against the line
-     - 21.29 (fast_hot)
-     - 21.95
-     - 22.39 (slow_cold)
+     - 21.11 (fast_hot)
+     - 21.78
+     - 22.26 (slow_cold)
      - mV
      - at least 15
      - extracted
    * - Trim step, range over 63 codes
-     - 0.698 (fast_hot)
-     - 0.709
-     - 0.720 (slow_cold)
+     - 0.692 (fast_hot)
+     - 0.703
+     - 0.716 (slow_cold)
      - mV
-     -
+     - 
      - extracted
-   * - Propagation delay, output rising, 10 mV overdrive into 50 fF
-     - 21.4 (slow_cold)
-     - 24.2
-     - 31.5 (fast_hot)
+   * - Propagation delay, output rising, 10 mV overdrive into 50 fF, from 30 mV and from 0.2 V
+     - 16.9 (slow_cold)
+     - 18.5
+     - 24.2 (fast_hot)
      - ns
      - at most 40
      - extracted
-   * - Propagation delay, output falling, 10 mV overdrive into 50 fF
-     - 22.0 (slow_cold)
-     - 24.5
-     - 31.7 (fast_hot)
+   * - Propagation delay, output falling, 10 mV overdrive into 50 fF, from 30 mV and from 0.3 V
+     - 18.4 (slow_cold)
+     - 20.4
+     - 30.1 (fast_hot)
      - ns
      - at most 40
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, calibrated code
-     - 0.066 (fast_hot)
-     - 0.072
-     - 0.082 (slow_cold)
+     - 0.067 (fast_hot)
+     - 0.074
+     - 0.085 (slow_cold)
      - mV
      - at most 1
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, codes 0 and 63
-     - 0.034 (fast_hot)
+     - 0.027 (fast_hot)
      - 0.50
-     - 0.78 (slow_cold)
+     - 0.76 (slow_cold)
      - mV
      - at most 1
      - extracted
@@ -239,16 +241,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 0
      - extracted
    * - Whole channel trip error at tt alone, slow ramps of sense (``channel`` bench)
-     - -0.44 (falling)
-     -
-     - 0.59 (rising)
+     - -0.33 (falling)
+     - 
+     - 0.44 (rising)
      - mV
      - within 2
      - extracted, logic cosimulated
    * - Whole channel trip error, every corner (``channel`` bench, mismatch)
-     - -0.90 (fast_hot)
-     - 0.56 (sigma)
-     - 1.01 (fast_hot)
+     - -0.76 (tt)
+     - 0.48 (sigma)
+     - 0.67 (slow_cold)
      - mV
      - within 2
      - extracted, logic cosimulated
@@ -260,54 +262,82 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 6
      - extracted, logic cosimulated
    * - Supply current after calibration
-     - 165.4 (fast_hot)
-     - 168.5
-     - 171.8 (slow_cold)
+     - 181.8 (slow_cold)
+     - 185.7
+     - 188.7 (tt)
      - uA
      - at most 250 at tt
      - extracted, logic cosimulated
    * - Trip-point drift, calibrated at one end of -20 to 105 C and measured at the other (mismatch)
-     - -0.39 (fast_hot)
-     - 0.14 (sigma)
-     - 0.39 (fast_hot)
+     - -0.40 (fast_hot)
+     - 0.15 (sigma)
+     - 0.35 (fast_hot)
      - mV
      - within 1 (own row)
      - extracted
    * - DC gain from sense to the gain node
-     - 60.7 (slow_cold)
-     - 62.1
-     - 62.9 (fast_hot)
+     - 60.2 (slow_cold)
+     - 61.6
+     - 62.5 (fast_hot)
      - dB
      - at least 55 (own row)
      - extracted
    * - Input-referred noise, 1 kHz to 10 GHz, estimate from ``.noise``
-     - 151 (tt)
-     - 151
-     - 165 (slow_cold)
+     - 169 (fast_hot)
+     - 171
+     - 187 (slow_cold)
      - uV rms
      - stretch 200
      - extracted, estimate
    * - Frontend systematic offset, nominal devices (``signoff/frontend.toml``)
      - -0.25 (fast_hot)
-     - 0.06
-     - 0.14 (slow_cold)
+     - 0.05
+     - 0.13 (slow_cold)
      - mV
      - within 0.5
      - extracted
+   * - Trim DAC output difference within a quarter unit after the MSB step (``signoff/trim_dac.toml``)
+     - 31.9 (slow_cold)
+     - 35.5
+     - 39.1 (fast_hot)
+     - ns
+     - at most 300 (own row)
+     - extracted
+   * - DAC units' current within 1% of final after the supply ramp (``signoff/bias_mirror.toml``)
+     - 396 (slow_cold)
+     - 464
+     - 617 (fast_hot)
+     - ns
+     - at most 1000 (own row)
+     - extracted
+   * - ``inp`` within 0.1 mV of ``sense`` after ``cal`` falls (``signoff/input_mux.toml``)
+     - 9.5 (tt)
+     - 9.5
+     - 10.2 (fast_hot)
+     - ns
+     - at most 200 (own row)
+     - extracted
    * - Model trip point against the transistors, worst of 64 codes (``model`` bench)
-     - 0.010 (tt)
-     - 0.010
-     - 0.024 (slow_cold)
+     - 0.009 (tt)
+     - 0.009
+     - 0.029 (slow_cold)
      - mV
      - at most 0.4
      - model against extracted
-   * - Trim DNL, worst code (``model`` bench)
-     - 0.039 (fast_hot)
-     - 0.059
-     - 0.080 (slow_cold)
+   * - Trim DNL, worst code (``model_blocks`` bench)
+     - 0.038 (fast_hot)
+     - 0.057
+     - 0.078 (slow_cold)
      - steps
      - within 0.5 (own row)
      - model
+   * - Step change of the drawn DAC under a 60 mV/mm threshold gradient, x and y (``model_blocks`` bench)
+     - -3.0e-5 (slow_cold)
+     - -2.0e-5
+     - 1.0e-5 (fast_hot)
+     - steps
+     - within 0.1 (own row)
+     - model, drawn positions
    * - Residual offset over 10,000 mismatch draws with decision noise
      - -1.20 (slow_cold)
      - 0.265 (sigma)
@@ -330,6 +360,14 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 0
      - routed logic, extracted RC
 
+The rows above also hold with the bench current 15% low or high (14.45 and 19.55 uA).
+``signoff sim signoff/autotrim.toml trim delay supply ripple noise channel --corner
+tt,slow_cold,fast_hot --at bench_bias=14.45u,19.55u --samples 0`` on revision a7e5436 met
+every row of those benches on nominal devices. The tightest were the pair headroom (153 mV
+against 150 mV) and the threshold shift (0.92 mV against 1 mV) at slow_cold with the
+current high, and the falling delay from 0.3 V (33.8 ns against 40 ns) at fast_hot with
+the current low. The supply current rises to 216 uA at tt with the current high.
+
 The supply current includes the 17 uA of ``ibias``. Its min and max come from the four
 mismatch samples at each corner of the ``channel`` bench, whose post prints the current at
 every corner although the specification asks for it at tt only. The ripple margin is the
@@ -350,6 +388,11 @@ and the calibration plot below shows the channel coming up and calibrating from 
 Area
 ----
 
+Every analog block is drawn. The area below is the sum of the drawn blocks' bounding boxes
+and the placed logic's cell area, labelled as such because it leaves out the wiring between
+the blocks, the output inverter and the seven control buffers (kit cells of about 56 um2
+together).
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -357,21 +400,29 @@ Area
    * - Part
      - Area
      - Source
-   * - Frontend (followers, pair, masters, copies, NMOS mirror), drawn
-     - 4,578 um2
-     - bounding box of the drawn layout, 55.24 by 82.875 um
+   * - Frontend (followers, pair, masters, copies, NMOS mirror)
+     - 5,055 um2
+     - bounding box of the drawn layout, 61 by 83 um
+   * - Trim DAC (unit array, cascodes, switches, the kit's inverters)
+     - 24,356 um2
+     - bounding box of the drawn layout, 229 by 106 um
+   * - Bias mirror (bias rows, replica pair, rppd resistors)
+     - 2,382 um2
+     - bounding box of the drawn layout, 58 by 41 um
+   * - Input switches (three transmission gates, the kit's inverter)
+     - 292 um2
+     - bounding box of the drawn layout, 15 by 19 um
    * - Calibration logic, placed and routed
      - 1,796 um2 of cell area (92 cells, fill cells not counted)
      - ``flow`` bench, stock flow at 45% core utilisation in a 95 by 95 um die
-   * - Bias mirror, input switches, trim DAC, output inverter and control buffers
-     - about 6,000 um2
-     - estimate
+   * - Sum of the drawn blocks' bounding boxes and the placed logic
+     - 33,881 um2
+     - labelled sum, no wiring between blocks
 
-The last row is an estimate because those blocks are not drawn yet. It takes the gate and
-resistor area of their schematics (1,380 um2) times the drawn frontend's ratio of
-bounding box to gate area (4,578 over 1,065 um2, so 4.3), and adds the kit cells at their
-own size (seven ``sg13g2_buf_1`` and one ``sg13g2_inv_1``, 56 um2). Most of it is the
-trim DAC, whose long unit sinks keep their output conductance low.
+The bounding boxes are the ``area_um2`` figures of ``signoff run`` on each block's own
+configuration (revision 3003542, 2026-12-25). The trim DAC takes most of it. Its 97 long
+unit sinks (0.3 by 13.5 um) sit in nine rows of 209 um, and its cascodes, switches and the
+wiring of six groups to both outputs fill the 57 um below the array.
 
 Plots
 -----
@@ -384,8 +435,11 @@ written then. The delay and supply plots were made by ``make plots-transistors``
 2026-12-25 with two cores (13.5 minutes), on the circuits of revision 647fa60, which have
 not changed since. The calibration plot was drawn again the same day from a channel run
 at tt once the bench saved ``cal``, and the model plots come from ``make plots-model``.
-In every transistor run ``signoff sim`` extracts the frontend from its drawn layout as CI
-does, and the other blocks are schematics with estimated wire loads.
+In every transistor run ``signoff sim`` extracted the frontend from its drawn layout, and
+the other blocks were schematics with estimated wire loads. These four plots therefore
+predate the drawn trim DAC, bias mirror and input switches and the faster frontend of
+revision 3003542, and they have not been drawn again since. The tables above hold the
+current figures.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -453,9 +507,10 @@ Run ``make model-residual`` (2026-12-25, seed 20261225). One draw in 10,000 lies
 Layout
 ~~~~~~
 
-.. figure:: plots/frontend_layout.png
+.. figure:: plots/blocks_layout.png
 
-   The drawn frontend, 55.24 by 82.875 um, with the kit's layer colours.
+   The drawn blocks side by side with the kit's layer colours: frontend, trim DAC, bias
+   mirror and input switches.
 
-Drawn by ``make layout-plot`` from ``build/layout/frontend.gds``, which ``layout/frontend.py``
-writes.
+Drawn by ``make layout-plot`` from the four GDS files in ``build/layout/``, which the
+scripts in ``layout/`` write.

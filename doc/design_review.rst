@@ -169,7 +169,7 @@ The signed-off channel (frontend drawn, the other blocks as schematics) was read
    * - R19
      - The delay bench stepped from 30 mV past the trip point, but the input range allows a step from 0.2 V or 0.3 V. At fast_hot such steps gave 36.1 and 36.7 ns against 40 ns, before the other blocks were extracted.
      - major
-     - The delay bench also steps from the far end of the range (rising from 0.2 V, falling from 0.3 V, each to 10 mV past the trip point) wherever that end lies more than 30 mV away, and every value is judged. With every block extracted, the worst step in the run with the line at both ends of its range is 38.6 ns (fast_hot, line at 0.3 V, rising from 0.2 V). The frontend was left as it is.
+     - The delay bench also steps from the far end of the range (rising from 0.2 V, falling from 0.3 V, each to 10 mV past the trip point) wherever that end lies more than 30 mV away, and every value is judged. With every block extracted these steps still met 40 ns (38.6 ns at fast_hot with the line at 0.3 V), but 5% less bench current took them past it. The frontend was made faster: four bias units in each follower current source, masters and their copies at 0.5 um instead of 0.8 um, and the gain spine moved away from the ``mir`` and ``vcp`` spines. The worst step is now 30.1 ns at nominal current and 33.8 ns with the bench current 15% low (see the note on the far-end delay).
      - ``delay_rise`` and ``delay_fall`` at every corner, and ``tests/test_measure.py``.
 
 Review of the plan beyond the specification
