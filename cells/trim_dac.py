@@ -10,7 +10,6 @@ UNIT_WIDTH, UNIT_LENGTH = 0.3, 13.5
 CASCODE_WIDTH, CASCODE_LENGTH = 4.0, 1.0
 SWITCH_WIDTH, SWITCH_LENGTH = 0.5, 0.13
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
-GROUPS = ["reference"] + [str(bit) for bit in range(6)] + ["fixed", "centring"]
 
 
 @dataclass(frozen=True)

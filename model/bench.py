@@ -97,11 +97,13 @@ def block_figures(folder):
 
 
 def layout_positions():
-    """Unit sinks of the drawn DAC and fingers of the drawn replica pair, in um."""
+    """Unit sinks of the drawn DAC, with their groups from its generator, and fingers of the
+    drawn replica pair, in um."""
     sys.path.insert(0, str(ROOT / "layout"))
     import bias_mirror  # noqa: E402
     import trim_dac  # noqa: E402
-    return trim_dac.placement(), bias_mirror.replica_fingers()
+    units = gradient.placed_units(trim_dac.placement(), trim_dac.generator().devices())
+    return units, bias_mirror.replica_fingers()
 
 
 def channel_figures(folder):

@@ -189,7 +189,6 @@ def unit_gm_over_id(setting, folder, master, groups, fixed, share=0.02):
 
 # frontend with equal loads: systematic offset and the masters' level
 
-# The output inverter is the kit's, which an extracted netlist of the drawn blocks no longer carries.
 FRONTEND_BENCH = """Vdd vdd 0 {vsup}
 Ibias ibias 0 17u
 Xbias vdd 0 ibias vbn idac bias_mirror
@@ -204,10 +203,15 @@ Xout out gain vdd 0 sg13g2_inv_1
 """
 
 
+def frontend_bench():
+    """The frontend's bench with the kit's output inverter, which an extracted netlist of the
+    drawn blocks no longer carries."""
+    return kit_cell("sg13g2_inv_1") + FRONTEND_BENCH
+
+
 def balance_deck(setting, load):
     return (preamble(setting, "frontend with equal loads on both masters")
-            + kit_cell("sg13g2_inv_1")
-            + FRONTEND_BENCH
+            + frontend_bench()
             + f"Iload_p trim_p 0 {load:.9g}\n"
             f"Iload_n trim_n 0 {load:.9g}\n"
             + CONTROL_START
@@ -234,8 +238,7 @@ def balance_figures(folder):
 
 def transfer_deck(setting, master, span=0.04, step=0.1e-3):
     return (preamble(setting, "frontend pair transfer with both masters held")
-            + kit_cell("sg13g2_inv_1")
-            + FRONTEND_BENCH
+            + frontend_bench()
             + f"Vtp trim_p 0 {master:.9g}\n"
             f"Vtn trim_n 0 {master:.9g}\n"
             + CONTROL_START
@@ -266,8 +269,7 @@ def transfer_curve(folder, fit_span=2e-3):
 
 def noise_deck(setting):
     return (preamble(setting, "frontend and trim_dac at code 32, noise at the trip point")
-            + kit_cell("sg13g2_inv_1")
-            + FRONTEND_BENCH.replace("Vsense sense_src 0 {vline}", "Vsense sense_src 0 DC {vline} AC 1")
+            + frontend_bench().replace("Vsense sense_src 0 {vline}", "Vsense sense_src 0 DC {vline} AC 1")
             + "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
             + "".join(f"Vc{bit} code{bit} 0 {'{vsup}' if bit == 5 else 0}\n" for bit in range(BITS))
             + CONTROL_START

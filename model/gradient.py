@@ -1,6 +1,5 @@
 """Trim DNL and replica-pair offset under a linear threshold gradient, from placed positions."""
 
-import re
 from dataclasses import replace
 
 import numpy as np
@@ -11,50 +10,45 @@ from autotrim_model import BITS, ModelError, linearity, trips
 # the common-centroid array is judged against a placement that visibly fails.
 THRESHOLD_GRADIENT = 60e-6   # V/um, 60 mV/mm
 
-UNIT_NAME = re.compile(r"^(?:U(?P<bit>\d)_\d+|(?P<reference>R)\d+|(?P<fixed>UF)|(?P<centring>UC))$")
+def unit_roles(devices):
+    """Group of every unit sink in the generator's device list: its bit, or 'reference',
+    'fixed' or 'centring'."""
+    return {device.name: int(device.group) if device.group.isdigit() else device.group
+            for device in devices if device.role == "unit"}
 
 
-def role(name):
-    """What a unit sink does: a group's bit, 'reference', 'fixed', 'centring', or None for a dummy."""
-    found = UNIT_NAME.match(name)
-    if not found:
-        return None
-    if found["bit"] is not None:
-        return int(found["bit"])
-    return next(key for key in ("reference", "fixed", "centring") if found[key])
-
-
-def check_placement(placement):
-    """Unit sinks as (name, x, y) in um, which must hold the reference units.
+def placed_units(placement, devices):
+    """(name, role, x, y) of every placed unit sink, in um, with the role from the
+    generator's device list and None for a dummy.
 
     Groups are taken as placed, so a DAC built with a unit too few or too many is judged
     as it is drawn.
     """
-    units = [(name, float(x), float(y)) for name, x, y in placement]
-    if not any(role(name) == "reference" for name, _, _ in units):
+    roles = unit_roles(devices)
+    units = [(name, roles.get(name), float(x), float(y)) for name, x, y in placement]
+    if not any(role == "reference" for _, role, _, _ in units):
         raise ModelError("the placement holds no reference unit")
     return units
 
 
-def unit_shifts(placement, gradient, axis):
+def unit_shifts(units, gradient, axis):
     """Threshold of every unit against the reference units' mean, for a gradient along x or y."""
-    units = check_placement(placement)
-    column = {"x": 1, "y": 2}[axis]
-    threshold = {unit[0]: gradient * unit[column] for unit in units}
-    reference = np.mean([value for name, value in threshold.items() if role(name) == "reference"])
-    return {name: value - reference for name, value in threshold.items() if role(name) is not None}
+    column = {"x": 2, "y": 3}[axis]
+    threshold = {unit[0]: (unit[1], gradient * unit[column]) for unit in units if unit[1] is not None}
+    reference = np.mean([value for role, value in threshold.values() if role == "reference"])
+    return {name: (role, value - reference) for name, (role, value) in threshold.items()}
 
 
-def scaled_parameters(parameters, placement, gradient, axis, gm_over_id):
+def scaled_parameters(parameters, units, gradient, axis, gm_over_id):
     """Each group, the fixed and the centring unit scaled by their units' mean current error.
 
     A unit's current moves by -gm/Id times its threshold shift against the reference diode,
     which is first order and right for shifts of a millivolt or less.
     """
-    shifts = unit_shifts(placement, gradient, axis)
+    shifts = unit_shifts(units, gradient, axis).values()
 
     def scale(key):
-        values = [value for name, value in shifts.items() if role(name) == key]
+        values = [value for role, value in shifts if role == key]
         return 1 - gm_over_id * float(np.mean(values)) if values else 1.0
 
     groups = tuple(current * scale(bit) for bit, current in enumerate(parameters.groups))
@@ -62,39 +56,31 @@ def scaled_parameters(parameters, placement, gradient, axis, gm_over_id):
                    centring=parameters.centring * scale("centring"))
 
 
-def gradient_dnl(parameters, placement, gradient, axis, gm_over_id):
+def gradient_dnl(parameters, units, gradient, axis, gm_over_id):
     """Largest change of a step under the gradient, in mean steps, with its sign."""
     nominal = linearity(trips(parameters))
-    moved = linearity(trips(scaled_parameters(parameters, placement, gradient, axis, gm_over_id)))
+    moved = linearity(trips(scaled_parameters(parameters, units, gradient, axis, gm_over_id)))
     change = moved["dnl"] - nominal["dnl"]
     return float(change[np.argmax(np.abs(change))])
 
 
-def group_by_group(placement):
+def group_by_group(units):
     """The same sites, filled in rows group by group (reference, then bit 5 down to bit 0,
     the fixed and the centring unit), with the dummies where they were."""
-    units = check_placement(placement)
-    active = sorted((y, x) for name, x, y in units if role(name) is not None)
+    active = sorted((y, x) for _, role, x, y in units if role is not None)
     order = ["reference"] + list(reversed(range(BITS))) + ["fixed", "centring"]
-    names = []
-    for key in order:
-        names += sorted((name for name, _, _ in units if role(name) == key), key=natural)
-    rearranged = [(name, x, y) for name, (y, x) in zip(names, active)]
-    return rearranged + [(name, x, y) for name, x, y in units if role(name) is None]
-
-
-def natural(name):
-    """Sort key that puts R2 before R10."""
-    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+    named = [(name, role) for key in order for name, role, _, _ in units if role == key]
+    rearranged = [(name, role, x, y) for (name, role), (y, x) in zip(named, active)]
+    return rearranged + [unit for unit in units if unit[1] is None]
 
 
 def replica_offset(fingers, gradient, axis):
     """Threshold of XMA's fingers minus XMB's, in volts, under the gradient."""
-    column = {"x": 1, "y": 2}[axis]
+    column = {"x": 0, "y": 1}[axis]
     shift = {"XMA": [], "XMB": []}
     for name, x, y in fingers:
         if name in shift:
-            shift[name].append(gradient * float((name, x, y)[column]))
+            shift[name].append(gradient * float((x, y)[column]))
     if not (shift["XMA"] and shift["XMB"]):
         raise ModelError("the replica placement lacks the fingers of XMA or XMB")
     if len(shift["XMA"]) != len(shift["XMB"]):

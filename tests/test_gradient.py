@@ -1,4 +1,5 @@
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -6,12 +7,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "layout"))
 import gradient  # noqa: E402
+import trim_dac  # noqa: E402
 from autotrim_model import ModelError  # noqa: E402
 from test_model import tanh_parameters  # noqa: E402
 
+DEVICES = trim_dac.generator().devices()
 
-def row_placement(msb_x=0.0):
+
+def row_sites(msb_x=0.0):
     """Reference units and the small groups at x = 0, the MSB group at msb_x, two dummies."""
     units = [(f"R{index}", 0.0, float(index)) for index in range(1, 33)]
     for bit in range(5):
@@ -20,20 +25,26 @@ def row_placement(msb_x=0.0):
     return units + [("UF", 0.0, 0.0), ("UC", 0.0, 0.0), ("dummy1", 500.0, 0.0), ("dummy2", -500.0, 0.0)]
 
 
+def row_placement(msb_x=0.0):
+    return gradient.placed_units(row_sites(msb_x), DEVICES)
+
+
 def test_roles():
-    assert gradient.role("U5_12") == 5
-    assert gradient.role("R7") == "reference"
-    assert gradient.role("UF") == "fixed"
-    assert gradient.role("UC") == "centring"
-    assert gradient.role("dummy3") is None
+    roles = gradient.unit_roles(DEVICES)
+    assert roles["U5_12"] == 5
+    assert roles["R7"] == "reference"
+    assert roles["UF"] == "fixed"
+    assert roles["UC"] == "centring"
+    assert roles.get("dummy3") is None
+    assert "CR" not in roles
 
 
 def test_shifts_are_against_the_reference_and_ignore_dummies():
     shifts = gradient.unit_shifts(row_placement(msb_x=10.0), 1e-4, "x")
-    assert shifts["U5_1"] == pytest.approx(1e-3)
-    assert shifts["R1"] == pytest.approx(0.0)
+    assert shifts["U5_1"] == (5, pytest.approx(1e-3))
+    assert shifts["R1"] == ("reference", pytest.approx(0.0))
     assert "dummy1" not in shifts
-    assert gradient.unit_shifts(row_placement(msb_x=-10.0), 1e-4, "x")["U5_1"] == pytest.approx(-1e-3)
+    assert gradient.unit_shifts(row_placement(msb_x=-10.0), 1e-4, "x")["U5_1"][1] == pytest.approx(-1e-3)
 
 
 def test_msb_shift_moves_the_middle_step():
@@ -47,21 +58,21 @@ def test_msb_shift_moves_the_middle_step():
 
 def test_no_gradient_along_the_other_axis():
     assert gradient.gradient_dnl(tanh_parameters(), row_placement(msb_x=10.0), 1e-4, "y", 10.0) != 0
-    flat = [(name, x, 0.0) for name, x, _ in row_placement(msb_x=10.0)]
+    flat = [(name, role, x, 0.0) for name, role, x, _ in row_placement(msb_x=10.0)]
     assert gradient.gradient_dnl(tanh_parameters(), flat, 1e-4, "y", 10.0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_group_by_group_keeps_sites_and_counts():
     placement = row_placement(msb_x=10.0)
     rearranged = gradient.group_by_group(placement)
-    assert sorted((x, y) for _, x, y in rearranged) == sorted((x, y) for _, x, y in placement)
-    gradient.check_placement(rearranged)
+    assert sorted((x, y) for _, _, x, y in rearranged) == sorted((x, y) for _, _, x, y in placement)
+    assert Counter(role for _, role, _, _ in rearranged) == Counter(role for _, role, _, _ in placement)
 
 
 def test_placement_without_reference_fails():
-    units = [unit for unit in row_placement() if gradient.role(unit[0]) != "reference"]
+    sites = [site for site in row_sites() if not site[0].startswith("R")]
     with pytest.raises(ModelError):
-        gradient.unit_shifts(units, 1e-4, "x")
+        gradient.placed_units(sites, DEVICES)
 
 
 def test_group_with_no_unit_keeps_its_current():
