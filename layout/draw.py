@@ -1,6 +1,11 @@
 """Drawing primitives for the SG13G2 analog blocks, on the kit's layers with klayout.db."""
 
+import os
+
 import klayout.db as db
+
+# the kit's standard cells, placed as instances and never copied into the project
+STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)

@@ -1,14 +1,11 @@
 """Input switches in SG13G2, drawn on the kit's layers with klayout.db."""
 
-import os
 import sys
 
-from draw import Drawing, Island
+from draw import STDCELL_GDS, Drawing, Island
 
 PORTS = ["vdd", "vss", "sense", "thr", "cal", "inp", "inn"]
 PROBED = ["cal_b"]
-
-STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 # gates: (PMOS gate, NMOS gate, input, output)
 GATES = [
@@ -48,7 +45,7 @@ def build():
 def place_inverter(mux, y):
     """The kit's inverter above the switches, its pins on Metal2 stubs that the spines pick up."""
     x = -INVERTER_WIDTH // 2
-    mux.instance(STDCELL, "sg13g2_inv_1", x, y)
+    mux.instance(STDCELL_GDS, "sg13g2_inv_1", x, y)
     for net, (pin_x, pin_y) in INVERTER_PINS.items():
         mux.via1(x + pin_x, y + pin_y)
         mux.tracks.setdefault(net, []).append((y + pin_y, x + pin_x, x + pin_x))

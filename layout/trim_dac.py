@@ -1,13 +1,10 @@
 """Trim DAC layout in SG13G2: unit array, cascodes, switches and the kit's inverters."""
 
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-from draw import METAL2, STRIP, TRACK_PITCH, TRACK_W, Drawing, Island
+from draw import METAL2, STDCELL_GDS, STRIP, TRACK_PITCH, TRACK_W, Drawing, Island
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["vdd", "vss", "idac"] + [f"code{bit}" for bit in range(6)] + ["cal", "trim_p", "trim_n"]
@@ -190,17 +187,12 @@ def band(islands, gap):
 # the kit's inverters, with their input tracks above and output tracks below
 
 def place_inverters(dac, inverters, y):
-    library = db.Layout()
-    library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-    cell = dac.layout.create_cell(INVERTER)
-    cell.copy_tree(library.cell(INVERTER))
-
     count = len(inverters)
     origin_y = y - TRACK_PITCH * count - 500 - INVERTER_WELL_TOP
     left = -count * INVERTER_WIDTH // 2
     for index, (_, output, driven) in enumerate(inverters):
         x = left + index * INVERTER_WIDTH
-        dac.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, origin_y)))
+        dac.instance(STDCELL_GDS, INVERTER, x, origin_y)
 
         # Tracks step up from left to right above and below the row, so that no stub
         # crosses the track of another inverter on its way to the spines either side.
