@@ -12,9 +12,11 @@ Lrail vdd_l vdd 1n
 Vlogic vlogic_src 0 PWL(0 0 {ramp} {vdd})
 Rlogic vlogic_src vlogic 2
 
-* bench bias sink, 17 uA nominal, coming up with the supply
-.param bench_bias=17u
-Ibias ibias 0 PWL(0 0 {ramp} {bench_bias})
+* bench bias sink, 17 uA nominal
+* It rises over one ramp time and reaches its value bias_late after reset release. The
+* default brings it up with the supply, 30 ns before release.
+.param bench_bias=17u bias_late={ramp-release}
+Ibias ibias 0 PWL(-1n 0 {release+bias_late-ramp} 0 {release+bias_late} {bench_bias})
 Rbias_out ibias 0 100meg
 
 * threshold line and sense, 10 mV below the line until the ramps
