@@ -202,13 +202,71 @@ def large_offset_figures(folder, clock_period=100e-9):
     return figures + [("planted_mv", 1e3 * planted)]
 
 
+# Input-referred noise from one .noise run: ngspice's integrated total and the output
+# spectrum of the same run, both over the DC gain. The flicker figure is the rms over the
+# lowest decade, where the thermal floor adds under a percent.
+NOISE_BAND = (1.0, 10e9)
+BAND_SPLIT = 1e3
+FLICKER_DECADE = (1.0, 10.0)
+SPECTRUM_AGREEMENT = 0.03
+
+
+def band_power(frequency, density, low, high):
+    """Integral of the squared density from low to high, in V2.
+
+    Each interval is taken as a power law between its end points, which is exact for a
+    flat or a 1/f spectrum and is how ngspice integrates its own total.
+    """
+    frequency, power = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float) ** 2
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum's frequencies do not rise")
+    if not np.all(np.asarray(density) > 0):
+        raise MeasureError("the noise spectrum holds a density that is not positive")
+    if not frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"{low:g} to {high:g} Hz lies outside the spectrum's "
+                           f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    total = 0.0
+    for start, stop, first, last in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        lower, upper = max(start, low), min(stop, high)
+        if upper <= lower:
+            continue
+        slope = math.log(last / first) / math.log(stop / start)
+        if abs(slope + 1) < 1e-9:
+            total += first * start * math.log(upper / lower)
+        else:
+            total += first * start * ((upper / start) ** (slope + 1) - (lower / start) ** (slope + 1)) / (slope + 1)
+    return total
+
+
 def noise_figures(folder):
-    """Integrated output noise at the gain node over the DC gain from the sense input."""
-    table = read_table(Path(folder) / "noise.dat", least_rows=1)
+    """Input-referred noise over the band, its parts below and above 1 kHz and the flicker
+    noise per decade, all in uV rms, with the DC gain from the sense input to the gain node."""
+    folder = Path(folder)
+    table = read_table(folder / "noise.dat", least_rows=1)
     total, gain = column(table, "onoise_total")[0], column(table, "dc_gain")[0]
-    if total <= 0 or gain <= 1:
-        raise MeasureError(f"output noise {total:g} V2 or gain {gain:g} is not physical")
-    return [("input_uv", 1e6 * math.sqrt(total) / gain), ("dc_gain_db", 20 * math.log10(gain))]
+    if not (total > 0 and gain > 0):
+        raise MeasureError(f"output noise {total:g} V or gain {gain:g} is not physical")
+
+    spectrum = read_table(folder / "noise_spectrum.dat", least_rows=10)
+    frequency, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
+    low, high = NOISE_BAND
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the noise spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not {low:g} to {high:g} Hz")
+
+    # ngspice's total must be the spectrum's, which catches a figure read in the wrong unit
+    below = band_power(frequency, density, frequency[0], BAND_SPLIT)
+    above = band_power(frequency, density, BAND_SPLIT, frequency[-1])
+    integrated = math.sqrt(below + above)
+    if abs(integrated / total - 1) > SPECTRUM_AGREEMENT:
+        raise MeasureError(f"onoise_total {total:g} V disagrees with the spectrum's {integrated:g} V")
+
+    flicker = band_power(frequency, density, *FLICKER_DECADE)
+    return [("input_uv", 1e6 * total / gain),
+            ("input_above_1k_uv", 1e6 * math.sqrt(above) / gain),
+            ("input_below_1k_uv", 1e6 * math.sqrt(below) / gain),
+            ("flicker_per_decade_uv", 1e6 * math.sqrt(flicker) / gain),
+            ("dc_gain_db", 20 * math.log10(gain))]
 
 
 BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,

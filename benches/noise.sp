@@ -31,8 +31,14 @@ op
 ac dec 1 1 10
 let dc_gain = abs(v(xdut.gain)[0])
 set dc_gain = $&dc_gain
-noise v(xdut.gain) Vsense dec 20 1k 10G
+
+* From 1 Hz, since a tile watches its rail for about a second after calibration.
+* onoise_total is already in volts rms. The spectrum of the same run, per root hertz,
+* is in the analysis's first plot.
+noise v(xdut.gain) Vsense dec 20 1 10G
 echo "onoise_total dc_gain" > noise.dat
 echo "$&onoise_total $dc_gain" >> noise.dat
+setplot previous
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end

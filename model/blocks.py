@@ -280,13 +280,16 @@ def noise_deck(setting):
             "ac dec 1 1 10\n"
             "let dc_gain = abs(v(gain)[0])\n"
             "set dc_gain = $&dc_gain\n"
-            "noise v(gain) Vsense dec 20 1k 10G\n"
+            "noise v(gain) Vsense dec 20 1 10G\n"
             'echo "onoise_total dc_gain" > noise.dat\n'
             'echo "$&onoise_total $dc_gain" >> noise.dat\n'
+            "setplot previous\n"
+            "wrdata noise_spectrum.dat onoise_spectrum\n"
             + CONTROL_END)
 
 
 def noise_estimate(folder):
+    """Input-referred rms noise in volts, 1 Hz to 10 GHz, as the noise bench reads it."""
     return dict(measure.noise_figures(folder))["input_uv"] * 1e-6
 
 

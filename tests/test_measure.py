@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -341,25 +342,138 @@ def test_large_offset_without_follower_nodes_fails(tmp_path):
 
 # noise
 
-def test_noise_known_answer(tmp_path):
-    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n1e-6 1000\n")
+BOLTZMANN = 1.380649e-23
+
+
+def write_noise_run(folder, frequency, density, gain, total=None):
+    """noise.dat and noise_spectrum.dat as the noise bench writes them, with ngspice's
+    total from the spectrum unless given."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if total is None:
+        total = math.sqrt(measure.band_power(frequency, density, frequency[0], frequency[-1]))
+    (Path(folder) / "noise.dat").write_text(f"onoise_total dc_gain\n{total:.6g} {gain:g}\n")
+    write_table(Path(folder) / "noise_spectrum.dat", {"frequency": frequency, "onoise_spectrum": density})
+
+
+def decades(points_per_decade=20, low=1.0, high=10e9):
+    count = round(math.log10(high / low) * points_per_decade) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def test_ktc_from_ngspice(tmp_path):
+    # kT/C of 1 pF at the deck's 27 C, from physics: the band must be read in volts
+    deck = tmp_path / "ktc_noise.sp"
+    deck.write_text((CASES / "ktc_noise.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
     values = dict(measure.noise_figures(tmp_path))
-    assert values["input_uv"] == pytest.approx(1.0)
+    expected = 1e6 * math.sqrt(BOLTZMANN * 300.15 / 1e-12)
+    assert values["input_uv"] == pytest.approx(expected, rel=0.01)
+    assert values["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_noise_flat_spectrum_known_answer(tmp_path):
+    # 10 nV/rtHz out of a gain of 1000 over 1 Hz to 10 GHz
+    write_noise_run(tmp_path, decades(), np.full(201, 10e-9), 1000)
+    values = dict(measure.noise_figures(tmp_path))
+    assert values["input_uv"] == pytest.approx(1e-5 * math.sqrt(10e9 - 1), rel=1e-4)
+    assert values["input_above_1k_uv"] == pytest.approx(1e-5 * math.sqrt(10e9 - 1e3), rel=1e-4)
+    assert values["input_below_1k_uv"] == pytest.approx(1e-5 * math.sqrt(999), rel=1e-4)
+    assert values["flicker_per_decade_uv"] == pytest.approx(1e-5 * 3, rel=1e-4)
     assert values["dc_gain_db"] == pytest.approx(60.0)
 
 
+def test_noise_flicker_spectrum_known_answer(tmp_path):
+    # density squared 1e-10 / f, so every decade carries 1e-10 ln 10 V2 at the output
+    frequency = decades()
+    write_noise_run(tmp_path, frequency, np.sqrt(1e-10 / frequency), 500)
+    values = dict(measure.noise_figures(tmp_path))
+    decade = 1e6 * math.sqrt(1e-10 * math.log(10)) / 500
+    assert values["flicker_per_decade_uv"] == pytest.approx(decade, rel=1e-4)
+    assert values["input_below_1k_uv"] == pytest.approx(decade * math.sqrt(3), rel=1e-4)
+    assert values["input_above_1k_uv"] == pytest.approx(decade * math.sqrt(7), rel=1e-4)
+    assert values["input_uv"] == pytest.approx(decade * math.sqrt(10), rel=1e-4)
+
+
+def test_band_split_between_points():
+    frequency = np.array([1.0, 300.0, 5e3, 10e9])
+    power = measure.band_power(frequency, np.full(4, 1.0), 1.0, 1e3)
+    assert power == pytest.approx(999.0)
+
+
+def test_noise_total_in_square_volts_fails(tmp_path):
+    # a total read as V2 disagrees with the spectrum
+    frequency = decades()
+    density = np.full(frequency.size, 1e-6)
+    total = math.sqrt(measure.band_power(frequency, density, 1.0, 10e9))
+    write_noise_run(tmp_path, frequency, density, 1000, total=total ** 2)
+    with pytest.raises(MeasureError, match="disagrees"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_total_beyond_agreement_fails(tmp_path):
+    frequency = decades()
+    density = np.full(frequency.size, 10e-9)
+    total = math.sqrt(measure.band_power(frequency, density, 1.0, 10e9))
+    write_noise_run(tmp_path, frequency, density, 1000, total=1.05 * total)
+    with pytest.raises(MeasureError, match="disagrees"):
+        measure.noise_figures(tmp_path)
+
+
 def test_noise_unphysical_fails(tmp_path):
-    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n-1e-6 1000\n")
+    write_noise_run(tmp_path, decades(), np.full(201, 10e-9), 1000, total=-1e-6)
     with pytest.raises(MeasureError, match="not physical"):
+        measure.noise_figures(tmp_path)
+    write_noise_run(tmp_path, decades(), np.full(201, 10e-9), 0)
+    with pytest.raises(MeasureError, match="not physical"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_without_spectrum_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n1e-6 1000\n")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_garbled_spectrum_fails(tmp_path):
+    write_noise_run(tmp_path, decades(), np.full(201, 10e-9), 1000)
+    spectrum = tmp_path / "noise_spectrum.dat"
+    lines = spectrum.read_text().splitlines()
+    lines[50] = lines[50].split()[0] + " nan(ind)"
+    spectrum.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable|non-finite"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_spectrum_from_1k_fails(tmp_path):
+    write_noise_run(tmp_path, decades(low=1e3), np.full(141, 10e-9), 1000)
+    with pytest.raises(MeasureError, match="spans"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_spectrum_with_zero_density_fails(tmp_path):
+    density = np.full(201, 10e-9)
+    density[100] = 0
+    write_noise_run(tmp_path, decades(), density, 1000, total=1e-3)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_spectrum_under_another_name_fails(tmp_path):
+    write_noise_run(tmp_path, decades(), np.full(201, 10e-9), 1000)
+    spectrum = tmp_path / "noise_spectrum.dat"
+    spectrum.write_text(spectrum.read_text().replace("onoise_spectrum", "inoise_spectrum", 1))
+    with pytest.raises(MeasureError, match="no column onoise_spectrum"):
         measure.noise_figures(tmp_path)
 
 
 # command line
 
 def test_main_prints_figures(tmp_path, capsys):
-    (tmp_path / "noise.dat").write_text("onoise_total dc_gain\n4e-6 500\n")
+    frequency = decades()
+    write_noise_run(tmp_path, frequency, np.full(frequency.size, 20e-9), 500)
     assert measure.main(["noise", str(tmp_path)]) == 0
-    assert "input_uv = 4" in capsys.readouterr().out
+    assert "input_uv = 4\n" in capsys.readouterr().out
 
 
 def test_main_fails_on_missing_data(tmp_path, capsys):
