@@ -18,7 +18,7 @@ MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt
 MODEL_RECORDS := build/model/records
 
 .PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean \
-	model-curves model-residual model-drift model-linearity plots plots-transistors plots-model
+	model-curves model-residual model-dnl-mismatch model-drift model-linearity plots plots-transistors plots-model
 
 all: cosim $(SPICEINIT) $(LAYOUT) $(BLOCK_LAYOUTS) model-curves
 
@@ -142,6 +142,9 @@ build/model/trip_%.txt: $(SPICEINIT) $(wildcard cells/*.spice model/*.py) benche
 # Records too long for CI, from the model with schematic blocks (doc/model_records.rst)
 model-residual: $(SPICEINIT)
 	python3 model/records.py residual --draws 10000 --out $(MODEL_RECORDS)
+
+model-dnl-mismatch: $(SPICEINIT)
+	python3 model/records.py dnl_mismatch --draws 2000 --out $(MODEL_RECORDS)
 
 model-drift: $(SPICEINIT)
 	python3 model/records.py drift --out $(MODEL_RECORDS)

@@ -82,12 +82,12 @@ def block_figures(folder):
                                                              parameters.groups, parameters.fixed))
     units, fingers = layout_positions()
     figures.append(("unit_gm_over_id", gm_over_id))
-    for axis in ("x", "y"):
+    for profile in gradient.PROFILES:
         figures.append(("gradient_dnl_steps", gradient.gradient_dnl(parameters, units, gradient.THRESHOLD_GRADIENT,
-                                                                    axis, gm_over_id)))
-    for axis in ("x", "y"):
+                                                                    profile, gm_over_id)))
+    for profile in gradient.PROFILES:
         figures.append(("group_order_dnl_steps", gradient.gradient_dnl(
-            parameters, gradient.group_by_group(units), gradient.THRESHOLD_GRADIENT, axis, gm_over_id)))
+            parameters, gradient.group_by_group(units), gradient.THRESHOLD_GRADIENT, profile, gm_over_id)))
     for axis in ("x", "y"):
         figures.append(("replica_offset_uv", 1e6 * gradient.replica_offset(fingers, gradient.THRESHOLD_GRADIENT, axis)))
     for axis in ("x", "y"):

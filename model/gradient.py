@@ -1,4 +1,4 @@
-"""Trim DNL and replica-pair offset under a linear threshold gradient, from placed positions."""
+"""Trim DNL and replica-pair offset under a threshold gradient, from placed positions."""
 
 from dataclasses import replace
 
@@ -9,6 +9,7 @@ from autotrim_model import BITS, ModelError, linearity, trips
 # A gradient this steep puts the group-by-group array well past 0.1 step, so
 # the common-centroid array is judged against a placement that visibly fails.
 THRESHOLD_GRADIENT = 60e-6   # V/um, 60 mV/mm
+PROFILES = ("x", "y", "bowl")
 
 def unit_roles(devices):
     """Group of every unit sink in the generator's device list: its bit, or 'reference',
@@ -31,10 +32,38 @@ def placed_units(placement, devices):
     return units
 
 
+def bowl_centre_and_radius(units):
+    """Centre of the placed array's bounding box and its farthest site's distance from it, in um."""
+    xs, ys = [unit[2] for unit in units], [unit[3] for unit in units]
+    centre = (0.5 * (min(xs) + max(xs)), 0.5 * (min(ys) + max(ys)))
+    radius = max(np.hypot(x - centre[0], y - centre[1]) for x, y in zip(xs, ys))
+    if not radius > 0:
+        raise ModelError("the placement has no extent")
+    return centre, radius
+
+
 def unit_shifts(units, gradient, axis):
-    """Threshold of every unit against the reference units' mean, for a gradient along x or y."""
-    column = {"x": 2, "y": 3}[axis]
-    threshold = {unit[0]: (unit[1], gradient * unit[column]) for unit in units if unit[1] is not None}
+    """Threshold of every unit against the reference units' mean, for a gradient along x or
+    y, or a bowl ('bowl') about the array's centre.
+
+    A linear gradient cancels for every placement whose groups share one centroid, so the
+    bowl is there to see how far the groups' spreads differ. Its curvature is set so that its
+    slope reaches the linear gradient at the farthest placed site and is gentler everywhere
+    inside, which keeps it no steeper than the linear case anywhere on the array.
+    """
+    if axis == "bowl":
+        (x0, y0), radius = bowl_centre_and_radius(units)
+        curvature = gradient / (2 * radius)
+
+        def shift(unit):
+            return curvature * ((unit[2] - x0) ** 2 + (unit[3] - y0) ** 2)
+    else:
+        column = {"x": 2, "y": 3}[axis]
+
+        def shift(unit):
+            return gradient * unit[column]
+
+    threshold = {unit[0]: (unit[1], shift(unit)) for unit in units if unit[1] is not None}
     reference = np.mean([value for role, value in threshold.values() if role == "reference"])
     return {name: (role, value - reference) for name, (role, value) in threshold.items()}
 

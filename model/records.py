@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records too long for CI: residual over mismatch draws, drift over temperature, linearity."""
+"""Records too long for CI: residual and trim DNL over mismatch draws, drift over temperature, linearity."""
 
 import argparse
 import csv
@@ -104,6 +104,48 @@ def record_residual(corner, out, draws, seed):
           f"beyond 2 mV {np.mean(np.abs(millivolts) > 2):.4%}; wrote {target}")
 
 
+# trim DNL over unit mismatch
+
+def dnl_spread(dnl_draws):
+    """Mean, sigma and three-sigma DNL of each step over the draws, and the step whose
+    three-sigma DNL is largest. Three sigma is taken away from zero on the mean's side."""
+    draws = np.asarray(dnl_draws, dtype=float)
+    if draws.ndim != 2 or draws.shape[0] < 2 or draws.shape[1] != model.CODES - 1:
+        raise model.ModelError(f"expected at least two draws of {model.CODES - 1} steps, got {draws.shape}")
+    if not np.all(np.isfinite(draws)):
+        raise model.ModelError("a drawn DNL is not finite")
+    mean, sigma = draws.mean(axis=0), draws.std(axis=0, ddof=1)
+    three_sigma = np.where(mean >= 0, mean + 3 * sigma, mean - 3 * sigma)
+    return mean, sigma, three_sigma, int(np.argmax(np.abs(three_sigma)))
+
+
+def dnl_draws(parameters, mismatch, draws, seed):
+    generator = np.random.default_rng(seed)
+    return np.array([model.linearity(model.trips(model.with_unit_mismatch(parameters, mismatch, generator)))["dnl"]
+                     for _ in range(draws)])
+
+
+def record_dnl_mismatch(corner, out, draws, seed):
+    target = out / f"dnl_mismatch_{corner}.csv"
+    target.unlink(missing_ok=True)
+    parameters = parameters_at(corner, out / "work" / corner / "nominal", noise=False)
+    mismatch, gm_over_id = unit_sigma(corner, out / "work" / corner / "unit")
+    nominal = model.linearity(model.trips(parameters))["dnl"]
+    drawn = dnl_draws(parameters, mismatch, draws, seed)
+    mean, sigma, three_sigma, worst = dnl_spread(drawn)
+    with open(target, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["code", "nominal_dnl_steps", "mean_dnl_steps", "sigma_dnl_steps", "three_sigma_dnl_steps"])
+        for code in range(model.CODES - 1):
+            writer.writerow([code, f"{nominal[code]:.4f}", f"{mean[code]:.4f}", f"{sigma[code]:.4f}", f"{three_sigma[code]:.4f}"])
+    per_draw = np.abs(drawn).max(axis=1)
+    print(f"dnl mismatch {corner}: {draws} draws, seed {seed}, unit sigma {100 * mismatch:.2f}% (gm/Id {gm_over_id:.2f}/V): "
+          f"nominal worst {model.signed_worst(nominal):+.3f}, worst three-sigma {three_sigma[worst]:+.3f} steps "
+          f"at code {worst} to {worst + 1} (mean {mean[worst]:+.3f}, sigma {sigma[worst]:.3f}), "
+          f"worst of any draw {model.signed_worst(drawn.ravel()):+.3f}, draws beyond 0.5 step {np.mean(per_draw > 0.5):.2%}; "
+          f"wrote {target}")
+
+
 # drift over temperature
 
 def record_drift(corner, out, offsets):
@@ -162,7 +204,7 @@ def record_linearity(corner, out, bench_runs):
 
 def main(arguments):
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=("residual", "drift", "linearity"))
+    parser.add_argument("record", choices=("residual", "dnl_mismatch", "drift", "linearity"))
     parser.add_argument("--out", default="build/model/records")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--draws", type=int, default=10000)
@@ -177,6 +219,8 @@ def main(arguments):
         try:
             if options.record == "residual":
                 record_residual(corner, out, options.draws, options.seed)
+            elif options.record == "dnl_mismatch":
+                record_dnl_mismatch(corner, out, options.draws, options.seed)
             elif options.record == "drift":
                 sigma = OFFSET_SIGMA[corner]
                 record_drift(corner, out, np.linspace(-3 * sigma, 3 * sigma, 13))

@@ -111,3 +111,51 @@ def test_side_by_side_along_y():
     fingers = [("XMA", 0.0, 0.0), ("XMB", 0.0, 10.0), ("XMB", 5.0, 0.0), ("XMA", 5.0, 10.0)]
     assert gradient.replica_offset(gradient.side_by_side(fingers, "y"), 1e-3, "y") == pytest.approx(-10e-3)
     assert gradient.replica_offset(gradient.side_by_side(fingers, "x"), 1e-3, "x") == pytest.approx(-5e-3)
+
+
+def ring_placement(msb_radius=20.0, others_radius=0.0):
+    """The MSB group split at +-msb_radius along x, every other unit (references, small
+    groups, fixed and centring) at +-others_radius along y, and two dummies that set the
+    array's extent to 50 um either side."""
+    def site(index):
+        return 0.0, others_radius * (1 if index % 2 else -1)
+
+    units = [(f"R{index}", *site(index)) for index in range(1, 33)]
+    for bit in range(5):
+        units += [(f"U{bit}_{index}", *site(index)) for index in range(1, (1 << bit) + 1)]
+    units += [(f"U5_{index}", msb_radius * (1 if index % 2 else -1), 0.0) for index in range(1, 33)]
+    sites = units + [("UF", *site(1)), ("UC", *site(1)), ("dummy1", 50.0, 0.0), ("dummy2", -50.0, 0.0)]
+    return gradient.placed_units(sites, DEVICES)
+
+
+def test_linear_gradient_cancels_for_a_point_symmetric_placement():
+    for axis in ("x", "y"):
+        change = gradient.gradient_dnl(tanh_parameters(), ring_placement(), 1e-4, axis, 10.0)
+        assert change == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bowl_size():
+    # slope 1e-4 V/um at the 50 um edge: curvature 1e-6 V/um2, so 0.4 mV at 20 um
+    centre, radius = gradient.bowl_centre_and_radius(ring_placement())
+    assert centre == pytest.approx((0.0, 0.0))
+    assert radius == pytest.approx(50.0)
+    shifts = gradient.unit_shifts(ring_placement(), 1e-4, "bowl")
+    assert shifts["U5_1"] == (5, pytest.approx(0.4e-3))
+    assert shifts["U3_2"] == (3, pytest.approx(0.0))
+
+
+def test_bowl_moves_the_middle_step_with_its_sign():
+    # The MSB group 20 um out sits 0.4 mV above the rest, so at gm/Id 10 it loses 0.4%
+    # against them and the middle step about 32 x 0.4% of a step. With the MSB group at
+    # the centre and the rest 20 um out, the middle step grows as much.
+    outer = gradient.gradient_dnl(tanh_parameters(), ring_placement(msb_radius=20.0), 1e-4, "bowl", 10.0)
+    assert outer == pytest.approx(-0.126, rel=0.05)
+    inner = gradient.gradient_dnl(tanh_parameters(), ring_placement(msb_radius=0.0, others_radius=20.0),
+                                  1e-4, "bowl", 10.0)
+    assert inner == pytest.approx(0.126, rel=0.05)
+
+
+def test_placement_without_extent_fails():
+    sites = [(name, 0.0, 0.0) for name, _, _ in row_sites()]
+    with pytest.raises(ModelError, match="no extent"):
+        gradient.unit_shifts(gradient.placed_units(sites, DEVICES), 1e-4, "bowl")

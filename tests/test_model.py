@@ -209,6 +209,42 @@ def test_residual_draws_fixed_seed():
     assert np.max(np.abs(first)) < 1.5e-3
 
 
+def test_dnl_spread_known_answer_in_both_orders():
+    draws = np.zeros((2, model.CODES - 1))
+    draws[:, 5] = [0.1, 0.3]
+    draws[:, 40] = [-0.2, -0.4]
+    mean, sigma, three_sigma, worst = records.dnl_spread(draws)
+    assert mean[5] == pytest.approx(0.2) and sigma[5] == pytest.approx(0.1 * math.sqrt(2))
+    assert three_sigma[5] == pytest.approx(0.2 + 0.3 * math.sqrt(2))
+    assert three_sigma[40] == pytest.approx(-0.3 - 0.3 * math.sqrt(2))
+    assert worst == 40
+    assert records.dnl_spread(-draws[:, ::-1])[3] == model.CODES - 2 - 40
+    draws[:, 5] = [0.5, 0.7]
+    assert records.dnl_spread(draws)[3] == 5
+
+
+def test_dnl_spread_garbled_fails():
+    with pytest.raises(ModelError):
+        records.dnl_spread(np.zeros((1, model.CODES - 1)))
+    with pytest.raises(ModelError):
+        records.dnl_spread(np.zeros((5, model.CODES)))
+    draws = np.zeros((5, model.CODES - 1))
+    draws[2, 7] = np.nan
+    with pytest.raises(ModelError):
+        records.dnl_spread(draws)
+
+
+def test_dnl_draws_mid_scale_sigma():
+    # The middle step is 2 (I5 - I0 - ... - I4) against a step of 2 units, whose 63 unit
+    # errors give sigma sqrt(63) times the unit's. The first step is bit 0's lone unit.
+    drawn = records.dnl_draws(tanh_parameters(), 0.02, 1000, seed=5)
+    _, sigma, _, worst = records.dnl_spread(drawn)
+    assert sigma[31] == pytest.approx(0.02 * math.sqrt(63), rel=0.1)
+    assert sigma[0] == pytest.approx(0.02, rel=0.1)
+    assert worst == 31
+    assert np.array_equal(drawn, records.dnl_draws(tanh_parameters(), 0.02, 1000, seed=5))
+
+
 # block outputs
 
 def write_dac(folder, groups, fixed, centring, leak=1e-12):
