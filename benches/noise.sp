@@ -34,7 +34,8 @@ set dc_gain = $&dc_gain
 
 * From 1 Hz, since a tile watches its rail for about a second after calibration.
 * onoise_total is already in volts rms. The spectrum of the same run, per root hertz,
-* is in the analysis's first plot.
+* is in the analysis's first plot. The flicker noise per decade is read from it as the
+* rms over 1 to 10 Hz.
 noise v(xdut.gain) Vsense dec 20 1 10G
 echo "onoise_total dc_gain" > noise.dat
 echo "$&onoise_total $dc_gain" >> noise.dat

@@ -43,7 +43,7 @@ analog block is extracted from its layout, and the kit cells are the kit's schem
      - a sense sweep of 40 mV either side of the line. The held sources' difference current is the pair's, because the masters carry equal currents. ``A_follower`` is the slope of fp - fn within 2 mV of the line
    * - input-referred noise
      - frontend with trim_dac at code 32, at its trip point
-     - ``.noise`` at the gain node from 1 kHz to 10 GHz over the DC gain, an estimate as on the noise bench
+     - ``.noise`` at the gain node from 1 Hz to 10 GHz, ``onoise_total`` (rms volts) over the DC gain, an estimate read as on the noise bench
 
 The DAC is first measured at 0.5 V below the supply, the loads of the frontend deck are set
 from that, and the DAC is measured again at the masters' level that the frontend deck found.
@@ -99,10 +99,6 @@ The figures below come from ``signoff run signoff/autotrim.toml`` on revision b5
      - +0.059
      - +0.138
      - -0.254
-   * - Input-referred noise, estimate (uV)
-     - 152
-     - 165
-     - 152
    * - Supply shift, 1.08 to 1.32 V, worst of the found code, 0 and 63 (mV)
      - 0.49
      - 0.76
@@ -132,6 +128,37 @@ The former single bench took 173 to 199 s at each corner on schematic blocks, of
 its channel run at 2.5 s per code took about 160 s. Its channel deck, rerun on the extracted
 netlist of tt, took 302 s against the 87 s of today's whole ``model`` bench.
 
+The noise and gradient figures changed after that run. The table below comes from
+``signoff sim signoff/autotrim.toml model_blocks --corner C --samples 0`` on revision
+373d770 (2026-12-26), tt alone and then slow_cold and fast_hot together, with every analog
+block extracted. The noise is the model's estimate from 1 Hz with ``onoise_total`` read in
+volts. The b55603c run had printed 152, 165 and 152 uV, from 1 kHz and with the square root
+of a total that was already in volts taken once more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Input-referred noise, 1 Hz to 10 GHz, estimate (uV)
+     - 43.1
+     - 42.7
+     - 46.6
+   * - Step change under 60 mV/mm, drawn DAC, x / y / bowl (steps)
+     - 2.0e-5 / 0 / -0.029
+     - 3.0e-5 / 0 / -0.030
+     - 1.0e-5 / 0 / -0.026
+   * - Step change under 60 mV/mm, units placed group by group, x / y / bowl (steps)
+     - 0.140 / 0.289 / -0.039
+     - 0.149 / 0.306 / -0.042
+     - 0.125 / 0.258 / -0.035
+   * - CPU time, ``model_blocks`` (s)
+     - 37
+     - 30
+     - 23
+
 The own row ``model_dnl`` holds the model's worst DNL within half a step, because a missing
 or doubled step at the code the search ends on doubles the residual. The planted fault
 ``dac_group_unit_short`` builds every DAC group one unit short, in the netlist and the
@@ -145,20 +172,33 @@ A capacitance-only extraction moves no DC figure, so the layout's matching is ju
 ``layout/trim_dac.py`` gives the gate centre of every unit sink (``placement()``) and
 ``layout/bias_mirror.py`` every finger of the replica pair (``replica_fingers()``). Under a
 linear threshold gradient ``g`` along x or y, a unit's threshold moves by ``g`` times its
-coordinate. Against the reference diode's mean, a unit's current moves by
+coordinate. A linear gradient cancels for every group whose units share the array's
+centroid, so the DAC is also put under a bowl about the centre of the placed sites' bounding
+box (dummies included)::
+
+    dVt = g * r^2 / (2 * R)
+
+where ``r`` is the unit's distance from that centre and ``R`` the farthest site's. The bowl's
+slope reaches ``g`` at the farthest site and is gentler everywhere inside, so it is nowhere
+steeper than the linear case. It weighs each group by the spread of its units about the
+centre instead of their centroid. Against the reference diode's mean, a unit's current moves by
 
     dI / I = -(gm / Id) * (dVt - mean of dVt over the 32 reference units)
 
 and each group takes its units' mean, with ``gm/Id`` of the units read from the reference
 line's move under 2% more current (``model/blocks.py``). The bench prints the largest
-change of any step under the gradient (``gradient_dnl_steps``, own row ``gradient_dnl``
-within 0.1 step), and the same for the same sites filled group by group in rows
-(``group_order_dnl_steps``). The replica pair's offset is the mean threshold of XMA's
+change of any step under the gradient (``gradient_dnl_steps`` in x, y and the bowl, own row
+``gradient_dnl`` within 0.1 step on all three), and the same for the same sites filled group
+by group in rows (``group_order_dnl_steps``). The replica pair's offset is the mean threshold of XMA's
 fingers less XMB's, printed for the drawn fingers and for the same sites with XMA on one
 side. The 60 mV/mm gradient was chosen so that the group-by-group array misses 0.1 step
 at every corner, which shows that the row can fail.
-The drawn DAC's groups are each centred on the array, so only the second-order spread of
-the lone units remains.
+The drawn DAC's groups are each centred on the array, so under the linear gradients only
+the second-order spread of the lone units remains. The bowl does see the drawn array. Bits 0
+and 1 sit at the centre, while the reference units lie about 49 um out (rms), so the two
+small groups see about 0.7 mV less threshold than the reference and the bowl moves a step by
+about 0.03 step. The group-by-group array moves by only 0.04 step under the bowl, so its
+linear figures remain the ones that show the row can fail.
 
 Curves for the logic testbench
 ------------------------------
@@ -173,7 +213,8 @@ Records
 -------
 
 These runs use the model with schematic blocks, characterised at each corner by the
-commands below. They are too long or too wide for CI. All were run on 2026-12-25 and none
+commands below. They are too long or too wide for CI. The drift and linearity records were
+run on 2026-12-25, and the residual and the DNL over unit mismatch on 2026-12-26. None
 failed.
 
 Residual after calibration
@@ -190,7 +231,8 @@ three kinds of error.
 - DAC unit mismatch. The kit's mismatch figures for sg13_lv_nmos (3.9 mV um on the
   threshold, 0.5% um on the current factor) with the unit's simulated gm/Id give the
   sigma of one unit, and a group of n units gets sigma over the square root of n.
-- Decision noise on each of the six decisions, normal with the model's ``.noise`` estimate.
+- Decision noise on each of the six decisions, normal with the model's ``.noise`` estimate
+  from 1 Hz to 10 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -205,31 +247,93 @@ three kinds of error.
      - Beyond 2 mV
    * - tt
      - 1.70%
-     - 171 uV
-     - -0.006 mV
-     - 0.265 mV
-     - -0.914 mV
+     - 46 uV
+     - -0.002 mV
+     - 0.208 mV
+     - -0.580 mV
      - 0
      - 0
    * - slow_cold
      - 1.78%
-     - 186 uV
-     - -0.009 mV
-     - 0.276 mV
-     - -1.201 mV
-     - 1 in 10,000
+     - 45 uV
+     - -0.003 mV
+     - 0.210 mV
+     - -0.663 mV
+     - 0
      - 0
    * - fast_hot
      - 1.52%
-     - 172 uV
+     - 50 uV
      - -0.001 mV
-     - 0.262 mV
-     - -0.882 mV
+     - 0.203 mV
+     - -0.572 mV
      - 0
      - 0
 
+These figures come from revision 4f049ba (2026-12-26), which took 32 s for the three
+corners. The record of 2026-12-25 had a decision noise of 171, 186 and 172 uV, a sigma of
+0.265, 0.276 and 0.262 mV and a worst part at -1.201 mV (slow_cold, the only one of 30,000
+beyond 1 mV). Its noise was wrong in two ways. The model read ``onoise_total`` as square volts
+and took its square root, although ngspice gives it in rms volts, which made the noise four
+to five times too large, and its band started at 1 kHz, which left out the flicker noise. The
+noise from 1 Hz in volts is about a quarter of the old figure, and the residual's sigma
+fell by a fifth.
+
 For comparison, the trim bench's residual over its 20 samples (transistors, no noise) has
 a sigma of 0.22, 0.23 and 0.21 mV at the three corners.
+
+Trim DNL over unit mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model_dnl`` row runs on nominal devices, so it holds only the systematic DNL.
+``make model-dnl-mismatch`` draws 2,000 DACs per corner with seed 20261225, each group,
+the fixed and the centring unit with its units' mismatch as in the residual record, and
+finds the DNL of every step from the model's trip points. For each step it writes the
+nominal DNL, the mean and sigma over the draws and the three-sigma DNL (the mean plus three
+sigma, away from zero on the mean's side) to ``build/model/records/dnl_mismatch_<corner>.csv``.
+
+The worst step is the middle one (code 31 to 32) at every corner. There the MSB group's 32
+units are set against the 31 units of the smaller groups, so its sigma is about the square
+root of 63 times the unit's sigma, in steps. The figures come from revision 373d770
+(2026-12-26), which took 27 s for the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit sigma
+     - Nominal worst DNL
+     - Middle step, mean / sigma
+     - Middle step, three sigma
+     - Worst single draw
+     - Draws beyond 0.5 step
+   * - tt
+     - 1.70%
+     - +0.057
+     - -0.025 / 0.128
+     - -0.408
+     - -0.504
+     - 1 of 2,000
+   * - slow_cold
+     - 1.78%
+     - +0.078
+     - -0.034 / 0.133
+     - -0.432
+     - -0.532
+     - 2 of 2,000
+   * - fast_hot
+     - 1.52%
+     - +0.038
+     - -0.016 / 0.115
+     - -0.362
+     - -0.450
+     - 0
+
+DNL is in mean steps. The steps at codes 15 to 16 and 47 to 48 come next, with three-sigma
+values of -0.29, -0.31 and -0.26 step at tt, slow_cold and fast_hot for 15 to 16. A part at
+three sigma keeps within the 0.5 step that the ``model_dnl`` row holds on nominal devices,
+by about 0.07 step at slow_cold. The residual record already carries this mismatch, so the
+residual figures above include it.
 
 Drift over temperature
 ~~~~~~~~~~~~~~~~~~~~~~
