@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -243,6 +244,17 @@ def test_dnl_draws_mid_scale_sigma():
     assert sigma[0] == pytest.approx(0.02, rel=0.1)
     assert worst == 31
     assert np.array_equal(drawn, records.dnl_draws(tanh_parameters(), 0.02, 1000, seed=5))
+
+
+def test_noise_decks_cover_the_measured_band():
+    # the bench and the model's deck integrate over the band that the measurement expects
+    setting = blocks.Setting("header.spice", "cells.spice", 1.2, 0.25)
+    for text in ((ROOT / "benches" / "noise.sp").read_text(), blocks.noise_deck(setting)):
+        found = re.search(r"^noise v\(\S+\) Vsense dec (\d+) (\S+) (\S+)$", text, re.MULTILINE)
+        assert found, "no noise analysis"
+        band = tuple(float(word.replace("G", "e9").replace("k", "e3")) for word in found.groups()[1:])
+        assert band == blocks.measure.NOISE_BAND
+        assert "setplot previous\nwrdata noise_spectrum.dat onoise_spectrum" in text
 
 
 # block outputs
