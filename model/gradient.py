@@ -6,8 +6,8 @@ import numpy as np
 
 from autotrim_model import BITS, ModelError, linearity, trips
 
-# A gradient this steep puts the group-by-group array well past 0.1 step, so
-# the common-centroid array is judged against a placement that visibly fails.
+# A gradient this steep puts the group-by-group array well past 0.1 step in x and y,
+# so the common-centroid array is judged against a placement that visibly fails.
 THRESHOLD_GRADIENT = 60e-6   # V/um, 60 mV/mm
 PROFILES = ("x", "y", "bowl")
 
