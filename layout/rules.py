@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance (LU.b), wide-metal spacing and n-well spacing (NW.b1), measured on drawn GDS files."""
+"""Latch-up tie distance (LU.b), wide-metal spacing, n-well spacing (NW.b1) and area, measured on drawn GDS files."""
 
 import math
 import re
@@ -355,8 +355,13 @@ def nwell_spacing(layout, top):
     return figures
 
 
+def area(layout, top):
+    box = top.dbbox()
+    return {"area_um2": box.width() * box.height()}
+
+
 def block_figures(layout, top):
-    figures = {}
+    figures = area(layout, top)
     figures.update(latchup(layout, top))
     figures.update(metal_spacing(layout, top))
     figures.update(nwell_spacing(layout, top))

@@ -398,6 +398,45 @@ def test_blocks_add_up(tmp_path, order):
     assert values["lub_n_plus_areas"] == 2
 
 
+# Bounding-box area
+
+def test_area_of_one_box(tmp_path):
+    # 12.5 by 8 um away from the origin: 100 um2, where half or twice the box would show
+    values = figures(draw(tmp_path / "dac.gds", [(rules.METAL1, (-3, 2, 9.5, 10))]))
+    assert values["dac_area_um2"] == pytest.approx(100.0, abs=1e-4)
+
+
+def test_area_spans_every_layer(tmp_path):
+    shapes = [(rules.METAL1, (0, 0, 4, 3)), (ACTIV, (6, -2, 10, 1)), (rules.METAL4, (1, 3, 2, 7))]
+    values = figures(draw(tmp_path / "spread.gds", shapes))
+    assert values["spread_area_um2"] == pytest.approx(10 * 9, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_areas_per_block_and_summed(tmp_path, order):
+    paths = [draw(tmp_path / "small.gds", [(rules.METAL2, (0, 0, 2, 3))]),
+             draw(tmp_path / "large.gds", [(rules.METAL2, (0, 0, 20, 5))])]
+    values = figures(*[paths[index] for index in order])
+    assert values["small_area_um2"] == pytest.approx(6.0, abs=1e-4)
+    assert values["large_area_um2"] == pytest.approx(100.0, abs=1e-4)
+    assert values["area_um2"] == pytest.approx(106.0, abs=1e-4)
+
+
+def test_area_missing_gds_fails(tmp_path):
+    result = run(draw(tmp_path / "dac.gds", [(rules.METAL1, (0, 0, 1, 1))]), tmp_path / "trim_dac.gds")
+    assert result.returncode != 0
+    assert "area_um2" not in result.stdout
+
+
+def test_area_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "trim_dac.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout" * 8)
+    result = run(draw(tmp_path / "dac.gds", [(rules.METAL1, (0, 0, 1, 1))]), garbled)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert "area_um2" not in result.stdout
+
+
 # Inputs that must fail
 
 def test_missing_gds_fails(tmp_path):

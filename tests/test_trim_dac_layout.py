@@ -74,3 +74,17 @@ def test_every_unit_drawn_on_its_own_drain_net():
     cells = trim_dac.plan_array(devices)
     drains = {cell[0]: cell[1] for cell in cells.values() if cell}
     assert all(drains[device.name] == device.drain for device in devices if device.role == "unit")
+
+
+def test_rows_evenly_pitched_about_the_centre_row(placed):
+    # Half-turn couples only share the centre if row r and row -r mirror about row 0.
+    heights = sorted({round(y, 4) for _, y in placed.values()})
+    assert len(heights) == 2 * trim_dac.HALF_ROWS + 1
+    steps = {round(upper - lower, 4) for lower, upper in zip(heights, heights[1:])}
+    assert steps == {trim_dac.ROW_PITCH / 1000}
+
+
+def test_drawn_block_within_its_area():
+    dac, _ = trim_dac.build()
+    box = dac.top.dbbox()
+    assert box.width() * box.height() <= 6000
