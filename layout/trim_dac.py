@@ -20,7 +20,6 @@ METAL4, VIA3 = (50, 0), (49, 0)
 # array of unit cells, columns -HALF_COLUMNS..HALF_COLUMNS inside the end dummies
 HALF_COLUMNS, HALF_ROWS = 6, 4
 BREAK = 300
-ROW_PITCH_GUESS = 1.56   # um, only to order the pair slots by distance
 
 # geometry in nm
 LINE = 260           # Metal2 to Metal4 lines, Metal1 straps
@@ -111,7 +110,7 @@ def plan_array(devices):
                 left = min(run[start], run[start + 1])
                 slots.append((row, left))
             run = []
-    slots.sort(key=lambda slot: ((slot[1] + 0.5) * column_pitch) ** 2 + (slot[0] * ROW_PITCH_GUESS) ** 2)
+    slots.sort(key=lambda slot: ((slot[1] + 0.5) * column_pitch) ** 2 + (slot[0] * ROW_PITCH / 1000) ** 2)
 
     # couples dealt out in proportion, so every group spreads from the centre outwards
     couples = {group: len(groups[group]) // 4 for group in groups}
@@ -216,10 +215,6 @@ def vline(dac, layer, x, y1, y2):
     dac.box(layer, x - LINE // 2, low, x + LINE // 2, high)
 
 
-def contact(dac, x, y):
-    dac.box(CONT, x - 80, y - 80, x + 80, y + 80)
-
-
 def strip_contacts(dac, x, bottom, width):
     """Contacts down a strip at the least enclosure; returns the lowest and highest contact edge."""
     count = max(1, (width - 240 + 180) // 340)
@@ -270,7 +265,7 @@ class Router:
         cut(self.dac, VIA2, x, y)
 
     def finish(self, tracks):
-        """Verticals up or down to their net's track, the tracks, and a label on each port."""
+        """Verticals up or down to their net's track, and the tracks; returns the verticals' x of every net."""
         reach = {}
         for x, (net, low, high) in sorted(self.lines.items()):
             y = tracks[net]
@@ -292,8 +287,8 @@ def label(dac, layer, net, x, y):
 def draw_row(dac, islands, bottom, flipped, pins):
     """Unit fingers of one row with their gate heads toward the idac line and their ties away from it.
 
-    Drain strips end in a Via1 whose (net, x, y, direction) goes to pins; the direction
-    points over the unit that owns the strip.
+    Every drain strip ends in a Via1 and adds (net, x, y, direction) to pins. The direction
+    points over the unit that owns the strip, where its stub may run.
     """
     width = islands[0].width
     top = bottom + width

@@ -1,8 +1,8 @@
 Compact DAC: lone gate heads and off-grid verticals
 ===================================================
 
-The first DRC run of the compact DAC found two faults, while LVS matched on the same
-drawing.
+The first DRC run of the compact DAC found two faults, both in the drawing rather than
+in the devices or their nets.
 
 The Metal1 bar over the gate heads of a cascode or switch with one finger (``C0``,
 ``CF``, ``CC`` and the one-finger switches) was 0.30 by 0.22 um, under the Metal1 minimum
