@@ -60,9 +60,9 @@ $(LAYOUT): layout/frontend.py layout/draw.py
 	$(PYTHON_EXE) layout/frontend.py $@
 
 # The DAC's array follows the generator's device list, so a change there redraws it.
-build/layout/trim_dac.gds: layout/trim_dac.py cells/trim_dac.py layout/draw.py
+build/layout/trim_dac.gds: layout/trim_dac.py cells/trim_dac.py layout/draw.py $(STDCELL_GDS)
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/trim_dac.py $@
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/trim_dac.py $@
 
 build/layout/bias_mirror.gds: layout/bias_mirror.py layout/draw.py
 	mkdir -p $(dir $@)
