@@ -191,7 +191,11 @@ def channel_figures(folder, clock_period=100e-9):
 
 
 def large_offset_figures(folder, clock_period=100e-9):
-    """The channel figures, and the planted offset as the follower sources show it during calibration."""
+    """The channel figures, and the planted offset as the follower sources show it during calibration.
+
+    plant_mv is the planted offset in the direction that the deck's v(plant_sign) asks for,
+    so a plant of the right size on the wrong side comes out negative.
+    """
     figures = channel_figures(folder, clock_period)
     table = read_table(Path(folder) / "channel.dat")
     time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
@@ -199,7 +203,10 @@ def large_offset_figures(folder, clock_period=100e-9):
     done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
     start, stop = release + 10 * clock_period, done - 3 * clock_period
     planted = mean_over(table, "v(xdut.xfront.fn)", start, stop) - mean_over(table, "v(xdut.xfront.fp)", start, stop)
-    return figures + [("planted_mv", 1e3 * planted)]
+    signs = np.unique(np.round(column(table, "v(plant_sign)"), 6))
+    if signs.size != 1 or abs(signs[0]) != 1:
+        raise MeasureError(f"v(plant_sign) is {', '.join(f'{sign:g}' for sign in signs)}, not one of -1 and 1")
+    return figures + [("planted_mv", 1e3 * planted), ("plant_mv", 1e3 * planted * signs[0])]
 
 
 def noise_figures(folder):

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -309,21 +310,73 @@ def test_channel_without_done_fails(tmp_path):
 
 # large offset
 
-def large_offset_run(follower_n=0.6123, follower_p=0.6000):
+def large_offset_run(follower_n=0.6123, follower_p=0.6000, sign=1):
     columns = channel_run()
     kick = 0.002 * ((columns["time"] % 500e-9) < 20e-9)
     columns["v(xdut.xfront.fn)"] = np.full(columns["time"].size, follower_n) + kick
     columns["v(xdut.xfront.fp)"] = np.full(columns["time"].size, follower_p) + kick
+    columns["v(plant_sign)"] = np.full(columns["time"].size, float(sign))
     return columns
 
 
 def test_large_offset_known_answer_both_signs(tmp_path):
-    write_table(tmp_path / "channel.dat", large_offset_run(0.6123, 0.6000))
+    write_table(tmp_path / "channel.dat", large_offset_run(0.6123, 0.6000, sign=1))
     values = dict(measure.large_offset_figures(tmp_path))
     assert values["planted_mv"] == pytest.approx(12.3, abs=0.01)
+    assert values["plant_mv"] == pytest.approx(12.3, abs=0.01)
     assert values["code"] == 37
-    write_table(tmp_path / "channel.dat", large_offset_run(0.5950, 0.6070))
-    assert dict(measure.large_offset_figures(tmp_path))["planted_mv"] == pytest.approx(-12.0, abs=0.01)
+    write_table(tmp_path / "channel.dat", large_offset_run(0.5950, 0.6070, sign=-1))
+    values = dict(measure.large_offset_figures(tmp_path))
+    assert values["planted_mv"] == pytest.approx(-12.0, abs=0.01)
+    assert values["plant_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def ohm_followers(tmp_path, sign):
+    """v(fn), v(fp) and v(plant_sign) from ngspice, 1.2 uA planted into 10 kOhm on one side."""
+    deck = (CASES / "large_offset_ohm.sp").read_text().replace(".param sign=1", f".param sign={sign}")
+    (tmp_path / "ohm.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ohm.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return measure.read_table(tmp_path / "followers.dat")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_large_offset_known_answer_from_ngspice(tmp_path, sign):
+    followers = ohm_followers(tmp_path, sign)
+    columns = channel_run()
+    for name in ("v(fn)", "v(fp)", "v(plant_sign)"):
+        node = name.replace("v(f", "v(xdut.xfront.f")
+        columns[node] = np.interp(columns["time"], followers["time"], followers[name])
+    write_table(tmp_path / "channel.dat", columns)
+    values = dict(measure.large_offset_figures(tmp_path))
+    assert values["planted_mv"] == pytest.approx(12.0 * sign, abs=0.01)
+    assert values["plant_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_large_offset_plant_on_the_wrong_side_is_negative(tmp_path):
+    write_table(tmp_path / "channel.dat", large_offset_run(0.6000, 0.6123, sign=1))
+    assert dict(measure.large_offset_figures(tmp_path))["plant_mv"] == pytest.approx(-12.3, abs=0.01)
+    write_table(tmp_path / "channel.dat", large_offset_run(0.6123, 0.6000, sign=-1))
+    assert dict(measure.large_offset_figures(tmp_path))["plant_mv"] == pytest.approx(-12.3, abs=0.01)
+
+
+def test_large_offset_without_plant_sign_fails(tmp_path):
+    columns = large_offset_run()
+    del columns["v(plant_sign)"]
+    write_table(tmp_path / "channel.dat", columns)
+    with pytest.raises(MeasureError, match="no column v\\(plant_sign\\)"):
+        measure.large_offset_figures(tmp_path)
+
+
+def test_large_offset_garbled_plant_sign_fails(tmp_path):
+    write_table(tmp_path / "channel.dat", large_offset_run(sign=0.5))
+    with pytest.raises(MeasureError, match="not one of -1 and 1"):
+        measure.large_offset_figures(tmp_path)
+    columns = large_offset_run()
+    columns["v(plant_sign)"][5:] = -1
+    write_table(tmp_path / "channel.dat", columns)
+    with pytest.raises(MeasureError, match="not one of -1 and 1"):
+        measure.large_offset_figures(tmp_path)
 
 
 def test_large_offset_keeps_the_channel_figures(tmp_path):
