@@ -42,16 +42,16 @@ XMD2A trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20
 XMD2B trim_p vss trim_p vss sg13_lv_nmos w=10u l=1u ng=1 ad=0 as=3.8p pd=0 ps=20.76u ; same
 
 * mirror masters
-* W/L of 128 holds Vsg at 0.47 V at slow_cold with 22 uA. That leaves the pair 0.16 V of Vds
-* with the tail lifted by the larger follower current, where 0.8 um long gave 0.15 V.
-* At 0.5 um the gate area drops from 51 to 32 um2, and the master nodes recover faster after
-* a step from the far end of the input range, where one side of the pair was off.
-XM5 trim_p trim_p vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-XM4 trim_n trim_n vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+* W/L of 192 in 12 um fingers. With fast NMOS and slow PMOS at 1.08 V, -20 C and the bench
+* current 15% high, W/L 128 left the pair 137 mV of Vds, because the fast pair's low Vgs
+* holds the tail up. The masters' lower Vsg gives back 17 mV (154 mV there, schematic).
+* At 0.4 um long the threshold is higher, and the same W/L gave 6 mV less.
+XM5 trim_p trim_p vdd vdd sg13_lv_pmos w=96u l=0.5u ng=8 ad=18.24p as=21.84p pd=99.04u ps=123.64u
+XM4 trim_n trim_n vdd vdd sg13_lv_pmos w=96u l=0.5u ng=8 ad=18.24p as=21.84p pd=99.04u ps=123.64u
 
 * PMOS copies, same geometry as the masters
-XM11 mid11 trim_p vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
-XM12 mid12 trim_n vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XM11 mid11 trim_p vdd vdd sg13_lv_pmos w=96u l=0.5u ng=8 ad=18.24p as=21.84p pd=99.04u ps=123.64u
+XM12 mid12 trim_n vdd vdd sg13_lv_pmos w=96u l=0.5u ng=8 ad=18.24p as=21.84p pd=99.04u ps=123.64u
 
 * Every copy and the NMOS mirror get a cascode, so their Vds no longer follows vdd.
 * Without them M11's Vsd moved 1:1 with the supply and shifted the trip point by 0.9 mV.

@@ -15,7 +15,7 @@ def build():
     units = {"a": ("trim_p", "trim_p"), "b": ("trim_n", "trim_n"), "c": ("trim_p", "mid11"), "d": ("trim_n", "mid12")}
     gates, strips = interleave("acbddbcaacbddbca", units, "vdd")
     gates, strips = with_dummies(gates, strips, "vdd")
-    masters = Island("masters", "p", 8, 0.5, gates, strips, well="vdd", tap="vdd")
+    masters = Island("masters", "p", 12, 0.5, gates, strips, well="vdd", tap="vdd")
     m15 = Island("M15", "p", 8, 0.5, ["vcp", "vcp"], ["mid11", "mir", "mid11"], well="vdd", tap="vdd")
     m16 = Island("M16", "p", 8, 0.5, ["vcp", "vcp"], ["mid12", "gain", "mid12"], well="vdd", tap="vdd")
 
