@@ -16,16 +16,18 @@ Vplant_sign plant_sign 0 {offset_sign}
 * four-unit source sit on the bench current and the threshold line, and Bplant holds the
 * second copy's source 12 mV above the first's. The current that Bplant has to supply is
 * the plant, copied into fp or fn by Fplant. It follows corner, temperature, supply and
-* the bench current's arrival, and is zero while the bench current is.
-XRS1 reference ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRS2 reference ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRS3 reference ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRS4 reference ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* the bench current's arrival, and is zero while the bench current is. The replicas run
+* from a copy of the rail, so that the channel's supply current leaves them out.
+Ereplica replica_vdd 0 vdd 0 1
+XRS1 reference ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRS2 reference ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRS3 reference ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRS4 reference ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRF 0 thr_src reference reference sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
-XPS1 shifted ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XPS2 shifted ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XPS3 shifted ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XPS4 shifted ibias vdd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPS1 shifted ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPS2 shifted ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPS3 shifted ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPS4 shifted ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XPF 0 thr_src shifted shifted sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 Bplant plant_drive 0 V = v(reference) + {planted}
 Vplant plant_drive shifted 0
