@@ -110,9 +110,11 @@ blocks: $(SPICEINIT)
 # Crossing runs, outside CI: the block benches once at each crossing of the
 # specification's ranges that the three corners do not hold, nominal devices.
 # Each case is CORNER:SETTING; its log lands in build/crossings/. Then slow_cold and fast_hot
-# rerun with the resistor and capacitor sections of the other extreme. Recorded in doc/crossings.rst.
+# rerun with the resistor and capacitor sections of the other extreme, and with the fs and sf
+# MOS sections (CORNER:SKEWS[:SETTING], skews joined by +). Recorded in doc/crossings.rst.
 CROSSINGS := slow_cold:temp=105 fast_hot:temp=-20 fast_hot:vdd=1.08 slow_cold:vdd=1.32 \
 	tt:vthr=0.2 tt:vthr=0.3 slow_cold:vthr=0.2 fast_hot:vthr=0.3
+SKEW_CROSSINGS := slow_cold:fs+sf fast_hot:fs+sf slow_cold:fs:bench_bias=19.55u
 CROSSING_BENCHES := trim delay supply ripple noise
 
 crossings: all build/requirements.stamp
@@ -121,7 +123,7 @@ crossings: all build/requirements.stamp
 	for case in $(CROSSINGS); do \
 		corner=$${case%%:*}; setting=$${case#*:}; tag=$$corner-$$(echo $$setting | tr '=.' '__'); \
 		echo "== $$case"; \
-		signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$setting --samples 0 -j 4 \
+		signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$setting --samples 0 -j 2 \
 			--out build/crossings/$$tag > build/crossings/$$tag.log 2>&1 || failed="$$failed $$case"; \
 		grep -E '^row ' build/crossings/$$tag.log; \
 	done; \
@@ -129,6 +131,13 @@ crossings: all build/requirements.stamp
 		corner=$${pair%%:*}; section=$${pair#*:}; \
 		echo "== $$corner with res and cap $$section"; \
 		benches/crossing_passives.sh $$corner $$section build/crossings/$$corner-res_$$section || failed="$$failed $$pair"; \
+	done; \
+	for case in $(SKEW_CROSSINGS); do \
+		corner=$${case%%:*}; rest=$${case#*:}; skews=$$(echo $${rest%%:*} | tr '+' ' '); \
+		setting=""; [ "$$rest" = "$${rest#*:}" ] || setting=$${rest#*:}; \
+		tag=$$corner-mos_$$(echo $${rest%%:*} | tr '+' '_')$$(echo $${setting:+-$$setting} | tr '=.' '__'); \
+		echo "== $$corner with mos $$skews $$setting"; \
+		benches/crossing_skews.sh $$corner "$$skews" build/crossings/$$tag $$setting || failed="$$failed $$case"; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 

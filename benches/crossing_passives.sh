@@ -8,7 +8,7 @@ corner=$1 section=$2 out=$3
 benches="trim supply delay"
 root=$(pwd)
 
-signoff sim signoff/autotrim.toml $benches --corner "$corner" --samples 0 -j 3 --out "$out" > "$out.log" 2>&1 ||
+signoff sim signoff/autotrim.toml $benches --corner "$corner" --samples 0 -j 2 --out "$out" > "$out.log" 2>&1 ||
     echo "signoff sim at $corner itself reported a miss or a failure, see $out.log"
 
 for bench in $benches; do
