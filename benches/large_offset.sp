@@ -2,6 +2,11 @@ megsense-autotrim large-offset bench: the channel bench on a part with about 12 
 .include $ROOT/cells/autotrim.spice
 .include $ROOT/benches/common/channel_tran.spice
 
+* late bench current
+* It reaches its value 0.8 us after reset release, the latest that the port table allows,
+* so every large-offset run holds that statement.
+.param bias_late=0.8u
+
 * planted offset, positive for offset_sign=1
 * The offset is planted as a bench current into one follower's source (fp or fn), which
 * raises that follower's Vsg as a threshold shift would. Its node name is labelled in
