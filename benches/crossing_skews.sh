@@ -29,7 +29,7 @@ for skew in $skews; do
         rm -rf "$copy"
         mkdir -p "$(dirname "$copy")"
         cp -r "$folder" "$copy"
-        rm -f "$copy"/*.dat
+        rm -f "$copy"/*.dat "$copy"/post.log*
         grep -q "cornerMOSlv.lib mos_" "$copy/run.sp" || { echo "no MOS section in $copy/run.sp"; exit 1; }
         sed -i -E "s/(cornerMOS[lh]v.lib) mos_[a-z]+/\1 mos_$skew/" "$copy/run.sp"
         (cd "$copy" && SPICE_USERINIT_DIR="$root/build/spiceinit" ngspice -b run.sp > run.log 2>&1) ||

@@ -11,12 +11,18 @@ These runs are outside CI and are repeated with::
 
 which runs, for each case, ::
 
-    signoff sim signoff/autotrim.toml trim delay supply ripple noise --corner CORNER --at SETTING --samples 0 -j 4
+    signoff sim signoff/autotrim.toml trim delay supply ripple noise --corner CORNER --at SETTING --samples 0 -j 2
 
-and then the passives cases described further down. Logs land in ``build/crossings/``.
-The figures below come from the run of 2026-12-25 on the revision with the vcn
-self-cascode and the replica DAC reference. The frontend is the extracted layout, and
-the other blocks are schematics with estimated wire loads.
+and then the passives and process skew cases described further down. Logs land in
+``build/crossings/``.
+
+Not every case below comes from the same revision. The supply, temperature, threshold
+and passives cases come from the run of 2026-12-25 on the revision with the vcn
+self-cascode and the replica DAC reference, with the frontend extracted and the other
+blocks as schematics with estimated wire loads. They predate the four-unit follower
+sources, the far-end delay steps and the wider masters, and have not been rerun since.
+The process skew cases come from the run of 2026-12-26 on revision 6a27287, with every
+analog block extracted.
 
 Results
 -------
@@ -173,3 +179,103 @@ resistor section moves a figure.
 The lower resistor of the best-case section gives a smaller step, so the range at
 slow_cold drops from about 23 mV to 19 mV either side. That is the smallest range of all
 the runs, still 3.8 mV beyond the 15 mV row on nominal devices.
+
+Process skews
+-------------
+
+The locked corners hold only tt, ss and ff, and ``--at`` does not set the process, so
+the fast NMOS with slow PMOS (fs) and slow NMOS with fast PMOS (sf) skews need decks of
+their own. The script ``benches/crossing_skews.sh`` has ``signoff sim`` write every
+block bench's deck at ``slow_cold`` (1.08 V, -20 C, line at 0.3 V) or ``fast_hot``
+(1.32 V, 105 C, line at 0.2 V), copies each run folder, changes the ``cornerMOSlv`` and
+``cornerMOShv`` sections to ``mos_fs`` or ``mos_sf``, reruns ngspice and reads the result
+with ``benches/measure.py``. The resistor and capacitor sections stay those of the
+corner. The fs case at 1.08 V and -20 C is also run with the bench current 15% high
+(``--at bench_bias=19.55u``), where the pair has least room. For example::
+
+    benches/crossing_skews.sh slow_cold fs build/crossings/slow_cold-mos_fs-bench_bias_19_55u bench_bias=19.55u
+
+Delay is the worst of the steps from 30 mV and from the input range's far end. Least
+headroom is as above, and the pair's own figure is given beside it because the skews were
+added for it. Every figure is from the extracted channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 8 12 11 8 8 8 8 11 8
+
+   * - Case
+     - Corner and MOS section
+     - Residual (mV)
+     - Range (mV)
+     - Delay rise / fall (ns)
+     - Supply shift (mV)
+     - Ripple margin (mV)
+     - DC gain (dB)
+     - Noise (uV)
+     - Least headroom (mV)
+     - Pair headroom (mV)
+   * - Fast NMOS, slow PMOS, cold at 1.08 V
+     - ``slow_cold``, ``mos_fs``
+     - 0.11
+     - -23.1 / +22.5
+     - 17.3 / 17.4
+     - 0.72
+     - 525
+     - 60.6
+     - 177
+     - 162 (pair)
+     - 162
+   * - The same, bench current 15% high
+     - ``slow_cold``, ``mos_fs``, ``bench_bias=19.55u``
+     - 0.13
+     - -26.2 / +25.5
+     - 15.7 / 16.0
+     - 0.87
+     - 525
+     - 60.2
+     - 183
+     - 154 (pair)
+     - 154
+   * - Slow NMOS, fast PMOS, cold at 1.08 V
+     - ``slow_cold``, ``mos_sf``
+     - 0.08
+     - -23.2 / +22.5
+     - 16.8 / 18.0
+     - 0.72
+     - 525
+     - 60.6
+     - 177
+     - 285 (pair)
+     - 285
+   * - Fast NMOS, slow PMOS, hot at 1.32 V
+     - ``fast_hot``, ``mos_fs``
+     - -0.12
+     - -22.1 / +21.1
+     - 27.0 / 30.5
+     - 0.17
+     - 644
+     - 62.3
+     - 170
+     - 380 (tail)
+     - 546
+   * - Slow NMOS, fast PMOS, hot at 1.32 V
+     - ``fast_hot``, ``mos_sf``
+     - -0.05
+     - -22.0 / +21.1
+     - 25.9 / 31.3
+     - 0.19
+     - 645
+     - 62.6
+     - 164
+     - 304 (tail)
+     - 673
+
+Every binding row and every own row that these benches feed was met in every skew case.
+The pair keeps 154 mV in the tightest case (fs at 1.08 V and -20 C with 19.55 uA), where
+it had 137.9 mV on the schematic before the masters were widened (see "Frontend pair
+headroom with fast NMOS and slow PMOS"). The sf skew leaves the pair 285 mV at the cold end,
+because there the slow pair's higher Vgs pulls the tail down while the fast masters take
+less Vsg. At the hot end the tail is tightest, as at fast_hot, and the slowest step is the
+falling one from the far end with sf (31.3 ns). The noise column is the bench's estimate
+before the correction of its unit (design review, R26), so it only compares the cases with
+one another.

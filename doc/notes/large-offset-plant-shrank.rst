@@ -23,8 +23,15 @@ that this source supplies is exactly what a follower needs to carry at 12 mV mor
 and a current-controlled source copies it into fp or fn. It follows corner, temperature,
 supply and the bench current's arrival, and it is zero while the bench current is.
 
-On the schematic channel with every input on the line, the operating point gives 12.0 mV
-at every corner with 3.9 to 5.3 uA of plant current. The own row ``large_offset_plant``
+An operating point of the schematic channel with both inputs on the line gives 12.0 mV at
+every corner, with 3.9 to 5.3 uA of plant current at 17 uA of bench current. The own row
+``large_offset_plant``
 holds the bench's ``plant_mv`` between 11 and 14 mV for both signs at every corner.
 ``plant_mv`` is the planted offset in the direction that the deck's ``plant_sign`` asks
 for, so a plant of the right size on the wrong side fails the row as well.
+
+With every block extracted and the logic cosimulated (revision 7219925, ``signoff sim
+signoff/autotrim.toml large_offset --corner tt,slow_cold,fast_hot --samples 0``), the
+bench planted 12.00 mV of either sign at tt, slow_cold and fast_hot. The search ended at
+codes 14 and 49 at tt, 15 and 49 at slow_cold and 15 and 50 at fast_hot, about 17 codes
+either side of mid-scale, and every trip error stayed within 0.72 mV.
