@@ -30,8 +30,9 @@ holds the bench's ``plant_mv`` between 11 and 14 mV for both signs at every corn
 ``plant_mv`` is the planted offset in the direction that the deck's ``plant_sign`` asks
 for, so a plant of the right size on the wrong side fails the row as well.
 
-With every block extracted and the logic cosimulated (revision 7219925, ``signoff sim
+With every block extracted and the logic cosimulated (revision 80e09b4, ``signoff sim
 signoff/autotrim.toml large_offset --corner tt,slow_cold,fast_hot --samples 0``), the
 bench planted 12.00 mV of either sign at tt, slow_cold and fast_hot. The search ended at
 codes 14 and 49 at tt, 15 and 49 at slow_cold and 15 and 50 at fast_hot, about 17 codes
-either side of mid-scale, and every trip error stayed within 0.72 mV.
+either side of mid-scale, and every trip error stayed within 0.72 mV. The fixed plant had
+ended at codes 21 and 43 at tt, 22 and 41 at slow_cold and 19 and 46 at fast_hot.
