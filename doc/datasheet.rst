@@ -59,7 +59,7 @@ Ports
    * - ibias
      - in
      - 17 uA within 15%, sunk by the tile
-     - PMOS diode at the pin
+     - PMOS diode at the pin, must reach its value no later than 0.8 us after rst_n rises
    * - clk
      - in
      - 10 MHz
@@ -113,15 +113,24 @@ connected, and ``done`` rises two cycles later. The whole search takes 40 cycles
 at 10 MHz. Reset may be released as soon as the supply has ramped, because the first
 wait covers the settling of the DAC reference.
 
+The bench current must be there too. The MSB decision is read about 1.3 us after release,
+and every current of the channel, the DAC reference included, comes from ``ibias``, so
+``ibias`` must reach its value no later than 0.8 us after ``rst_n`` rises. A sweep of its
+arrival on parts with 12 mV of planted offset passed up to 1.2 us at every corner and
+failed at 1.3 us at slow_cold, where the MSB trial was kept with no current yet in the
+frontend and the search ended at code 32 (``doc/bias_arrival.rst``). The ``large_offset``
+bench brings its current up at exactly 0.8 us in every CI run.
+
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/autotrim.toml`` on revision a7e5436
-(2026-12-25, records in ``build/signoff/autotrim/``) and from the four block
-configurations on revision 3003542, whose files a7e5436 leaves unchanged. Every run ended
-SIGNOFF PASS. Every analog block is the drawn layout, extracted with its wiring
-capacitance. The kit's cells (output inverter, control buffers, the inverters inside the
-DAC and the switches) are the kit's own netlists. "Extracted" in the source column means
+The figures come from ``signoff run signoff/autotrim.toml`` on revision 6ac3769
+(2026-12-26, records in ``build/signoff/autotrim/``) and from the four block
+configurations (frontend and trim DAC on revision 6ac3769, bias mirror and input switches
+on revision 3003542, whose files are unchanged since). Every run ended SIGNOFF PASS.
+Every analog block is the drawn layout, extracted with its wiring capacitance. The kit's
+cells (output inverter, control buffers, the inverters inside the DAC and the switches)
+are the kit's own netlists. "Extracted" in the source column means
 that netlist. The three corners are:
 
 .. list-table::
@@ -171,65 +180,65 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - Limit
      - Source
    * - Residual offset after trim, at the line (``trim`` bench, mismatch)
-     - -0.33 (tt)
-     - 0.19 (sigma)
-     - 0.34 (fast_hot)
+     - -0.50 (tt)
+     - 0.24 (sigma)
+     - 0.34 (tt)
      - mV
      - within 2, stretch 1
      - extracted
    * - Offset before trim, code 32 (``trim`` bench, mismatch)
-     - -1.59 (fast_hot)
-     - 1.02 (sigma)
-     - 2.16 (slow_cold)
+     - -2.68 (fast_hot)
+     - 1.18 (sigma)
+     - 2.12 (slow_cold)
      - mV
      - within 15
      - extracted
    * - Trip point at code 0 against the line
-     - -22.85 (slow_cold)
-     - -22.53
-     - -22.46 (fast_hot)
+     - -22.83 (slow_cold)
+     - -22.50
+     - -22.42 (fast_hot)
      - mV
      - at most -15
      - extracted
    * - Trip point at code 63 against the line
-     - 21.11 (fast_hot)
-     - 21.78
-     - 22.26 (slow_cold)
+     - 21.10 (fast_hot)
+     - 21.76
+     - 22.25 (slow_cold)
      - mV
      - at least 15
      - extracted
    * - Trim step, range over 63 codes
-     - 0.692 (fast_hot)
-     - 0.703
+     - 0.691 (fast_hot)
+     - 0.702
      - 0.716 (slow_cold)
      - mV
      - 
      - extracted
    * - Propagation delay, output rising, 10 mV overdrive into 50 fF, from 30 mV and from 0.2 V
-     - 16.9 (slow_cold)
-     - 18.5
-     - 24.2 (fast_hot)
+     - 17.7 (slow_cold)
+     - 20.5
+     - 26.2 (fast_hot)
      - ns
      - at most 40
      - extracted
    * - Propagation delay, output falling, 10 mV overdrive into 50 fF, from 30 mV and from 0.3 V
-     - 18.4 (slow_cold)
-     - 20.4
-     - 30.1 (fast_hot)
+     - 18.7 (slow_cold)
+     - 21.5
+     - 30.8 (fast_hot)
      - ns
      - at most 40
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, calibrated code
-     - 0.067 (fast_hot)
-     - 0.074
-     - 0.085 (slow_cold)
+     - 0.068 (fast_hot)
+     - 0.073
+     - 0.084 (slow_cold)
      - mV
      - at most 1
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, codes 0 and 63
-     - 0.027 (fast_hot)
-     - 0.50
-     - 0.76 (slow_cold)
+     - 0.025 (fast_hot)
+     - 0.49
+     - 0.75 (slow_cold)
      - mV
      - at most 1
      - extracted
@@ -241,16 +250,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 0
      - extracted
    * - Whole channel trip error at tt alone, slow ramps of sense (``channel`` bench)
-     - -0.33 (falling)
+     - -0.32 (falling)
      - 
-     - 0.44 (rising)
+     - 0.45 (rising)
      - mV
      - within 2
      - extracted, logic cosimulated
    * - Whole channel trip error, every corner (``channel`` bench, mismatch)
-     - -0.76 (tt)
-     - 0.48 (sigma)
-     - 0.67 (slow_cold)
+     - -0.68 (slow_cold)
+     - 0.46 (sigma)
+     - 0.72 (fast_hot)
      - mV
      - within 2
      - extracted, logic cosimulated
@@ -262,44 +271,65 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 6
      - extracted, logic cosimulated
    * - Supply current after calibration
-     - 181.8 (slow_cold)
-     - 185.7
-     - 188.7 (tt)
+     - 183.8 (slow_cold)
+     - 186.0
+     - 187.2 (tt)
      - uA
      - at most 250 at tt
      - extracted, logic cosimulated
    * - Trip-point drift, calibrated at one end of -20 to 105 C and measured at the other (mismatch)
-     - -0.40 (fast_hot)
-     - 0.15 (sigma)
-     - 0.35 (fast_hot)
+     - -0.36 (fast_hot)
+     - 0.12 (sigma)
+     - 0.33 (fast_hot)
      - mV
      - within 1 (own row)
      - extracted
    * - DC gain from sense to the gain node
-     - 60.2 (slow_cold)
-     - 61.6
-     - 62.5 (fast_hot)
+     - 60.5 (slow_cold)
+     - 61.9
+     - 62.7 (fast_hot)
      - dB
      - at least 55 (own row)
      - extracted
-   * - Input-referred noise, 1 kHz to 10 GHz, estimate from ``.noise``
-     - 169 (fast_hot)
-     - 171
-     - 187 (slow_cold)
+   * - Input-referred noise, 1 Hz to 10 GHz, estimate from ``.noise``
+     - 40.4 (tt)
+     - 40.4
+     - 43.4 (fast_hot)
      - uV rms
      - stretch 200
      - extracted, estimate
+   * - Input-referred noise above 1 kHz, estimate
+     - 33.8 (tt)
+     - 33.8
+     - 36.3 (fast_hot)
+     - uV rms
+     -
+     - extracted, estimate
+   * - Input-referred noise from 1 Hz to 1 kHz, estimate
+     - 21.2 (slow_cold)
+     - 22.0
+     - 23.8 (fast_hot)
+     - uV rms
+     -
+     - extracted, estimate
+   * - Input-referred flicker noise per decade, 1 to 10 Hz, estimate
+     - 12.2 (slow_cold)
+     - 12.7
+     - 13.7 (fast_hot)
+     - uV rms
+     -
+     - extracted, estimate
    * - Frontend systematic offset, nominal devices (``signoff/frontend.toml``)
-     - -0.25 (fast_hot)
-     - 0.05
-     - 0.13 (slow_cold)
+     - -0.24 (fast_hot)
+     - 0.06
+     - 0.14 (slow_cold)
      - mV
      - within 0.5
      - extracted
    * - Trim DAC output difference within a quarter unit after the MSB step (``signoff/trim_dac.toml``)
-     - 31.9 (slow_cold)
-     - 35.5
-     - 39.1 (fast_hot)
+     - 3.14 (tt)
+     - 3.14
+     - 3.25 (slow_cold)
      - ns
      - at most 300 (own row)
      - extracted
@@ -318,9 +348,9 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 200 (own row)
      - extracted
    * - Model trip point against the transistors, worst of 64 codes (``model`` bench)
-     - 0.009 (tt)
-     - 0.009
-     - 0.029 (slow_cold)
+     - 0.010 (tt)
+     - 0.010
+     - 0.030 (slow_cold)
      - mV
      - at most 0.4
      - model against extracted
@@ -331,17 +361,17 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - steps
      - within 0.5 (own row)
      - model
-   * - Step change of the drawn DAC under a 60 mV/mm threshold gradient, x and y (``model_blocks`` bench)
-     - -3.0e-5 (slow_cold)
-     - -2.0e-5
-     - 1.0e-5 (fast_hot)
+   * - Step change of the drawn DAC under a 60 mV/mm threshold gradient in x and y, and under a bowl reaching 60 mV/mm at the array's edge (``model_blocks`` bench)
+     - -0.027 (slow_cold, bowl)
+     - -0.025 (bowl)
+     - 3.0e-5 (slow_cold, x)
      - steps
      - within 0.1 (own row)
      - model, drawn positions
    * - Residual offset over 10,000 mismatch draws with decision noise
-     - -1.20 (slow_cold)
-     - 0.265 (sigma)
-     - 0.93 (slow_cold)
+     - -0.66 (slow_cold)
+     - 0.207 (sigma)
+     - 0.48 (tt)
      - mV
      - within 2, stretch 1
      - model, schematic blocks
@@ -373,8 +403,15 @@ mismatch samples at each corner of the ``channel`` bench, whose post prints the 
 every corner although the specification asks for it at tt only. The ripple margin is the
 least distance of ``out`` from half the local supply while the rail carries 60 mVpp at
 250 MHz behind 2 Ohm and 1 nH. The noise is an estimate because ngspice has no periodic
-noise analysis and its devices are silent in transient. The ``noise`` bench integrates the
-``.noise`` output at the gain node at the calibrated trip point and divides by the DC gain.
+noise analysis and its devices are silent in transient. The ``noise`` bench takes the
+integrated rms output noise at the gain node (``onoise_total``, which ngspice gives in
+volts) from 1 Hz to 10 GHz at the calibrated trip point and divides it by the DC gain. The
+band starts at 1 Hz because a tile watches its rail for about a second after calibration.
+The parts above and below 1 kHz and the flicker noise from 1 to 10 Hz are read from the
+spectrum of the same run, so an integrator can extend the band to a longer watching time
+by adding about 13 uV rms in quadrature for every decade below 1 Hz. Before revision
+85045fa the bench took the square root of ``onoise_total`` as if it were in squared volts
+and started at 1 kHz, so it printed 169 to 187 uV, about four times the true figure.
 
 Stability and start-up
 ----------------------
@@ -401,11 +438,11 @@ together).
      - Area
      - Source
    * - Frontend (followers, pair, masters, copies, NMOS mirror)
-     - 5,055 um2
-     - bounding box of the drawn layout, 61 by 83 um
+     - 5,299 um2
+     - bounding box of the drawn layout
    * - Trim DAC (unit array, cascodes, switches, the kit's inverters)
-     - 24,356 um2
-     - bounding box of the drawn layout, 229 by 106 um
+     - 4,251 um2
+     - bounding box of the drawn layout, 210.3 by 20.2 um
    * - Bias mirror (bias rows, replica pair, rppd resistors)
      - 2,382 um2
      - bounding box of the drawn layout, 58 by 41 um
@@ -416,13 +453,18 @@ together).
      - 1,796 um2 of cell area (92 cells, fill cells not counted)
      - ``flow`` bench, stock flow at 45% core utilisation in a 95 by 95 um die
    * - Sum of the drawn blocks' bounding boxes and the placed logic
-     - 33,881 um2
+     - 14,021 um2
      - labelled sum, no wiring between blocks
 
 The bounding boxes are the ``area_um2`` figures of ``signoff run`` on each block's own
-configuration (revision 3003542, 2026-12-25). The trim DAC takes most of it. Its 97 long
-unit sinks (0.3 by 13.5 um) sit in nine rows of 209 um, and its cascodes, switches and the
-wiring of six groups to both outputs fill the 57 um below the array.
+configuration (frontend and trim DAC on revision 6ac3769, 2026-12-26, the others on
+revision 3003542), and ``layout/rules.py`` prints the same figures. The trim DAC's 97 long
+unit sinks (0.3 by 13.5 um) sit in nine rows 1.56 um apart, with the rows in facing pairs
+around one ``idac`` line and a substrate tie shared by each two rows. The group nets run on
+Metal4 over the array, and one slice per group below it holds the group's cascode,
+switches and kit inverter. The own row ``dac_area`` holds the DAC at 6,000 um2 at most.
+The first drawing of the DAC took 24,356 um2, with gate and group tracks beside every row
+and the group wiring at the block's edges.
 
 Plots
 -----
@@ -431,15 +473,9 @@ Every plot below is drawn by ``benches/datasheet_plots.py`` from the run folders
 with it. ``make plots`` reruns the transistor runs into ``build/plots/`` and draws every
 plot, and ``make plots-transistors PLOT_RUNS= DELAY_RUNS=...`` draws from a recorded run
 instead. A missing run folder or file stops the script with an error, and no picture is
-written then. The delay and supply plots were made by ``make plots-transistors`` on
-2026-12-25 with two cores (13.5 minutes), on the circuits of revision 647fa60, which have
-not changed since. The calibration plot was drawn again the same day from a channel run
-at tt once the bench saved ``cal``, and the model plots come from ``make plots-model``.
-In every transistor run ``signoff sim`` extracted the frontend from its drawn layout, and
-the other blocks were schematics with estimated wire loads. These four plots therefore
-predate the drawn trim DAC, bias mirror and input switches and the faster frontend of
-revision 3003542, and they have not been drawn again since. The tables above hold the
-current figures.
+written then. Every plot below was made by ``make plots PLOT_JOBS=4`` on revision 6ac3769
+(2026-12-26, 23 minutes on four cores), in which ``signoff sim`` extracted every
+analog block from its drawn layout.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,7 +483,7 @@ Delay against overdrive
 .. figure:: plots/delay_overdrive.png
 
    Propagation delay into 50 fF against the overdrive past the calibrated trip point, each
-   edge stepping from 30 mV on the far side. Transistors, extracted frontend.
+   edge stepping from 30 mV on the far side. Transistors, every analog block extracted.
 
 Run ``signoff sim signoff/autotrim.toml delay --corner tt,slow_cold,fast_hot --at
 overdrive=0.002,0.005,0.01,0.02,0.05 --samples 0 -j 2 --out build/plots/delay``. Below
@@ -463,7 +499,7 @@ Trip point against supply
 
    Change of the trip point from its value at 1.2 V, at the code that the corner's own
    calibration found and at codes 0 and 63 (the legend gives each case's trip point
-   against the line at 1.2 V). Transistors, extracted frontend.
+   against the line at 1.2 V). Transistors, every analog block extracted.
 
 Run ``signoff sim signoff/autotrim.toml supply --corner tt,slow_cold,fast_hot --samples 0
 -j 2 --out build/plots/supply``. Its figures equal those of the CI run.
@@ -475,7 +511,7 @@ Calibration at tt
 
    Whole channel at tt with the logic cosimulated: supply ramp, reset release, the search
    of the trim code, ``cal`` and ``done``, then slow ramps of ``sense`` across the line.
-   Transistors, extracted frontend.
+   Transistors, every analog block extracted.
 
 Run ``signoff sim signoff/autotrim.toml channel --corner tt --samples 0 --out
 build/plots/channel``. At tt with nominal devices the search keeps code 32: the MSB trial
@@ -488,12 +524,12 @@ Model against transistors
 
    Trip point against the line at every code, transistors (whole channel, nominal devices)
    and model (normal mode and calibration mode), and the model's difference from the
-   transistors. Model parameters from block simulations at each corner, frontend
-   extracted.
+   transistors. Model parameters from block simulations at each corner, every analog
+   block extracted.
 
 Run ``signoff sim signoff/autotrim.toml model --corner tt,slow_cold,fast_hot --samples 0
--j 3 --out build/plots/model`` (``make plots-model``, 2026-12-25). The worst difference is
-0.010, 0.024 and 0.024 mV at tt, slow_cold and fast_hot. ``doc/model_records.rst``
+-j 4 --out build/plots/model`` (``make plots-model``). The worst difference is
+0.010, 0.030 and 0.021 mV at tt, slow_cold and fast_hot. ``doc/model_records.rst``
 describes the model and its records.
 
 .. figure:: plots/model_residual.png
@@ -501,8 +537,10 @@ describes the model and its records.
    Residual offset after calibration over 10,000 mismatch draws at each corner, with DAC
    unit mismatch and decision noise. Model, schematic blocks.
 
-Run ``make model-residual`` (2026-12-25, seed 20261225). One draw in 10,000 lies beyond
-1 mV (-1.20 mV at slow_cold) and none beyond 2 mV.
+Run ``make model-residual`` (seed 20261225). No draw lies beyond 1 mV, and the worst is
+-0.66 mV at slow_cold. The decision noise is the model's estimate from 1 Hz in volts
+(44 to 47 uV). The record before revision 85045fa used four times that noise and had one
+draw in 10,000 at -1.20 mV.
 
 Layout
 ~~~~~~

@@ -211,3 +211,48 @@ The plan's part beyond the specification (every block drawn, background recalibr
      - major
      - The DC benches change sources with ``alter`` instead of ``alterparam`` and ``reset``, start each sweep where the trip point is known, and go straight to gmin stepping. The trim bench fell from 38 to 45 CPU seconds a run to 15 to 17, the supply bench from 36 to 52 to 20 to 24, with every nominal trip point within 0.01 uV of the former bench's. The 64-code model run takes about 85 CPU seconds where the former deck took 300 on the same netlists, and the block figures where the model fault lands run apart from it in about 30 s.
      - CI's wall and CPU time, reported with every landing.
+
+Review of every analog block drawn
+----------------------------------
+
+The channel with all four analog blocks drawn and extracted was read again with the specification, the plan and the project to hand, with small decks run on scratch copies, and its CI was rerun from a clean clone. It found three major faults and two minor ones. One of them, in the noise figure, had been wrong since the first landing. The figures in the last two columns come from ``signoff run signoff/autotrim.toml`` on revision 6ac3769 (2026-12-26, every analog block extracted) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - ``benches/large_offset.sp`` planted its offset as 2.8 uA into one follower's source, sized when the follower sources had two bias units. With four the same current planted 6.6 mV at slow_cold, 7.5 mV at tt and 8.9 mV at fast_hot, so the search was no longer exercised over about 17 codes either side, and no row read the plant.
+     - major
+     - Two bench replicas of one follower with its four-unit source sit on ``ibias`` and the line, and a bench source holds the second replica's source 12 mV above the first. The current that this takes is copied into ``fp`` or ``fn``, so the plant follows the corner, the supply, the temperature and the bench current. It now measures 12.00 mV at every corner for both signs, and the searches end at codes 49 and 14 (tt), 49 and 15 (slow_cold) and 50 and 15 (fast_hot).
+     - Own row ``large_offset_plant`` (11 to 14 mV, both signs, every corner) beside ``large_offset_function`` (worst 0.72 mV), and ``tests/test_measure.py``.
+   * - R26
+     - ngspice gives ``onoise_total`` as the integrated rms voltage (a 1 kOhm, 1 pF low-pass gives sqrt(kT/C), 64.4 uV), but the measurement took its square root before dividing by the DC gain, and its test assumed the same. The datasheet printed 169 to 187 uV where the spectrum of the same runs integrates to about 40 uV, and the model's decision noise was four times too large. The band started at 1 kHz, so the flicker wander after calibration was left out.
+     - major
+     - The input-referred noise is ``onoise_total`` over the DC gain, integrated from 1 Hz to 10 GHz. The bench writes the spectrum of the same run, and the measurement prints the parts above and below 1 kHz and the flicker noise over 1 to 10 Hz from it and fails when the spectrum's integral disagrees with ``onoise_total``. Now 40.4 to 43.4 uV (fast_hot), of which 34 to 36 uV lie above 1 kHz and 12 to 14 uV in each decade of flicker. The model's residual record was rerun with the corrected decision noise (worst of 10,000 draws 0.66 mV instead of 1.20 mV).
+     - ``input_noise`` and the band figures of the ``noise`` bench, the ngspice kT/C test in ``tests/test_measure.py``, and the residual record in ``doc/model_records.rst``.
+   * - R27
+     - The drawn DAC was 229 by 106 um (24,356 um2, 72% of the labelled sum) for 393 um2 of unit gate, because every 6.1 um row carried gate tracks, up to eight group tracks and a tie, and Metal3 spines and Metal2 fan-out filled the edges and the lower 51 um.
+     - major
+     - The same units, centroids and dummies in rows 1.56 um apart that face each other across one ``idac`` line and share a tie between two rows. Each group net leaves its drain strip on a short Metal2 stub, rises on a Metal3 vertical and runs on a Metal4 track over the array. One slice per group below the array holds its cascode, switches and kit inverter. The DAC is now 210.3 by 20.2 um (4,251 um2), with 842 fF of wiring capacitance instead of 2,405 fF, and its MSB settles in 3.3 ns instead of 39 ns.
+     - Own row ``dac_area`` (at most 6,000 um2, from ``layout/rules.py``), the DAC's own configuration (DRC, LVS, ``dac_msb_settling``, the ``dac_pair_crossed`` fault) and every channel row on the extracted DAC.
+   * - R28
+     - At 1.08 V and -20 C with both inputs at 0.33 V (schematic) the pair kept 161.9 mV of Vds at ss but 146.3 mV at fs (fast NMOS, slow PMOS) and 137.9 mV at fs with the bench current 15% high, against the own 150 mV row. The sign-off corners never combine a fast pair with slow masters.
+     - minor
+     - The masters and their copies are 96 um by 0.5 um instead of 64 um, in the same eight fingers, which lowers their Vsg. On the schematic at fs, 1.08 V, -20 C and 19.55 uA the pair keeps 153.7 mV. The crossing runs take fs and sf at 1.08 V and -20 C and at 1.32 V and 105 C by rerunning the corner's decks with the kit's skewed MOS sections.
+     - The crossing runs with the skews in ``doc/crossings.rst`` (outside CI), and ``pair_headroom`` at every corner (worst 177 mV at slow_cold).
+   * - R29
+     - The model's DNL row runs on nominal devices and shows only systematic DNL (0.078 step), while unit mismatch gives about 0.14 step of sigma at mid scale. The linear gradient cancels for every point-symmetric placement, so its figure could not fail. The crossing runs and the datasheet plots predated the drawn blocks and the faster frontend.
+     - minor
+     - The model records the DNL over 2,000 unit-mismatch draws per corner, 0.36 to 0.43 step at three sigma at the mid-scale step. The gradient figure adds a bowl that reaches 60 mV/mm at the array's edge, which the drawn DAC does not cancel (-0.027 step at worst). The crossings and the plots were rerun on the drawn channel.
+     - ``doc/model_records.rst``, ``gradient_dnl``, ``doc/crossings.rst`` and the datasheet's plots.
+   * - R30
+     - Nothing stated when ``ibias`` must arrive. With reset released at 0.53 us and the bench current ramping from 1.5 to 2.0 us, the large-offset parts ended at wrong codes (up to 5 mV off), because the first decision comes about 1.3 us after release.
+     - major
+     - A sweep of the arrival at every corner (``doc/bias_arrival.rst``) passes up to 1.2 us after release and fails at 1.3 us at slow_cold. The port table states that ``ibias`` must reach its value within 0.8 us of release, and the large-offset bench brings its current up at exactly that limit.
+     - ``large_offset_function`` and ``large_offset_plant`` at every corner, with the bench current reaching its value 0.8 us after release.

@@ -64,9 +64,12 @@ code with ``alter`` and starts its sweep 0.15 mV either side of the trip point t
 last two codes point to, so it needs one short sweep per code. The planted DAC fault that
 the model judges lands on the short bench only.
 
-The figures below come from ``signoff run signoff/autotrim.toml`` on revision b55603c
-(2026-12-25, five cores), with every analog block extracted. Every figure except
-``threshold_error_mv`` comes from the model.
+The figures below come from ``signoff run signoff/autotrim.toml`` on revision 6ac3769
+(2026-12-26, six cores), with every analog block extracted, the 96 um masters and the
+compact DAC. Every figure except ``threshold_error_mv`` comes from the model. The noise is
+the model's estimate from 1 Hz with ``onoise_total`` read in volts. Before revision 85045fa
+the model printed 152 to 187 uV here, from 1 kHz and with the square root of a total that
+was already in volts taken once more.
 
 .. list-table::
    :header-rows: 1
@@ -77,87 +80,60 @@ The figures below come from ``signoff run signoff/autotrim.toml`` on revision b5
      - fast_hot
    * - Model against transistors, worst code (mV)
      - 0.010
-     - 0.024
-     - 0.024
+     - 0.030
+     - 0.021
    * - Mean step (mV)
-     - 0.708
-     - 0.720
-     - 0.697
+     - 0.702
+     - 0.715
+     - 0.690
    * - Largest step (mV)
-     - 0.750
-     - 0.778
-     - 0.725
+     - 0.743
+     - 0.771
+     - 0.716
    * - Worst DNL (steps)
-     - +0.059
-     - +0.080
-     - +0.039
+     - +0.057
+     - +0.078
+     - +0.038
    * - Range, code 0 / code 63 (mV)
-     - -22.70 / +21.94
-     - -23.01 / +22.36
-     - -22.65 / +21.29
+     - -22.50 / +21.75
+     - -22.85 / +22.22
+     - -22.40 / +21.10
    * - Residual after the search, nominal devices (mV)
-     - +0.059
-     - +0.138
-     - -0.254
+     - +0.058
+     - +0.137
+     - -0.240
    * - Supply shift, 1.08 to 1.32 V, worst of the found code, 0 and 63 (mV)
-     - 0.49
-     - 0.76
+     - 0.48
+     - 0.73
      - 0.17
+   * - Input-referred noise, 1 Hz to 10 GHz, estimate (uV)
+     - 40.8
+     - 40.8
+     - 43.9
    * - DAC unit gm/Id (1/V)
      - 8.9
      - 9.5
      - 7.9
-   * - Step change under 60 mV/mm, drawn DAC, x / y (steps)
-     - 2.1e-5 / 0
-     - 3.1e-5 / 0
-     - 1.1e-5 / 0
-   * - Step change under 60 mV/mm, units placed group by group, x / y (steps)
-     - 0.140 / 0.289
-     - 0.149 / 0.306
-     - 0.125 / 0.258
+   * - Step change under 60 mV/mm, drawn DAC, x / y / bowl (steps)
+     - 2.0e-5 / 0 / -0.025
+     - 3.0e-5 / 0 / -0.027
+     - 1.0e-5 / 0 / -0.022
+   * - Step change under 60 mV/mm, units placed group by group, x / y / bowl (steps)
+     - 0.140 / 0.073 / -0.056
+     - 0.149 / 0.078 / -0.059
+     - 0.125 / 0.065 / -0.050
    * - Replica pair offset under 60 mV/mm, drawn / side by side in x (uV)
      - 0 / -711
      - 0 / -711
      - 0 / -711
-   * - CPU time, ``model_blocks`` / ``model`` (s)
-     - 33 / 87
-     - 27 / 93
-     - 21 / 79
+
+The group-by-group figure in y fell from about 0.29 to 0.07 step when the DAC was redrawn
+compact, because its nine rows now span 14 um instead of 55 um. In x the same sites still
+miss 0.1 step at every corner.
 
 The former single bench took 173 to 199 s at each corner on schematic blocks, of which
 its channel run at 2.5 s per code took about 160 s. Its channel deck, rerun on the extracted
-netlist of tt, took 302 s against the 87 s of today's whole ``model`` bench.
-
-The noise and gradient figures changed after that run. The table below comes from
-``signoff sim signoff/autotrim.toml model_blocks --corner C --samples 0`` on revision
-373d770 (2026-12-26), tt alone and then slow_cold and fast_hot together, with every analog
-block extracted. The noise is the model's estimate from 1 Hz with ``onoise_total`` read in
-volts. The b55603c run had printed 152, 165 and 152 uV, from 1 kHz and with the square root
-of a total that was already in volts taken once more.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Input-referred noise, 1 Hz to 10 GHz, estimate (uV)
-     - 43.1
-     - 42.7
-     - 46.6
-   * - Step change under 60 mV/mm, drawn DAC, x / y / bowl (steps)
-     - 2.0e-5 / 0 / -0.029
-     - 3.0e-5 / 0 / -0.030
-     - 1.0e-5 / 0 / -0.026
-   * - Step change under 60 mV/mm, units placed group by group, x / y / bowl (steps)
-     - 0.140 / 0.289 / -0.039
-     - 0.149 / 0.306 / -0.042
-     - 0.125 / 0.258 / -0.035
-   * - CPU time, ``model_blocks`` (s)
-     - 37
-     - 30
-     - 23
+netlist of tt, took 302 s where the ``model`` bench took 87 s on revision b55603c.
 
 The own row ``model_dnl`` holds the model's worst DNL within half a step, because a missing
 or doubled step at the code the search ends on doubles the residual. The planted fault
@@ -195,10 +171,10 @@ side. The 60 mV/mm gradient was chosen so that the group-by-group array misses 0
 at every corner, which shows that the row can fail.
 The drawn DAC's groups are each centred on the array, so under the linear gradients only
 the second-order spread of the lone units remains. The bowl does see the drawn array. Bits 0
-and 1 sit at the centre, while the reference units lie about 49 um out (rms), so the two
-small groups see about 0.7 mV less threshold than the reference and the bowl moves a step by
-about 0.03 step. The group-by-group array moves by only 0.04 step under the bowl, so its
-linear figures remain the ones that show the row can fail.
+and 1 sit at the centre, while the reference units lie about 46 um out (rms), so the two
+small groups see about 0.65 mV less threshold than the reference and the bowl moves a step by
+0.022 to 0.027 step. The group-by-group array moves by only 0.05 to 0.06 step under the
+bowl, so its figure in x remains the one that shows the row can fail.
 
 Curves for the logic testbench
 ------------------------------
@@ -213,9 +189,8 @@ Records
 -------
 
 These runs use the model with schematic blocks, characterised at each corner by the
-commands below. They are too long or too wide for CI. The drift and linearity records were
-run on 2026-12-25, and the residual and the DNL over unit mismatch on 2026-12-26. None
-failed.
+commands below. They are too long or too wide for CI. Every record was run again on
+2026-12-26 on the frontend with 96 um masters, and none failed.
 
 Residual after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -247,31 +222,33 @@ three kinds of error.
      - Beyond 2 mV
    * - tt
      - 1.70%
-     - 46 uV
+     - 44 uV
      - -0.002 mV
-     - 0.208 mV
-     - -0.580 mV
+     - 0.207 mV
+     - -0.575 mV
      - 0
      - 0
    * - slow_cold
      - 1.78%
-     - 45 uV
+     - 44 uV
      - -0.003 mV
-     - 0.210 mV
-     - -0.663 mV
+     - 0.209 mV
+     - -0.659 mV
      - 0
      - 0
    * - fast_hot
      - 1.52%
-     - 50 uV
-     - -0.001 mV
+     - 47 uV
+     - -0.000 mV
      - 0.203 mV
-     - -0.572 mV
+     - -0.561 mV
      - 0
      - 0
 
-These figures come from revision 4f049ba (2026-12-26), which took 32 s for the three
-corners. The record of 2026-12-25 had a decision noise of 171, 186 and 172 uV, a sigma of
+These figures come from ``make plots`` on revision 6ac3769 (2026-12-26), whose masters
+and copies are 96 um wide, which lowered their flicker noise. The first record with the
+corrected noise (revision 4f049ba, 64 um masters) had a decision noise of 46, 45 and 50 uV
+and a worst part at -0.663 mV. The record of 2026-12-25 had a decision noise of 171, 186 and 172 uV, a sigma of
 0.265, 0.276 and 0.262 mV and a worst part at -1.201 mV (slow_cold, the only one of 30,000
 beyond 1 mV). Its noise was wrong in two ways. The model read ``onoise_total`` as square volts
 and took its square root, although ngspice gives it in rms volts, which made the noise four
@@ -295,7 +272,8 @@ sigma, away from zero on the mean's side) to ``build/model/records/dnl_mismatch_
 The worst step is the middle one (code 31 to 32) at every corner. There the MSB group's 32
 units are set against the 31 units of the smaller groups, so its sigma is about the square
 root of 63 times the unit's sigma, in steps. The figures come from revision 373d770
-(2026-12-26), which took 27 s for the three corners.
+(2026-12-26), which took 27 s for the three corners, and a rerun on revision 9912554 with
+the wider masters gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -351,16 +329,18 @@ sigma were run in 13 steps, and ``build/model/records/drift_<corner>.csv`` lists
      - Drift, no offset
      - Worst drift, offsets within 3 sigma
    * - tt
-     - 0.08 mV
-     - -0.35 mV (2.5 mV offset, calibrated cold)
+     - 0.07 mV
+     - -0.33 mV (2.5 mV offset, calibrated cold)
    * - slow_cold
-     - 0.005 mV
-     - -0.31 mV (2.5 mV offset, calibrated cold)
+     - 0.011 mV
+     - -0.30 mV (2.5 mV offset, calibrated cold)
    * - fast_hot
-     - 0.24 mV
-     - -0.46 mV (2.5 mV offset, calibrated cold)
+     - 0.23 mV
+     - -0.44 mV (2.5 mV offset, calibrated cold)
 
-The trim bench's drift row on transistors, 20 samples, reached 0.39 mV at worst.
+These figures come from revision 9912554 (2026-12-26, 30 s), with the 96 um masters. The
+trim bench's drift row on transistors, 20 samples, reached -0.36 mV at worst in the CI run
+of revision 6ac3769.
 
 Trim linearity
 ~~~~~~~~~~~~~~

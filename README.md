@@ -24,21 +24,21 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-Every figure below comes from `signoff run` on revision a7e5436 (2026-12-25, 8 cores), the channel's run `signoff/autotrim.toml` ending SIGNOFF PASS, and from the four block configurations run on revision 3003542, whose files a7e5436 leaves unchanged, each ending SIGNOFF PASS. Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+Every figure below comes from `signoff run signoff/autotrim.toml` on revision 6ac3769 (2026-12-26, 8 cores), which ended SIGNOFF PASS, and from the four block configurations, each ending SIGNOFF PASS (the frontend and the trim DAC on revision 6ac3769, the bias mirror and the input switches on revision 3003542, whose files are unchanged since). Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within 2 mV (stretch 1 mV) | 0.34 mV | fast_hot sample 11, 60 samples | met, extracted |
-| Trim range, low / high | beyond -15 / +15 mV | -22.5 / +21.1 mV | fast_hot | met, extracted |
-| Propagation delay, rise / fall, 10 mV into 50 fF, steps from 30 mV and from the input range's far end | at most 40 ns | 24.2 / 30.1 ns | fast_hot, fall from 0.3 V | met, extracted |
-| Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.76 mV | slow_cold, code 0 | met, extracted |
+| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.50 mV | tt sample 13, 60 samples | met, extracted |
+| Trim range, low / high | beyond -15 / +15 mV | -22.4 / +21.1 mV | fast_hot | met, extracted |
+| Propagation delay, rise / fall, 10 mV into 50 fF, steps from 30 mV and from the input range's far end | at most 40 ns | 26.2 / 30.8 ns | fast_hot, fall from 0.3 V | met, extracted |
+| Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.75 mV | slow_cold, code 0 | met, extracted |
 | Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met, extracted |
-| Whole channel trip error, typical | within 2 mV | 0.44 mV | tt | met, extracted with the logic |
-| Whole channel trip error, every corner | within 2 mV | 0.76 mV | tt sample 2, 12 samples | met, extracted with the logic |
+| Whole channel trip error, typical | within 2 mV | 0.45 mV | tt | met, extracted with the logic |
+| Whole channel trip error, every corner | within 2 mV | 0.72 mV | fast_hot sample 1, 12 samples | met, extracted with the logic |
 | Calibration time | at most 6 us | 3.97 us | every run | met, extracted with the logic |
 | Supply current after calibration | at most 250 uA | 186 uA | tt | met, extracted |
-| Input-referred noise, estimate from `.noise` | stretch 200 uV | 187 uV | slow_cold | met, extracted |
-| Model against transistors, worst of 64 codes | 0.4 mV | 0.029 mV | slow_cold | met, model against extracted |
+| Input-referred noise, 1 Hz to 10 GHz, estimate from `.noise` | stretch 200 uV | 43.4 uV | fast_hot | met, extracted |
+| Model against transistors, worst of 64 codes | 0.4 mV | 0.030 mV | slow_cold | met, model against extracted |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
 | Setup / hold slack of the calibration logic, 5% derate | at least 0 | 8.96 / 0.13 ns | slow / fast library | met, routed with extracted RC |
 | Violations after routing | none | none | | met |
@@ -47,23 +47,25 @@ The project's own rows, from the design reviews, are met in the same runs, extra
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | 0.40 mV | fast_hot, 20 samples |
-| Offset before trim, code 32 | within 15 mV | 2.16 mV | slow_cold, 20 samples |
-| Whole channel with about 12 mV of planted offset of either sign | within 2 mV | 0.84 mV | fast_hot |
-| Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 298 / 336 / 161 mV | slow_cold / fast_hot / slow_cold |
-| DC gain to the gain node | at least 55 dB | 60.2 dB | slow_cold |
+| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | -0.36 mV | fast_hot sample 10, 20 samples |
+| Offset before trim, code 32 | within 15 mV | -2.68 mV | fast_hot sample 5, 20 samples |
+| Whole channel with about 12 mV of planted offset of either sign, bench current reaching its value 0.8 us after reset release | within 2 mV | 0.72 mV | slow_cold, positive plant |
+| Offset planted by the large-offset bench, either sign | 11 to 14 mV | 12.00 mV | every corner and sign |
+| Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 298 / 336 / 177 mV | slow_cold / fast_hot / slow_cold |
+| DC gain to the gain node | at least 55 dB | 60.5 dB | slow_cold |
 | Output wrong at the first clock after `done` | none | none | 4 samples at tt |
 | Model trim DNL, worst code | within 0.5 step | 0.078 step | slow_cold |
-| Model step change of the drawn DAC under a 60 mV/mm threshold gradient, x and y | within 0.1 step | 3.0e-5 step | slow_cold |
+| Model step change of the drawn DAC under a 60 mV/mm threshold gradient in x and y, and a bowl reaching 60 mV/mm at the array's edge | within 0.1 step | -0.027 step (bowl) | slow_cold |
 | N+ areas beyond 20 um of a substrate tie (LU.b), own check | none | none (13.65 um at worst) | all four drawn blocks |
 | Spaces beside wide metal below the wide-metal rules, own check | none | none | all four drawn blocks |
 | N-wells of different nets closer than 1.8 um (NW.b1), own check | none | none (2.0 um at worst) | all four drawn blocks |
-| Frontend systematic offset, nominal devices (`frontend`) | within 0.5 mV | -0.25 mV | fast_hot |
-| Trim DAC output difference within a quarter unit after the MSB step, outputs held (`trim_dac`) | at most 300 ns | 39.1 ns | fast_hot |
+| Drawn trim DAC bounding box, own check | at most 6,000 um2 | 4,251 um2 | |
+| Frontend systematic offset, nominal devices (`frontend`) | within 0.5 mV | -0.24 mV | fast_hot |
+| Trim DAC output difference within a quarter unit after the MSB step, outputs held (`trim_dac`) | at most 300 ns | 3.25 ns | slow_cold |
 | DAC units' current within 1% of final after the supply ramp (`bias_mirror`) | at most 1 us | 617 ns | fast_hot |
 | `inp` within 0.1 mV of `sense` after `cal` falls, follower gate load (`input_mux`) | at most 200 ns | 10.2 ns | fast_hot |
 
-Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,055 um2 (frontend), 24,356 um2 (trim DAC), 2,382 um2 (bias mirror) and 292 um2 (input switches), each its bounding box. With the placed logic's 1,796 um2 of cell area they sum to 33,881 um2, a labelled sum that leaves out the wiring between blocks. Six planted faults are caught: two in the DAC's generator and one in the calibration logic by the channel's rows, and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
+Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,299 um2 (frontend), 4,251 um2 (trim DAC), 2,382 um2 (bias mirror) and 292 um2 (input switches), each its bounding box as `layout/rules.py` measures it. With the placed logic's 1,796 um2 of cell area they sum to 14,021 um2, a labelled sum that leaves out the wiring between blocks. The trim DAC took 24,356 um2 before it was redrawn with its group nets over the array. Six planted faults are caught: two in the DAC's generator and one in the calibration logic by the channel's rows, and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
 
 The kit's NW.b1 check (1.8 um between n-wells of different nets) does not guard our layouts. With the follower wells (nets `fp` and `fn`) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck ran and flagged nothing. Our own rule script `layout/rules.py` therefore stands in for it on every drawn block. It takes each well's net from its ties through contacts and metal, with the labels giving names, and the `nwell_spacing` row holds the number of different-net wells closer than 1.8 um at zero. Its tests build that 1.0 um copy of the frontend, which gives two violations, while the frontend as drawn keeps its follower wells 2.0 um apart.
 
@@ -73,7 +75,9 @@ The block benches were also run once at the crossings of supply, temperature, th
 
 The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench integrates the `.noise` output at the gain node from 1 kHz to 10 GHz at the calibrated trip point and divides by the DC gain, with the bench's own resistors made noiseless.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench takes the integrated rms output noise at the gain node (`onoise_total`, which ngspice gives in volts) from 1 Hz to 10 GHz at the calibrated trip point and divides it by the DC gain, with the bench's own resistors made noiseless. The band starts at 1 Hz because a tile watches its rail for about a second after calibration. The bench also prints the parts above and below 1 kHz (34 to 36 uV and 21 to 24 uV) and the flicker noise over one decade (12 to 14 uV from 1 to 10 Hz), read from the spectrum that the same run writes, so an integrator can extend the band to its own watching time. Before revision 85045fa the bench took the square root of `onoise_total` as if it were in squared volts and started at 1 kHz, and printed 169 to 187 uV, about four times the true figure. The model's decision noise took the same error, and its residual record has been rerun (`doc/model_records.rst`).
+
+The bench current must reach its value within 0.8 us of reset release. The first decision of the search is read about 1.3 us after release, and a sweep of the current's arrival at every corner passed up to 1.2 us and failed at 1.3 us at slow_cold (`doc/bias_arrival.rst`). The large-offset bench brings its current up at exactly 0.8 us, so its rows hold that statement in every CI run.
 
 ## Running it
 
@@ -96,9 +100,9 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | vdd, vss | supply | 1.08 to 1.32 V | shared with switching logic |
 | sense | in | 0.2 to 0.3 V | |
 | thr | in | 0.2 to 0.3 V | threshold line |
-| ibias | in | 17 uA within 15%, sunk by the bench | PMOS diode at the pin |
+| ibias | in | 17 uA within 15%, sunk by the bench | PMOS diode at the pin; must reach its value no later than 0.8 us after `rst_n` rises |
 | clk | in | 10 MHz | calibration logic only |
-| rst_n | in | logic | low resets the code to 32, and calibration starts at its release, which may come as soon as the supply has ramped |
+| rst_n | in | logic | low resets the code to 32, and calibration starts at its release, which may come as soon as the supply has ramped if `ibias` follows within 0.8 us |
 | out | out | logic | high when sense is above thr, valid while `done` is high |
 | done | out | logic | high once the code is final and sense is connected |
 | code[5:0] | out | logic | final trim code |
