@@ -16,13 +16,11 @@ which runs, for each case, ::
 and then the passives and process skew cases described further down. Logs land in
 ``build/crossings/``.
 
-Not every case below comes from the same revision. The supply, temperature, threshold
-and passives cases come from the run of 2026-12-25 on the revision with the vcn
-self-cascode and the replica DAC reference, with the frontend extracted and the other
-blocks as schematics with estimated wire loads. They predate the four-unit follower
-sources, the far-end delay steps and the wider masters, and have not been rerun since.
-The process skew cases come from the run of 2026-12-26 on revision 6a27287, with every
-analog block extracted.
+Every case below comes from the run of 2026-12-26 on revision 9912554, with every
+analog block extracted (the 96 um masters, the compact DAC, the noise in volts from
+1 Hz). The cases were run four at a time with the same commands as ``make crossings``,
+which runs them one after the other. Delay is the worst of the steps from 30 mV and from
+the input range's far end.
 
 Results
 -------
@@ -49,91 +47,96 @@ either side of the line.
      - Least headroom (mV)
    * - Slow process, hot
      - ``slow_cold``, ``temp=105``
-     - 0.14
-     - -25.2 / +24.6
-     - 30.2 / 30.6
-     - 0.43
+     - 0.15
+     - -25.0 / +24.4
+     - 28.1 / 26.9
+     - 0.40
      - 525
-     - 58.3
-     - 220
-     - 233 (pair)
+     - 58.1
+     - 52.3
+     - 242 (pair)
    * - Fast process, cold
      - ``fast_hot``, ``temp=-20``
      - -0.01
-     - -20.9 / +20.1
-     - 21.1 / 21.2
-     - 0.51
+     - -20.7 / +19.9
+     - 17.1 / 17.6
+     - 0.50
      - 645
-     - 64.0
-     - 123
-     - 289 (tail)
+     - 63.7
+     - 33.9
+     - 313 (tail)
    * - Fast and hot at 1.08 V
      - ``fast_hot``, ``vdd=1.08``
-     - -0.19
-     - -22.5 / +21.3
-     - 29.7 / 30.6
-     - 0.18
+     - -0.17
+     - -22.2 / +21.1
+     - 25.1 / 30.1
+     - 0.17
      - 523
-     - 59.6
-     - 194
-     - 296 (tail)
+     - 59.5
+     - 47.1
+     - 330 (tail)
    * - Slow and cold at 1.32 V
      - ``slow_cold``, ``vdd=1.32``
-     - 0.06
-     - -23.8 / +22.9
-     - 21.5 / 21.6
-     - 0.78
+     - 0.05
+     - -23.6 / +22.8
+     - 17.8 / 18.0
+     - 0.75
      - 645
-     - 62.8
-     - 138
-     - 383 (tail)
+     - 62.5
+     - 37.2
+     - 407 (pair)
    * - Typical, line at 0.2 V
      - ``tt``, ``vthr=0.2``
      - 0.06
-     - -23.0 / +22.2
-     - 24.5 / 24.7
-     - 0.51
+     - -22.8 / +22.0
+     - 20.1 / 21.6
+     - 0.50
      - 585
-     - 62.2
-     - 150
-     - 299 (tail)
+     - 62.0
+     - 40.2
+     - 327 (tail)
    * - Typical, line at 0.3 V
      - ``tt``, ``vthr=0.3``
      - 0.06
-     - -22.4 / +21.7
-     - 24.0 / 24.3
-     - 0.51
+     - -22.2 / +21.5
+     - 20.9 / 20.6
+     - 0.49
      - 585
-     - 62.0
-     - 153
-     - 351 (pair)
+     - 61.8
+     - 40.6
+     - 357 (pair)
    * - Slow and cold, line at 0.2 V
      - ``slow_cold``, ``vthr=0.2``
      - 0.13
-     - -23.7 / +23.0
-     - 21.8 / 22.3
-     - 0.80
+     - -23.5 / +22.8
+     - 17.9 / 18.8
+     - 0.78
      - 525
-     - 60.9
-     - 160
-     - 259 (pair)
+     - 60.7
+     - 39.5
+     - 264 (pair)
    * - Fast and hot, line at 0.3 V
      - ``fast_hot``, ``vthr=0.3``
-     - -0.23
-     - -22.1 / +20.8
-     - 30.9 / 31.2
-     - 0.18
+     - -0.22
+     - -21.9 / +20.7
+     - 30.4 / 26.9
+     - 0.17
      - 644
-     - 62.7
-     - 153
-     - 390 (tail)
+     - 62.6
+     - 43.6
+     - 423 (tail)
 
 Every binding row of the specification and every own row that these benches feed was
-met in every case. The stretch row for input noise (200 uV) was missed in the slow and
-hot case (220 uV). It gates nothing, and the noise figure is an estimate from ``.noise``
-in any event. The supply bench calibrates at the corner's supply and then sweeps 1.08 to
-1.32 V itself, so at nominal devices its figure at slow_cold and 1.32 V equals the
-slow_cold one (both end at code 32).
+met in every case, and so was the stretch row for input noise (at most 52 uV, slow and
+hot). The supply bench calibrates at the corner's supply and then sweeps 1.08 to 1.32 V
+itself, so at nominal devices its figure at slow_cold and 1.32 V equals the slow_cold one
+(both end at code 32). The slowest step is the rising one from 0.2 V at fast_hot with the
+line at 0.3 V (30.4 ns).
+
+The run of 2026-12-25, on the revision before the four-unit follower sources and the
+far-end steps, printed the noise in the old unit (123 to 220 uV) and missed the stretch
+row in the slow and hot case. Read in volts, that run's figures are about a quarter as
+large.
 
 The first runs of this kind with the frontend extracted, on the revision before the vcn
 self-cascode, missed the own row ``dc_gain`` in two cases: 53.8 dB in the slow and hot
@@ -165,20 +168,20 @@ resistor section moves a figure.
      - Least headroom (mV)
    * - slow_cold with ``res_bcs`` and ``cap_bcs``
      - 0.12
-     - -19.2 / +18.8
-     - 21.7 / 22.3
-     - 0.55
-     - 174 (pair)
+     - -19.1 / +18.7
+     - 18.1 / 19.0
+     - 0.53
+     - 179 (pair)
    * - fast_hot with ``res_wcs`` and ``cap_wcs``
-     - -0.22
-     - -27.1 / +25.5
-     - 30.9 / 31.1
+     - -0.21
+     - -26.8 / +25.3
+     - 25.7 / 30.1
      - 0.38
-     - 303 (tail)
+     - 336 (tail)
 
 The lower resistor of the best-case section gives a smaller step, so the range at
 slow_cold drops from about 23 mV to 19 mV either side. That is the smallest range of all
-the runs, still 3.8 mV beyond the 15 mV row on nominal devices.
+the runs, still 3.7 mV beyond the 15 mV row on nominal devices.
 
 Process skews
 -------------
@@ -218,55 +221,55 @@ added for it. Every figure is from the extracted channel.
      - ``slow_cold``, ``mos_fs``
      - 0.11
      - -23.1 / +22.5
-     - 17.3 / 17.4
+     - 17.5 / 17.5
      - 0.72
      - 525
      - 60.6
-     - 177
+     - 39.5
      - 162 (pair)
      - 162
    * - The same, bench current 15% high
      - ``slow_cold``, ``mos_fs``, ``bench_bias=19.55u``
      - 0.13
      - -26.2 / +25.5
-     - 15.7 / 16.0
+     - 15.8 / 16.1
      - 0.87
      - 525
      - 60.2
-     - 183
+     - 40.4
      - 154 (pair)
      - 154
    * - Slow NMOS, fast PMOS, cold at 1.08 V
      - ``slow_cold``, ``mos_sf``
      - 0.08
      - -23.2 / +22.5
-     - 16.8 / 18.0
+     - 17.0 / 18.2
      - 0.72
      - 525
      - 60.6
-     - 177
+     - 39.1
      - 285 (pair)
      - 285
    * - Fast NMOS, slow PMOS, hot at 1.32 V
      - ``fast_hot``, ``mos_fs``
      - -0.12
      - -22.1 / +21.1
-     - 27.0 / 30.5
+     - 27.2 / 30.7
      - 0.17
      - 644
      - 62.3
-     - 170
+     - 45.2
      - 380 (tail)
      - 546
    * - Slow NMOS, fast PMOS, hot at 1.32 V
      - ``fast_hot``, ``mos_sf``
      - -0.05
      - -22.0 / +21.1
-     - 25.9 / 31.3
+     - 26.1 / 31.6
      - 0.19
      - 645
      - 62.6
-     - 164
+     - 43.9
      - 304 (tail)
      - 673
 
@@ -276,6 +279,5 @@ it had 137.9 mV on the schematic before the masters were widened (see "Frontend 
 headroom with fast NMOS and slow PMOS"). The sf skew leaves the pair 285 mV at the cold end,
 because there the slow pair's higher Vgs pulls the tail down while the fast masters take
 less Vsg. At the hot end the tail is tightest, as at fast_hot, and the slowest step is the
-falling one from the far end with sf (31.3 ns). The noise column is the bench's estimate
-before the correction of its unit (design review, R26), so it only compares the cases with
-one another.
+falling one from the far end with sf (31.6 ns). The noise is the input-referred estimate
+from 1 Hz in volts.

@@ -392,11 +392,11 @@ the project's own rows from its design review. Stretch rows are marked and gate 
 
 The rows above also hold with the bench current 15% low or high (14.45 and 19.55 uA).
 ``signoff sim signoff/autotrim.toml trim delay supply ripple noise channel --corner
-tt,slow_cold,fast_hot --at bench_bias=14.45u,19.55u --samples 0`` on revision a7e5436 met
-every row of those benches on nominal devices. The tightest were the pair headroom (153 mV
-against 150 mV) and the threshold shift (0.92 mV against 1 mV) at slow_cold with the
-current high, and the falling delay from 0.3 V (33.8 ns against 40 ns) at fast_hot with
-the current low. The supply current rises to 216 uA at tt with the current high.
+tt,slow_cold,fast_hot --at bench_bias=14.45u,19.55u --samples 0`` on revision 9912554
+met every row of those benches on nominal devices. The tightest were the threshold shift
+(0.91 mV against 1 mV) and the pair headroom (170 mV against 150 mV) at slow_cold with the
+current high, and the falling delay from 0.3 V (34.6 ns against 40 ns) at fast_hot with
+the current low. The supply current rises to 217 uA at tt with the current high.
 
 The supply current includes the 17 uA of ``ibias``. Its min and max come from the four
 mismatch samples at each corner of the ``channel`` bench, whose post prints the current at

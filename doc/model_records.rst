@@ -346,9 +346,10 @@ Trim linearity
 ~~~~~~~~~~~~~~
 
 ``make model-linearity`` runs the model bench at each corner (its transistor trip points come
-from that 64-code run, frontend extracted) and compares the DNL and INL of the transistors
-with those of the model on schematic blocks. It writes
-``build/model/records/linearity_<corner>.csv`` and took 9.5 minutes for the three corners.
+from that 64-code run, every analog block extracted) and compares the DNL and INL of the
+transistors with those of the model on schematic blocks. It writes
+``build/model/records/linearity_<corner>.csv``. The figures below come from revision
+9912554 (2026-12-26), with the 96 um masters and the compact DAC.
 
 .. list-table::
    :header-rows: 1
@@ -361,40 +362,40 @@ with those of the model on schematic blocks. It writes
      - Worst INL
    * - tt
      - model
-     - 0.7085 mV
-     - 0.691 to 0.750 mV
-     - +0.059
-     - +0.400
+     - 0.7024 mV
+     - 0.685 to 0.743 mV
+     - +0.057
+     - +0.389
    * - tt
      - transistors
-     - 0.7087 mV
-     - 0.691 to 0.750 mV
-     - +0.058
-     - +0.395
+     - 0.7025 mV
+     - 0.685 to 0.743 mV
+     - +0.057
+     - +0.384
    * - slow_cold
      - model
-     - 0.7202 mV
-     - 0.695 to 0.778 mV
-     - +0.080
-     - +0.530
-   * - slow_cold
-     - transistors
-     - 0.7203 mV
-     - 0.696 to 0.777 mV
+     - 0.7153 mV
+     - 0.691 to 0.771 mV
      - +0.078
-     - +0.511
+     - +0.518
+   * - slow_cold
+     - transistors
+     - 0.7155 mV
+     - 0.691 to 0.770 mV
+     - +0.076
+     - +0.494
    * - fast_hot
      - model
-     - 0.6974 mV
-     - 0.686 to 0.725 mV
-     - +0.039
-     - +0.276
+     - 0.6905 mV
+     - 0.680 to 0.717 mV
+     - +0.038
+     - +0.266
    * - fast_hot
      - transistors
-     - 0.6978 mV
-     - 0.686 to 0.726 mV
-     - +0.040
-     - +0.291
+     - 0.6907 mV
+     - 0.680 to 0.718 mV
+     - +0.039
+     - +0.280
 
 DNL and INL are in mean steps, with the INL taken against the line through codes 0 and 63.
 The INL is the bow of the pair's transfer, since the step shrinks as gm falls toward

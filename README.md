@@ -69,9 +69,9 @@ Each block's configuration finds no DRC violation in the kit's deck and an LVS m
 
 The kit's NW.b1 check (1.8 um between n-wells of different nets) does not guard our layouts. With the follower wells (nets `fp` and `fn`) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck ran and flagged nothing. Our own rule script `layout/rules.py` therefore stands in for it on every drawn block. It takes each well's net from its ties through contacts and metal, with the labels giving names, and the `nwell_spacing` row holds the number of different-net wells closer than 1.8 um at zero. Its tests build that 1.0 um copy of the frontend, which gives two violations, while the frontend as drawn keeps its follower wells 2.0 um apart.
 
-The design holds the bench current `ibias` within 15% of its 17 uA. `signoff sim signoff/autotrim.toml trim delay supply ripple noise channel --corner tt,slow_cold,fast_hot --at bench_bias=14.45u,19.55u --samples 0` on revision a7e5436 met every row of those benches at both ends, on nominal devices with every block extracted. The tightest were the pair headroom (153 mV against 150 mV) and the threshold shift (0.92 mV against 1 mV), both at slow_cold with the current 15% high, and the falling delay from 0.3 V (33.8 ns against 40 ns) at fast_hot with the current 15% low. The noise estimate reached 194 uV against its 200 uV stretch limit at slow_cold with the current high. The bench current is the deck parameter `bench_bias`.
+The design holds the bench current `ibias` within 15% of its 17 uA. `signoff sim signoff/autotrim.toml trim delay supply ripple noise channel --corner tt,slow_cold,fast_hot --at bench_bias=14.45u,19.55u --samples 0` on revision 9912554 (2026-12-26, in two runs) met every row of those benches at both ends, on nominal devices with every block extracted. The tightest were the threshold shift (0.91 mV against 1 mV) and the pair headroom (170 mV against 150 mV), both at slow_cold with the current 15% high, and the falling delay from 0.3 V (34.6 ns against 40 ns) at fast_hot with the current 15% low. The supply current rises to 217 uA at tt with the current high, and the noise estimate reaches 44 uV. The bench current is the deck parameter `bench_bias`.
 
-The block benches were also run once at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold, and `doc/crossings.rst` records them. Those runs predate the drawn DAC, bias mirror and switches. Everything still open is listed in `signoff/pending`.
+The block benches were also run once at the crossings of supply, temperature, threshold line, resistor corner and process skew (fs and sf at both ends of supply and temperature) that the three corners do not hold, and `doc/crossings.rst` records them (revision 9912554, every block extracted, every row met). The pair keeps 154 mV of Vds at fs, 1.08 V and -20 C with the bench current 15% high, against the 150 mV of its own row. Everything still open is listed in `signoff/pending`.
 
 The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
 
@@ -91,7 +91,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line and resistor corner that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
 
 ## Ports
 
