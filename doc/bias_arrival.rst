@@ -18,58 +18,73 @@ The sweep
 The ``large_offset`` bench was run with the bench current rising over 0.5 us and reaching
 17 uA at ``bias_late`` after reset release (the deck parameter of
 ``benches/common/channel_tran.spice``), for both signs of the planted offset, at every
-corner, with every analog block extracted. A run passes when the search ends at the code
-that an early current gives and the ramps of ``sense`` trip within 2 mV. ::
+corner, with every analog block extracted. The bench's plant follows the bench current,
+so it comes up with it and plants 12 mV once the current is there. A run passes when the
+search ends at the code that an early current gives and the ramps of ``sense`` trip
+within 2 mV. ::
 
-    signoff sim signoff/autotrim.toml large_offset --corner CORNER --samples 0 -j 2 \
-        --at bias_late=0.9u,1.1u,1.3u --at offset_sign=-1,1 --at plant_current=CURRENT
+    signoff sim signoff/autotrim.toml large_offset --corner tt,slow_cold,fast_hot --samples 0 -j 7 \
+        --at bias_late=0.9u,1.0u,1.1u --at offset_sign=-1,1
 
-These runs were made on 2026-12-26 on revision b10b40b, whose large-offset bench planted
-its offset as a fixed current into one follower's source. The current was set for each
-corner to plant about 12 mV (4.7 uA at tt, 5.4 uA at slow_cold and 3.9 uA at fast_hot,
-which planted 12.1 to 12.2 mV). Nominal devices, transistors with the logic cosimulated.
+and the same with ``bias_late=1.2u,1.3u,1.5u``. These runs were made on 2026-12-26 on
+revision 01e80fb, nominal devices, transistors with the logic cosimulated. Each cell gives
+the final codes for the negative and the positive plant, or the plant whose search went
+wrong.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 16 16 16 18
+   :widths: 16 12 12 12 16 16 16
 
    * - Corner
      - 0.9 us
+     - 1.0 us
      - 1.1 us
      - 1.2 us
      - 1.3 us
      - 1.5 us
    * - tt
-     - codes 49, 14
-     - codes 49, 14
-     -
-     - codes 49, 14
-     - code 32 for +12 mV
+     - 49, 14
+     - 49, 14
+     - 49, 14
+     - 49, 14
+     - positive fails
+     - positive fails
    * - slow_cold
-     - codes 49, 14
-     - codes 49, 14
-     - codes 49, 14
-     - code 32 for +12 mV
-     -
+     - 49, 15
+     - 49, 15
+     - 49, 15
+     - negative fails
+     - positive fails
+     - positive fails
    * - fast_hot
-     - codes 50, 15
-     - codes 50, 15
-     -
-     - codes 50, 15
-     - codes 50, 15
+     - 50, 15
+     - 50, 15
+     - 50, 15
+     - 50, 15
+     - negative fails
+     - positive fails
 
-Codes are given for the negative and the positive plant. At each corner every passing
-run ended at the same code with the same trip errors to the five digits printed, whatever
-the arrival, and the worst trip error was 0.78 mV (fast_hot, positive plant). In both failing
-runs the MSB trial was kept because ``out`` was still high when it was read, every later
-trial was rejected, and the search ended at code 32, about 12 mV from the line, so the
-ramps of ``sense`` never crossed.
+At each corner every passing run ended at the same code with the same trip errors to the
+five digits printed, whatever the arrival, and the worst trip error was 0.72 mV
+(slow_cold, positive plant). In every failing run the bench current was still rising when
+the MSB decision was read. With the positive plant the MSB trial was kept, every later
+trial was rejected, and the search ended at code 32. With the negative plant the MSB trial
+was rejected and every later one kept, ending at code 31. Either way the trip point lay
+about 12 mV from the line, and the ramps of ``sense`` never crossed. Which sign fails
+near the boundary depends on where the current's ramp stands at the decision's clock edge,
+so the failures are not monotonic in the arrival (slow_cold fails the negative plant at
+1.2 us and passes it at 1.3 us).
 
-The latest arrival that every corner survives is 1.2 us, and slow_cold fails at 1.3 us.
-The stated 0.8 us leaves four clock cycles of margin. The ``large_offset`` bench now
-brings its bench current up to reach its value exactly 0.8 us after release, so its rows
+The latest arrival that every corner survives is 1.1 us, and slow_cold fails at 1.2 us.
+The stated 0.8 us leaves three clock cycles of margin. The ``large_offset`` bench brings
+its bench current up to reach its value exactly 0.8 us after release, so its rows
 (``large_offset_function`` and ``large_offset_plant``) hold the statement at every corner
 in every CI run.
+
+An earlier sweep on revision b10b40b, with 64 um masters, the first DAC drawing and a plant
+of fixed current set for each corner (4.7, 5.4 and 3.9 uA, which did not follow the bench
+current), passed up to 1.2 us at every corner and failed at 1.3 us at slow_cold and at
+1.5 us at tt.
 
 A bias-ready input that holds the search until the current is present would remove the
 limit. It is not built.

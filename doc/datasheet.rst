@@ -116,9 +116,9 @@ wait covers the settling of the DAC reference.
 The bench current must be there too. The MSB decision is read about 1.3 us after release,
 and every current of the channel, the DAC reference included, comes from ``ibias``, so
 ``ibias`` must reach its value no later than 0.8 us after ``rst_n`` rises. A sweep of its
-arrival on parts with 12 mV of planted offset passed up to 1.2 us at every corner and
-failed at 1.3 us at slow_cold, where the MSB trial was kept with no current yet in the
-frontend and the search ended at code 32 (``doc/bias_arrival.rst``). The ``large_offset``
+arrival on parts with 12 mV of planted offset passed up to 1.1 us at every corner and
+failed at 1.2 us at slow_cold, where the MSB decision was read while the current was
+still rising and the search ended about 12 mV from the line (``doc/bias_arrival.rst``). The ``large_offset``
 bench brings its current up at exactly 0.8 us in every CI run.
 
 Electrical characteristics

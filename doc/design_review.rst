@@ -244,7 +244,7 @@ The channel with all four analog blocks drawn and extracted was read again with 
    * - R28
      - At 1.08 V and -20 C with both inputs at 0.33 V (schematic) the pair kept 161.9 mV of Vds at ss but 146.3 mV at fs (fast NMOS, slow PMOS) and 137.9 mV at fs with the bench current 15% high, against the own 150 mV row. The sign-off corners never combine a fast pair with slow masters.
      - minor
-     - The masters and their copies are 96 um by 0.5 um instead of 64 um, in the same eight fingers, which lowers their Vsg. On the schematic at fs, 1.08 V, -20 C and 19.55 uA the pair keeps 153.7 mV. The crossing runs take fs and sf at 1.08 V and -20 C and at 1.32 V and 105 C by rerunning the corner's decks with the kit's skewed MOS sections.
+     - The masters and their copies are 96 um by 0.5 um instead of 64 um, in the same eight fingers, which lowers their Vsg. On the schematic at fs, 1.08 V, -20 C and 19.55 uA the pair keeps 153.7 mV, and 154 mV with every block extracted. The crossing runs take fs and sf at 1.08 V and -20 C and at 1.32 V and 105 C by rerunning the corner's decks with the kit's skewed MOS sections, and every row held in them. The wider masters cost about 2 ns of rising delay at fast_hot (24.2 to 26.2 ns) and 244 um2 of frontend area.
      - The crossing runs with the skews in ``doc/crossings.rst`` (outside CI), and ``pair_headroom`` at every corner (worst 177 mV at slow_cold).
    * - R29
      - The model's DNL row runs on nominal devices and shows only systematic DNL (0.078 step), while unit mismatch gives about 0.14 step of sigma at mid scale. The linear gradient cancels for every point-symmetric placement, so its figure could not fail. The crossing runs and the datasheet plots predated the drawn blocks and the faster frontend.
@@ -254,5 +254,5 @@ The channel with all four analog blocks drawn and extracted was read again with 
    * - R30
      - Nothing stated when ``ibias`` must arrive. With reset released at 0.53 us and the bench current ramping from 1.5 to 2.0 us, the large-offset parts ended at wrong codes (up to 5 mV off), because the first decision comes about 1.3 us after release.
      - major
-     - A sweep of the arrival at every corner (``doc/bias_arrival.rst``) passes up to 1.2 us after release and fails at 1.3 us at slow_cold. The port table states that ``ibias`` must reach its value within 0.8 us of release, and the large-offset bench brings its current up at exactly that limit.
+     - A sweep of the arrival at every corner (``doc/bias_arrival.rst``) passes up to 1.1 us after release at every corner and fails at 1.2 us at slow_cold. The port table states that ``ibias`` must reach its value within 0.8 us of release, and the large-offset bench brings its current up at exactly that limit.
      - ``large_offset_function`` and ``large_offset_plant`` at every corner, with the bench current reaching its value 0.8 us after release.

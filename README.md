@@ -77,7 +77,7 @@ The model (`model/autotrim_model.py`) gives the trip point at every trim code fr
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench takes the integrated rms output noise at the gain node (`onoise_total`, which ngspice gives in volts) from 1 Hz to 10 GHz at the calibrated trip point and divides it by the DC gain, with the bench's own resistors made noiseless. The band starts at 1 Hz because a tile watches its rail for about a second after calibration. The bench also prints the parts above and below 1 kHz (34 to 36 uV and 21 to 24 uV) and the flicker noise over one decade (12 to 14 uV from 1 to 10 Hz), read from the spectrum that the same run writes, so an integrator can extend the band to its own watching time. Before revision 85045fa the bench took the square root of `onoise_total` as if it were in squared volts and started at 1 kHz, and printed 169 to 187 uV, about four times the true figure. The model's decision noise took the same error, and its residual record has been rerun (`doc/model_records.rst`).
 
-The bench current must reach its value within 0.8 us of reset release. The first decision of the search is read about 1.3 us after release, and a sweep of the current's arrival at every corner passed up to 1.2 us and failed at 1.3 us at slow_cold (`doc/bias_arrival.rst`). The large-offset bench brings its current up at exactly 0.8 us, so its rows hold that statement in every CI run.
+The bench current must reach its value within 0.8 us of reset release. The first decision of the search is read about 1.3 us after release, and a sweep of the current's arrival at every corner passed up to 1.1 us and failed at 1.2 us at slow_cold (`doc/bias_arrival.rst`). The large-offset bench brings its current up at exactly 0.8 us, so its rows hold that statement in every CI run.
 
 ## Running it
 
