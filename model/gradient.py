@@ -6,8 +6,9 @@ import numpy as np
 
 from autotrim_model import BITS, ModelError, linearity, trips
 
-# A gradient this steep puts the group-by-group array well past 0.1 step in x and y,
-# so the common-centroid array is judged against a placement that visibly fails.
+# A gradient this steep puts the group-by-group array well past 0.1 step in x, so the
+# common-centroid array is judged against a placement that visibly fails. The compact
+# array's rows span only 14 um, so in y the same placement stays near 0.07 step.
 THRESHOLD_GRADIENT = 60e-6   # V/um, 60 mV/mm
 PROFILES = ("x", "y", "bowl")
 
