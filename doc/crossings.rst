@@ -18,8 +18,8 @@ and then the passives and process skew cases described further down. Logs land i
 
 Every case below comes from the run of 2026-12-26 on revision 9912554, with every
 analog block extracted (the 96 um masters, the compact DAC, the noise in volts from
-1 Hz). The cases were run four at a time with the same commands as ``make crossings``,
-which runs them one after the other. Delay is the worst of the steps from 30 mV and from
+1 Hz). The first four cases ran under ``make crossings`` itself, one after the other, and
+the rest four at a time with the same commands. Delay is the worst of the steps from 30 mV and from
 the input range's far end.
 
 Results
