@@ -130,14 +130,16 @@ crossings: all build/requirements.stamp
 	for pair in slow_cold:bcs fast_hot:wcs; do \
 		corner=$${pair%%:*}; section=$${pair#*:}; \
 		echo "== $$corner with res and cap $$section"; \
-		benches/crossing_passives.sh $$corner $$section build/crossings/$$corner-res_$$section || failed="$$failed $$pair"; \
+		benches/crossing_sections.sh $$corner build/crossings/$$corner-res_$$section "trim supply delay" res_$$section \
+			|| failed="$$failed $$pair"; \
 	done; \
 	for case in $(SKEW_CROSSINGS); do \
-		corner=$${case%%:*}; rest=$${case#*:}; skews=$$(echo $${rest%%:*} | tr '+' ' '); \
+		corner=$${case%%:*}; rest=$${case#*:}; sections=$$(echo mos_$${rest%%:*} | sed 's/+/ mos_/g'); \
 		setting=""; [ "$$rest" = "$${rest#*:}" ] || setting=$${rest#*:}; \
 		tag=$$corner-mos_$$(echo $${rest%%:*} | tr '+' '_')$$(echo $${setting:+-$$setting} | tr '=.' '__'); \
-		echo "== $$corner with mos $$skews $$setting"; \
-		benches/crossing_skews.sh $$corner "$$skews" build/crossings/$$tag $$setting || failed="$$failed $$case"; \
+		echo "== $$corner with $$sections $$setting"; \
+		benches/crossing_sections.sh $$corner build/crossings/$$tag "$(CROSSING_BENCHES)" "$$sections" $$setting \
+			|| failed="$$failed $$case"; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 

@@ -19,7 +19,9 @@ and then the passives and process skew cases described further down. Logs land i
 Every case below comes from the run of 2026-12-26 on revision 9912554, with every
 analog block extracted (the 96 um masters, the compact DAC, the noise in volts from
 1 Hz). The first four cases ran under ``make crossings`` itself, one after the other, and
-the rest four at a time with the same commands. Delay is the worst of the steps from 30 mV and from
+the rest four at a time with the same commands. The passives and skew cases then ran
+through two scripts that ``benches/crossing_sections.sh`` has since replaced. Rerun through
+it, the slow_cold passives case and both fast_hot skews printed the same figures. Delay is the worst of the steps from 30 mV and from
 the input range's far end.
 
 Results
@@ -150,9 +152,9 @@ Passives against transistors
 The DAC reference carries two rppd resistors, so the trim step follows the resistor
 corner. The locked corners fix ``res`` and ``cap`` for each corner (worst case with
 slow, best case with fast), and neither ``--at`` nor ``-D`` moves them. The script
-``benches/crossing_passives.sh`` therefore has ``signoff sim`` write the ``trim``,
-``supply`` and ``delay`` decks at the corner, changes the ``cornerRES`` and
-``cornerCAP`` sections to the opposite extreme in each deck, reruns ngspice and reads
+``benches/crossing_sections.sh`` therefore has ``signoff sim`` write the ``trim``,
+``supply`` and ``delay`` decks at the corner, copies each run folder, changes the
+``cornerRES`` and ``cornerCAP`` sections to the opposite extreme, reruns ngspice and reads
 the result with ``benches/measure.py``. The IP contains no kit capacitor, so only the
 resistor section moves a figure.
 
@@ -188,7 +190,7 @@ Process skews
 
 The locked corners hold only tt, ss and ff, and ``--at`` does not set the process, so
 the fast NMOS with slow PMOS (fs) and slow NMOS with fast PMOS (sf) skews need decks of
-their own. The script ``benches/crossing_skews.sh`` has ``signoff sim`` write every
+their own. The same script, ``benches/crossing_sections.sh``, has ``signoff sim`` write every
 block bench's deck at ``slow_cold`` (1.08 V, -20 C, line at 0.3 V) or ``fast_hot``
 (1.32 V, 105 C, line at 0.2 V), copies each run folder, changes the ``cornerMOSlv`` and
 ``cornerMOShv`` sections to ``mos_fs`` or ``mos_sf``, reruns ngspice and reads the result
@@ -196,7 +198,8 @@ with ``benches/measure.py``. The resistor and capacitor sections stay those of t
 corner. The fs case at 1.08 V and -20 C is also run with the bench current 15% high
 (``--at bench_bias=19.55u``), where the pair has least room. For example::
 
-    benches/crossing_skews.sh slow_cold fs build/crossings/slow_cold-mos_fs-bench_bias_19_55u bench_bias=19.55u
+    benches/crossing_sections.sh slow_cold build/crossings/slow_cold-mos_fs-bench_bias_19_55u \
+        "trim delay supply ripple noise" mos_fs bench_bias=19.55u
 
 Delay is the worst of the steps from 30 mV and from the input range's far end. Least
 headroom is as above, and the pair's own figure is given beside it because the skews were
