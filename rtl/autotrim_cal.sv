@@ -1,17 +1,20 @@
-// This is the start-up trim search of the autotrim comparator. While rst_n is low
-// the DAC sits at mid code and cal holds both comparator inputs on thr. After release
-// the search waits 10 cycles for the front end to settle, then tries each code bit from the MSB
-// down and keep it when the synchronised comparator output is still high five cycles
-// after the bit was set. After the last bit cal falls and done follows two cycles
-// later, 40 cycles from release.
+// This is the trim logic of the autotrim comparator. After reset release it runs a
+// successive-approximation search of the 6-bit code with both comparator inputs on thr
+// (cal high), 40 cycles in all, then raises done. With period at k = 2 to 15 it then
+// re-trims in a short slot every 2^(k+4) cycles: hold freezes the output latch, the
+// slot makes one up or down decision at one code step, and valid marks when out
+// follows sense again.
 
 module autotrim_cal (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       out,
+    input  logic       decision,
+    input  logic [3:0] period,
     output logic [5:0] code,
     output logic       cal,
-    output logic       done
+    output logic       done,
+    output logic       hold,
+    output logic       valid
 );
 
     // The first decision lands on the 13th edge after release: two edges in the
@@ -20,12 +23,32 @@ module autotrim_cal (
     localparam logic [3:0] TRIAL_WAIT = 4'd4;
     localparam logic [3:0] FINISH_WAIT = 4'd1;
 
-    logic [1:0] release_sync;
-    logic [1:0] out_sync;
-    logic [5:0] trial;
-    logic [3:0] timer;
-    logic       running;
-    logic       decide;
+    // Slot waits in cycles, from the delay sweep of the channel at small overdrive
+    localparam logic [4:0] SLOT_START_WAIT = 5'd6;
+    localparam logic [4:0] SLOT_TEST_WAIT = 5'd14;
+
+    typedef enum logic [1:0] {
+        SLOT_IDLE,
+        SLOT_START,
+        SLOT_TEST,
+        SLOT_RELEASE
+    } slot_phase_t;
+
+    logic [1:0]  release_sync;
+    logic [1:0]  decision_sync;
+    logic [5:0]  trial;
+    logic [3:0]  timer;
+    logic        running;
+    logic        decide;
+
+    logic [5:0]  present;
+    logic [18:0] interval;
+    logic [18:0] interval_last;
+    logic        slots_on;
+    logic        slot_due;
+    slot_phase_t phase;
+    logic [4:0]  slot_timer;
+    logic        up_test;
 
     // Reset release synchroniser
     // The search flops hold their reset values until release_sync[1] rises. A release
@@ -37,27 +60,46 @@ module autotrim_cal (
 
     assign running = release_sync[1] && !done;
 
-    // Comparator output synchroniser
+    // Comparator decision synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) out_sync <= 2'b00;
-        else out_sync <= {out_sync[0], out};
+        if (!rst_n) decision_sync <= 2'b00;
+        else decision_sync <= {decision_sync[0], decision};
     end
 
     assign decide = running && timer == 4'd0;
 
-    // Search
+    // Slot interval
+    // Period values 0 and 1 turn the slots off. The interval runs on through a slot, so
+    // slots start exactly 2^(k+4) cycles apart.
+    assign slots_on = period >= 4'd2;
+    assign interval_last = 19'((20'd1 << (period + 4'd4)) - 20'd1);
+    assign slot_due = done && slots_on && interval == interval_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) interval <= '0;
+        else if (!done || !slots_on || slot_due) interval <= '0;
+        else interval <= interval + 19'd1;
+    end
+
+    // Search and slots
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code  <= 6'b100000;
-            trial <= 6'b100000;
-            timer <= FIRST_WAIT;
-            cal   <= 1'b1;
-            done  <= 1'b0;
+            code       <= 6'b100000;
+            trial      <= 6'b100000;
+            timer      <= FIRST_WAIT;
+            cal        <= 1'b1;
+            done       <= 1'b0;
+            present    <= 6'b100000;
+            phase      <= SLOT_IDLE;
+            slot_timer <= '0;
+            up_test    <= 1'b1;
+            hold       <= 1'b0;
+            valid      <= 1'b0;
         end else if (running) begin
             if (!decide) begin
                 timer <= timer - 4'd1;
             end else if (cal) begin
-                code  <= (out_sync[1] ? code : code & ~trial) | (trial >> 1);
+                code  <= (decision_sync[1] ? code : code & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
                 if (trial[0]) begin
                     cal   <= 1'b0;
@@ -66,9 +108,71 @@ module autotrim_cal (
                     timer <= TRIAL_WAIT;
                 end
             end else begin
-                done <= 1'b1;
+                done    <= 1'b1;
+                present <= code;
             end
+        end else if (done) begin
+            case (phase)
+                SLOT_IDLE: begin
+                    if (slot_due) begin
+                        // Start code two steps past the test code, on the side where the
+                        // test keeps the code, so every slot starts from the same side.
+                        hold       <= 1'b1;
+                        cal        <= 1'b1;
+                        valid      <= 1'b0;
+                        code       <= up_test ? saturate(8'(present) + 8'd3) : saturate(8'(present) - 8'd2);
+                        slot_timer <= SLOT_START_WAIT - 5'd1;
+                        phase      <= SLOT_START;
+                    end else begin
+                        valid <= !hold;
+                    end
+                end
+                SLOT_START: begin
+                    if (slot_timer != 5'd0) begin
+                        slot_timer <= slot_timer - 5'd1;
+                    end else begin
+                        code       <= up_test ? saturate(8'(present) + 8'd1) : present;
+                        slot_timer <= SLOT_TEST_WAIT - 5'd1;
+                        phase      <= SLOT_TEST;
+                    end
+                end
+                SLOT_TEST: begin
+                    if (slot_timer != 5'd0) begin
+                        slot_timer <= slot_timer - 5'd1;
+                    end else begin
+                        if (up_test && decision_sync[1]) begin
+                            present <= code;
+                            code    <= code;
+                        end else if (!up_test && !decision_sync[1]) begin
+                            present <= saturate(8'(present) - 8'd1);
+                            code    <= saturate(8'(present) - 8'd1);
+                        end else begin
+                            code <= present;
+                        end
+                        cal        <= 1'b0;
+                        up_test    <= !up_test;
+                        slot_timer <= 5'd1;
+                        phase      <= SLOT_RELEASE;
+                    end
+                end
+                SLOT_RELEASE: begin
+                    if (slot_timer != 5'd0) begin
+                        slot_timer <= slot_timer - 5'd1;
+                    end else begin
+                        hold  <= 1'b0;
+                        phase <= SLOT_IDLE;
+                    end
+                end
+                default: phase <= SLOT_IDLE;
+            endcase
         end
     end
+
+    // Codes past either end of the range stay at the end
+    function automatic logic [5:0] saturate(input logic [7:0] value);
+        if (value[7]) return 6'd0;
+        if (value > 8'd63) return 6'd63;
+        return value[5:0];
+    endfunction
 
 endmodule
