@@ -118,6 +118,17 @@ def trim_figures(folder):
     return figures
 
 
+def recal_drift_figures(folder):
+    """Trip error against the line, calibrated at -20 C: at -20 C, then at 105 C before and
+    after the slots' decisions."""
+    folder = Path(folder)
+    cold = read_table(folder / "trip_cold.dat")
+    threshold = column(cold, "v(thr)")[0]
+    return [("cold_error_mv", 1e3 * (trip_point(cold) - threshold)),
+            ("no_slots_error_mv", 1e3 * (trip_point(read_table(folder / "trip_hot_before.dat")) - threshold)),
+            ("trip_error_mv", 1e3 * (trip_point(read_table(folder / "trip_hot_after.dat")) - threshold))]
+
+
 def headroom_figures(table):
     """Follower current-source Vsd, tail Vds and pair Vds from one operating point."""
     node = {name: column(table, f"v(xdut.{name})")[0] for name in ("xfront.fp", "xfront.fn", "xfront.tail", "trim_p", "trim_n")}
@@ -145,6 +156,21 @@ def delay_figures(folder):
             figures.append((f"{name}_ns", 1e9 * propagation_delay(read_table(path), rising=rising)))
         elif path.exists():
             raise MeasureError(f"{path}: a far-end step within {FAR_END_MARGIN * 1e3:g} mV of the trip point")
+    return figures
+
+
+SLOT_OVERDRIVES_UV = (100, 150, 200, 300, 400, 500, 700)
+
+
+def slot_delay_figures(folder):
+    """Each edge from 100 mV beyond the trip point to a small overdrive past it, as a
+    slot's test meets the gain node parked at a rail."""
+    folder = Path(folder)
+    figures = []
+    for microvolts in SLOT_OVERDRIVES_UV:
+        for name, rising in (("rise", True), ("fall", False)):
+            table = read_table(folder / f"step_{name}_{microvolts}.dat")
+            figures.append((f"{name}_{microvolts}uv_ns", 1e9 * propagation_delay(table, rising=rising)))
     return figures
 
 
@@ -278,7 +304,8 @@ def noise_figures(folder):
 
 BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,
            "ripple": ripple_figures, "channel": channel_figures, "large_offset": large_offset_figures,
-           "noise": noise_figures}
+           "noise": noise_figures, "slot_delay": slot_delay_figures,
+           "recal_drift": recal_drift_figures}
 
 
 def main(arguments):
