@@ -18,7 +18,7 @@ MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt
 MODEL_RECORDS := build/model/records
 
 .PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean \
-	model-curves model-residual model-dnl-mismatch model-drift model-linearity plots plots-transistors plots-model
+	model-curves model-residual model-dnl-mismatch model-drift model-heating model-linearity plots plots-transistors plots-model
 
 all: cosim $(SPICEINIT) $(LAYOUT) $(BLOCK_LAYOUTS) model-curves
 
@@ -159,6 +159,10 @@ model-dnl-mismatch: $(SPICEINIT)
 
 model-drift: $(SPICEINIT)
 	python3 model/records.py drift --out $(MODEL_RECORDS)
+
+model-heating: $(SPICEINIT) build/requirements.stamp
+	mkdir -p doc/plots
+	python3 model/records.py heating --out $(MODEL_RECORDS) --png doc/plots/model_heating.png
 
 # The transistor side comes from the model bench's own 64-code run at each corner.
 model-linearity: all

@@ -74,6 +74,15 @@ def trips(parameters, calibrating=False):
 
 # calibration
 
+def calibration_trip(source, code):
+    """Trip point with the centring unit on, from Parameters or from the 64 points themselves."""
+    if isinstance(source, Parameters):
+        return trip(source, code, calibrating=True)
+    if len(source) != CODES:
+        raise ModelError(f"expected {CODES} calibration trip points, got {len(source)}")
+    return float(source[code])
+
+
 def search(parameters, input_offset=0.0, decision_noise=None):
     """Successive approximation with both inputs on the line, as the logic runs it.
 
@@ -84,9 +93,48 @@ def search(parameters, input_offset=0.0, decision_noise=None):
     code = 0
     for step, index in enumerate(reversed(range(BITS))):
         trial = code | (1 << index)
-        if input_offset + trip(parameters, trial, calibrating=True) + noise[step] < 0:
+        if input_offset + calibration_trip(parameters, trial) + noise[step] < 0:
             code = trial
     return code
+
+
+# background slots
+
+# Overdrive that a slot's test wait resolves from the rail its start code drove the gain
+# node to. From the delay sweep of the channel at fast_hot, provisional until that sweep
+# is run on the slot's own waits.
+SLOT_DEAD_BAND = 0.15e-3
+
+
+def slot(parameters, code, up, input_offset=0.0, noise=0.0, dead_band=SLOT_DEAD_BAND):
+    """One background slot's decision, and the code after it.
+
+    The up test starts two steps above c + 1, so the output is low, and keeps c + 1 only
+    when the trip point there lies more than the dead band below the line. The down test
+    starts two steps below c and drops to c - 1 only when the trip point at c lies more
+    than the dead band above the line.
+    """
+    if not 0 <= code < CODES:
+        raise ModelError(f"code {code} is outside 0 to {CODES - 1}")
+    if up and code == CODES - 1 or not up and code == 0:
+        return code
+    if up:
+        level = input_offset + calibration_trip(parameters, code + 1) + noise
+        return code + 1 if -level > dead_band else code
+    level = input_offset + calibration_trip(parameters, code) + noise
+    return code - 1 if level > dead_band else code
+
+
+def slots(parameters, code, count, input_offset=0.0, decision_noise=None, dead_band=SLOT_DEAD_BAND):
+    """Codes after each of count slots from code, up and down tests in turn, up first."""
+    noise = np.zeros(count) if decision_noise is None else np.asarray(decision_noise, dtype=float)
+    if noise.shape != (count,):
+        raise ModelError(f"{noise.shape} noise draws for {count} slots")
+    codes = []
+    for index in range(count):
+        code = slot(parameters, code, index % 2 == 0, input_offset, noise[index], dead_band)
+        codes.append(code)
+    return codes
 
 
 def residual(parameters, input_offset=0.0, decision_noise=None):

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Records too long for CI: residual and trim DNL over mismatch draws, drift over temperature, linearity."""
+"""Records too long for CI: residual and trim DNL over mismatch draws, drift, heating, linearity."""
 
 import argparse
 import csv
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -170,6 +171,168 @@ def record_drift(corner, out, offsets):
           f"worst {1e3 * worst:.3f} mV; wrote {target}")
 
 
+# heating die with background slots
+
+HEATING_TEMPERATURES = (-20, 22, 64, 105)
+HEATING_SECONDS = 10e-3
+HEATING_OFFSETS = (12e-3, -12e-3)
+HEATING_PERIOD = 9
+HEATING_SAMPLE = 10e-6
+CLOCK_HZ = 10e6
+LAST_STRETCH = 1e-3
+
+
+@dataclass(frozen=True)
+class TripTable:
+    """Trip points at a few temperatures, one row of 64 codes per temperature, and the
+    decision noise there. Between the temperatures everything is interpolated linearly."""
+    temperatures: np.ndarray
+    calibrating: np.ndarray
+    normal: np.ndarray
+    noise: np.ndarray
+
+    def __post_init__(self):
+        for name in ("temperatures", "calibrating", "normal", "noise"):
+            object.__setattr__(self, name, np.asarray(getattr(self, name), dtype=float))
+        count = len(self.temperatures)
+        if count < 2 or np.any(np.diff(self.temperatures) <= 0):
+            raise model.ModelError(f"temperatures {list(self.temperatures)} do not rise, or fewer than two")
+        for name in ("calibrating", "normal"):
+            if np.shape(getattr(self, name)) != (count, model.CODES):
+                raise model.ModelError(f"{name} trip points are {np.shape(getattr(self, name))}, not {(count, model.CODES)}")
+        if np.shape(self.noise) != (count,):
+            raise model.ModelError(f"{np.shape(self.noise)} noise figures for {count} temperatures")
+        if not all(np.all(np.isfinite(getattr(self, name))) for name in ("calibrating", "normal", "noise")):
+            raise model.ModelError("a trip point or noise figure is not finite")
+
+    def at(self, celsius):
+        """Calibration trip points, normal trip points and decision noise at one temperature."""
+        low, high = self.temperatures[0], self.temperatures[-1]
+        if not low <= celsius <= high:
+            raise model.ModelError(f"{celsius:g} C lies outside the characterised {low:g} to {high:g} C")
+        upper = min(int(np.searchsorted(self.temperatures, celsius, side="right")), len(self.temperatures) - 1)
+        lower = upper - 1
+        weight = (celsius - self.temperatures[lower]) / (self.temperatures[upper] - self.temperatures[lower])
+        blend = lambda rows: (1 - weight) * rows[lower] + weight * rows[upper]  # noqa: E731
+        return blend(self.calibrating), blend(self.normal), float(blend(self.noise))
+
+
+def trip_table(parameters_by_temperature):
+    temperatures = sorted(parameters_by_temperature)
+    return TripTable(temperatures=np.array(temperatures, dtype=float),
+                     calibrating=np.array([model.trips(parameters_by_temperature[celsius], calibrating=True)
+                                           for celsius in temperatures]),
+                     normal=np.array([model.trips(parameters_by_temperature[celsius]) for celsius in temperatures]),
+                     noise=np.array([parameters_by_temperature[celsius].noise for celsius in temperatures], dtype=float))
+
+
+def ramp(time, duration=HEATING_SECONDS, ends=TEMPERATURE_ENDS):
+    return ends[0] + (ends[1] - ends[0]) * time / duration
+
+
+def slot_interval(period, clock=CLOCK_HZ):
+    if not 2 <= period <= 15:
+        raise model.ModelError(f"period {period} runs no slots")
+    return (1 << (period + 4)) / clock
+
+
+def heating(table, input_offset, seed, period=HEATING_PERIOD, duration=HEATING_SECONDS, sample=HEATING_SAMPLE):
+    """A part searched at the cold end, then heated along the ramp, with and without slots.
+
+    The search ends at time zero. Slots fall every 2^(period + 4) clock cycles after it,
+    each deciding on the trip points at the temperature of its moment. Six noise draws
+    go to the search and one to each slot, all from one generator.
+    """
+    generator = np.random.default_rng(seed)
+    calibrating, _, noise = table.at(ramp(0.0, duration))
+    start = model.search(calibrating, input_offset, noise * generator.standard_normal(model.BITS))
+
+    slot_times = slot_interval(period) * np.arange(1, int(duration / slot_interval(period)) + 1)
+    codes, code = [], start
+    for index, time in enumerate(slot_times):
+        calibrating, _, noise = table.at(ramp(time, duration))
+        code = model.slot(calibrating, code, index % 2 == 0, input_offset, noise * generator.standard_normal())
+        codes.append(code)
+
+    times = sample * np.arange(int(round(duration / sample)) + 1)
+    rows = []
+    for time in times:
+        celsius = ramp(time, duration)
+        _, normal, _ = table.at(celsius)
+        passed = int(np.searchsorted(slot_times, time, side="right"))
+        code = codes[passed - 1] if passed else start
+        rows.append((time, celsius, start, code, input_offset + normal[start], input_offset + normal[code]))
+    columns = np.array(rows)
+    return {"start": start, "slot_times": slot_times, "slot_codes": np.array(codes, dtype=int),
+            "time": columns[:, 0], "temperature": columns[:, 1], "code_without": columns[:, 2].astype(int),
+            "code_with": columns[:, 3].astype(int), "error_without": columns[:, 4], "error_with": columns[:, 5]}
+
+
+def heating_summary(run, input_offset, last=LAST_STRETCH):
+    late = run["time"] >= run["time"][-1] - last - 1e-12
+    codes = np.concatenate(([run["start"]], run["slot_codes"]))
+    return {"offset": input_offset, "worst_without": model.signed_worst(run["error_without"][late]),
+            "worst_with": model.signed_worst(run["error_with"][late]), "start": run["start"],
+            "end": int(codes[-1]), "changes": int(np.count_nonzero(np.diff(codes)))}
+
+
+def record_heating(corner, out, seed):
+    target = out / f"heating_{corner}.csv"
+    target.unlink(missing_ok=True)
+    table = trip_table({celsius: parameters_at(corner, out / "work" / corner / f"heating_{celsius}", celsius)
+                        for celsius in HEATING_TEMPERATURES})
+    runs = {offset: heating(table, offset, seed) for offset in HEATING_OFFSETS}
+    with open(target, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["offset_mv", "time_us", "temperature_c", "code_without", "code_with",
+                         "error_without_mv", "error_with_mv"])
+        for offset, run in runs.items():
+            for index, time in enumerate(run["time"]):
+                writer.writerow([f"{1e3 * offset:.1f}", f"{1e6 * time:.1f}", f"{run['temperature'][index]:.3f}",
+                                 run["code_without"][index], run["code_with"][index],
+                                 f"{1e3 * run['error_without'][index]:.4f}", f"{1e3 * run['error_with'][index]:.4f}"])
+    summaries = [heating_summary(run, offset) for offset, run in runs.items()]
+    noise = ", ".join(f"{1e6 * value:.0f}" for value in table.noise)
+    print(f"heating {corner}: {HEATING_TEMPERATURES[0]} to {HEATING_TEMPERATURES[-1]} C in "
+          f"{1e3 * HEATING_SECONDS:g} ms, slots every {1e6 * slot_interval(HEATING_PERIOD):.1f} us (k = {HEATING_PERIOD}), "
+          f"dead band {1e3 * model.SLOT_DEAD_BAND:.2f} mV, decision noise {noise} uV at "
+          f"{', '.join(str(celsius) for celsius in HEATING_TEMPERATURES)} C, seed {seed}; wrote {target}")
+    for summary in summaries:
+        print(f"heating {corner} {1e3 * summary['offset']:+.0f} mV: last ms worst {1e3 * summary['worst_without']:+.3f} mV "
+              f"without slots, {1e3 * summary['worst_with']:+.3f} mV with; code {summary['start']} to {summary['end']}, "
+              f"{summary['changes']} changes")
+    return runs, summaries
+
+
+def draw_heating(runs_by_corner, png):
+    import datasheet_plots as plots
+    fig, axes = plots.figure(1, len(runs_by_corner), 2.6, share_y=True)
+    for index, (corner, runs) in enumerate(runs_by_corner.items()):
+        axis = axes[0][index]
+        for (offset, run), colour in zip(runs.items(), ("tab:blue", "tab:red")):
+            axis.plot(1e3 * run["time"], 1e3 * run["error_without"], ":", color=colour, linewidth=1,
+                      label=f"{1e3 * offset:+.0f} mV, no slots")
+            axis.step(1e3 * run["time"], 1e3 * run["error_with"], "-", where="post", color=colour, linewidth=1,
+                      label=f"{1e3 * offset:+.0f} mV, k = {HEATING_PERIOD}")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("time (ms), -20 to 105 C", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("trip error (mV)", fontsize=8)
+    axes[0][0].legend(fontsize=6)
+    plots.save(fig, png)
+
+
+def heating_table(summaries_by_corner):
+    lines = ["corner     offset  worst, no slots  worst, slots  codes     changes"]
+    for corner, summaries in summaries_by_corner.items():
+        for summary in summaries:
+            lines.append(f"{corner:<10} {1e3 * summary['offset']:+4.0f} mV  {1e3 * summary['worst_without']:+9.3f} mV"
+                         f"     {1e3 * summary['worst_with']:+7.3f} mV  {summary['start']:2d} to {summary['end']:2d}"
+                         f"  {summary['changes']:4d}")
+    return "\n".join(lines) + "\n"
+
+
 # linearity, model and transistors
 
 def read_trip_points(path):
@@ -204,17 +367,18 @@ def record_linearity(corner, out, bench_runs):
 
 def main(arguments):
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=("residual", "dnl_mismatch", "drift", "linearity"))
+    parser.add_argument("record", choices=("residual", "dnl_mismatch", "drift", "heating", "linearity"))
     parser.add_argument("--out", default="build/model/records")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--draws", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--bench-runs", default="build/model/records/bench",
                         help="folder of model bench runs, one --out per corner")
+    parser.add_argument("--png", default="doc/plots/model_heating.png", help="heating plot")
     options = parser.parse_args(arguments)
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    failed = []
+    failed, heated = [], {}
     for corner in options.corners.split(","):
         try:
             if options.record == "residual":
@@ -224,6 +388,8 @@ def main(arguments):
             elif options.record == "drift":
                 sigma = OFFSET_SIGMA[corner]
                 record_drift(corner, out, np.linspace(-3 * sigma, 3 * sigma, 13))
+            elif options.record == "heating":
+                heated[corner] = record_heating(corner, out, options.seed)
             else:
                 record_linearity(corner, out, options.bench_runs)
         except model.ModelError as error:
@@ -232,6 +398,13 @@ def main(arguments):
     if failed:
         print(f"{options.record} failed at: {', '.join(failed)}", file=sys.stderr)
         return 1
+    if heated:
+        table = heating_table({corner: summaries for corner, (_, summaries) in heated.items()})
+        (out / "heating_summary.txt").write_text(table)
+        print(table, end="")
+        Path(options.png).unlink(missing_ok=True)
+        draw_heating({corner: runs for corner, (runs, _) in heated.items()}, options.png)
+        print(f"wrote {out / 'heating_summary.txt'} and {options.png}")
     return 0
 
 

@@ -386,3 +386,173 @@ def test_read_trip_points_short_fails(tmp_path):
     path.write_text("code,transistor_mv,model_mv,model_cal_mv\n0,-22,-22,-22.3\n")
     with pytest.raises(ModelError, match="rows"):
         records.read_trip_points(path)
+
+
+# background slots
+
+STEP = 0.7e-3
+DEAD_BAND = model.SLOT_DEAD_BAND
+
+
+def linear_trips(step=STEP):
+    """Calibration-mode trip points of an ideal channel, code 32 half a step below the line."""
+    return (np.arange(model.CODES) - 32) * step - step / 2
+
+
+def test_slot_at_the_dead_band_keeps_its_code():
+    trips = linear_trips()
+    # up test from 20 looks at code 21, down test at code 20, each 1 nV inside the band
+    at_up_edge = -DEAD_BAND - trips[21]
+    assert model.slot(trips, 20, True, at_up_edge + 1e-9) == 20
+    assert model.slot(trips, 20, True, at_up_edge - 1e-6) == 21
+    at_down_edge = DEAD_BAND - trips[20]
+    assert model.slot(trips, 20, False, at_down_edge - 1e-9) == 20
+    assert model.slot(trips, 20, False, at_down_edge + 1e-6) == 19
+
+
+def test_slot_on_the_no_change_side_keeps_its_code():
+    trips = linear_trips()
+    assert model.slot(trips, 20, True, 0.3e-3 - trips[21]) == 20
+    assert model.slot(trips, 20, False, -0.3e-3 - trips[20]) == 20
+    assert model.slot(trips, 20, True, -trips[21]) == 20
+    assert model.slot(trips, 20, False, -trips[20]) == 20
+
+
+def test_slot_noise_crosses_the_dead_band():
+    trips = linear_trips()
+    offset = -trips[21]
+    assert model.slot(trips, 20, True, offset, noise=-DEAD_BAND - 1e-6) == 21
+    assert model.slot(trips, 20, True, offset, noise=DEAD_BAND + 1e-6) == 20
+
+
+def test_slots_move_one_code_per_matching_test():
+    trips = linear_trips()
+    # a part that wants ten codes more moves on every up test only
+    wants_up = -trips[30] - STEP / 2
+    assert model.slots(trips, 20, 8, wants_up) == [21, 21, 22, 22, 23, 23, 24, 24]
+    wants_down = -trips[10] - STEP / 2
+    assert model.slots(trips, 20, 8, wants_down) == [20, 19, 19, 18, 18, 17, 17, 16]
+
+
+def test_slots_alternate_up_first():
+    trips = linear_trips()
+    codes = model.slots(trips, 32, 12, -trips[63] - 1e-3)
+    changed = [index for index, (before, after) in enumerate(zip([32] + codes, codes)) if after != before]
+    assert changed == [0, 2, 4, 6, 8, 10]
+    codes = model.slots(trips, 32, 12, -trips[0] + 1e-3)
+    changed = [index for index, (before, after) in enumerate(zip([32] + codes, codes)) if after != before]
+    assert changed == [1, 3, 5, 7, 9, 11]
+
+
+def test_slots_saturate_at_both_ends():
+    trips = linear_trips()
+    assert model.slots(trips, 62, 6, -trips[63] - 5e-3) == [63] * 6
+    assert model.slots(trips, 63, 4, -trips[63] - 5e-3) == [63] * 4
+    assert model.slots(trips, 1, 6, -trips[0] + 5e-3) == [1, 0, 0, 0, 0, 0]
+    assert model.slots(trips, 0, 4, -trips[0] + 5e-3) == [0] * 4
+
+
+def test_steady_part_keeps_its_searched_code():
+    parameters = tanh_parameters()
+    for input_offset in np.linspace(-0.015, 0.015, 61):
+        code = model.search(parameters, input_offset)
+        assert model.slots(parameters, code, 40, input_offset) == [code] * 40, input_offset
+
+
+@pytest.mark.parametrize("apart", [-0.1e-3, -0.02e-3, 0.0, 0.02e-3, 0.1e-3])
+def test_part_near_a_boundary_keeps_either_code(apart):
+    # the line lies within the dead band of code 21's calibration trip point, so a part
+    # left at 20 or at 21 stays there
+    trips = linear_trips()
+    offset = apart - trips[21]
+    assert model.slots(trips, 20, 40, offset) == [20] * 40
+    assert model.slots(trips, 21, 40, offset) == [21] * 40
+
+
+def test_slot_garbled_input_fails():
+    with pytest.raises(ModelError):
+        model.slot(linear_trips(), 64, True)
+    with pytest.raises(ModelError):
+        model.slot(linear_trips()[:63], 20, True)
+    with pytest.raises(ModelError):
+        model.slots(linear_trips(), 20, 4, decision_noise=[0, 0, 0])
+
+
+# heating record
+
+def linear_table(growth, noise=(0.0, 0.0)):
+    """Trip points whose step grows by a fraction from -20 C to 105 C."""
+    codes = np.arange(model.CODES) - 32
+    steps = (STEP, STEP * (1 + growth))
+    return records.TripTable(temperatures=[-20, 105], calibrating=[codes * step - step / 2 for step in steps],
+                             normal=[codes * step for step in steps], noise=list(noise))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_heating_without_slots_by_hand(sign):
+    # 12 mV is 17.14 steps of 0.7 mV, so the search stops 17 codes from 32 and leaves
+    # 0.1 mV. With a step 10% larger when hot, the same code corrects 17 x 0.77 mV.
+    run = records.heating(linear_table(0.10), sign * 12e-3, seed=1)
+    assert run["start"] == 32 - sign * 17
+    assert np.all(run["code_without"] == run["start"])
+    assert run["temperature"][0] == -20 and run["temperature"][-1] == pytest.approx(105)
+    assert 1e3 * run["error_without"][0] == pytest.approx(sign * 0.1, abs=1e-9)
+    assert 1e3 * run["error_without"][500] == pytest.approx(sign * (12 - 17 * 0.735), abs=1e-9)
+    assert 1e3 * run["error_without"][-1] == pytest.approx(sign * (12 - 17 * 0.77), abs=1e-9)
+    summary = records.heating_summary(run, sign * 12e-3)
+    assert 1e3 * summary["worst_without"] == pytest.approx(sign * -1.09, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_heating_with_slots_by_hand(sign):
+    # The test code 17 codes from 32 keeps a trip point 16.5 steps from the line, which
+    # passes the dead band once the step exceeds 12.15 / 16.5 mV (at 5.27 ms). The first
+    # matching test after that is slot 7 (5734.4 us), up for +12 mV and down for -12 mV.
+    sign_slot = 6 if sign > 0 else 7
+    run = records.heating(linear_table(0.10), sign * 12e-3, seed=1)
+    expected = [run["start"]] * sign_slot + [run["start"] + sign] * (12 - sign_slot)
+    assert run["slot_codes"].tolist() == expected
+    assert 1e3 * run["error_with"][-1] == pytest.approx(sign * (12 - 16 * 0.77), abs=1e-9)
+    summary = records.heating_summary(run, sign * 12e-3)
+    assert summary["changes"] == 1 and summary["end"] == run["start"] + sign
+
+
+def test_heating_slot_times():
+    assert records.slot_interval(9) == pytest.approx(819.2e-6)
+    run = records.heating(linear_table(0.0), 0.0, seed=1)
+    assert len(run["slot_times"]) == 12 and run["slot_times"][-1] == pytest.approx(9830.4e-6)
+    with pytest.raises(ModelError):
+        records.slot_interval(1)
+
+
+def test_heating_summary_looks_at_the_last_millisecond_only():
+    time = np.linspace(0, 10e-3, 1001)
+    for early, late in ((-2e-3, 0.5e-3), (2e-3, -0.5e-3)):
+        error = np.zeros_like(time)
+        error[100], error[950], error[960] = early, late, -0.5 * late
+        run = {"time": time, "error_without": error, "error_with": -error, "start": 10,
+               "slot_codes": np.array([10, 11, 11, 10])}
+        summary = records.heating_summary(run, 0.0)
+        assert summary["worst_without"] == pytest.approx(late)
+        assert summary["worst_with"] == pytest.approx(-late)
+        assert summary["changes"] == 2 and summary["end"] == 10
+
+
+def test_trip_table_interpolates_linearly():
+    table = linear_table(0.10, noise=(40e-6, 50e-6))
+    calibrating, normal, noise = table.at(42.5)
+    assert normal[0] == pytest.approx(-32 * STEP * 1.05)
+    assert calibrating[32] == pytest.approx(-STEP * 1.05 / 2)
+    assert noise == pytest.approx(45e-6)
+
+
+def test_trip_table_garbled_fails():
+    table = linear_table(0.10)
+    with pytest.raises(ModelError, match="outside"):
+        table.at(106)
+    with pytest.raises(ModelError):
+        records.TripTable([105, -20], table.calibrating, table.normal, table.noise)
+    with pytest.raises(ModelError):
+        records.TripTable([-20, 105], table.calibrating[:, :63], table.normal, table.noise)
+    with pytest.raises(ModelError):
+        records.TripTable([-20, 105], table.calibrating, table.normal, [0.0, np.nan])
