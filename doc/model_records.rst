@@ -342,6 +342,102 @@ These figures come from revision 9912554 (2026-12-26, 30 s), with the 96 um mast
 trim bench's drift row on transistors, 20 samples, reached -0.36 mV at worst in the CI run
 of revision 6ac3769.
 
+Heating with background slots
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift record keeps the code that the search found at one end. With background
+recalibration the logic re-trims the part in slots while it runs, and ``make
+model-heating`` shows what that buys on a die that heats while the part is in use. A part
+with 12 mV of offset, of either sign, is calibrated at -20 C, and the die then heats
+linearly to 105 C in 10 ms. The offset is a constant input offset in the model, which
+stands for a threshold shift that does not change with temperature. The search ends at
+time zero, and a slot follows every 2^13 clock cycles (k = 9, 819.2 us at 10 MHz), twelve
+in all. Process and supply are the corner's own, and only the temperature ramps.
+
+A slot makes one decision on the calibration-mode trip points (centring unit on) at the
+temperature of its moment, as the search does. The up test keeps c + 1 when the trip
+point there, plus one draw of decision noise, lies more than the dead band below the
+line. The down test drops to c - 1 when the trip point at c lies more than the dead band
+above the line. Up and down tests alternate, the first slot after the search being an up
+test, and the code stays at 63 on an up test and at 0 on a down test. The dead band comes
+from the start code, which drives the gain node to the side on which the test keeps the
+code, so the test wait must resolve the overdrive from a rail. The model takes it as
+0.15 mV (``SLOT_DEAD_BAND``), a provisional value that the delay sweep of the channel at
+fast_hot sets. Note that at code 62 the up test's start code saturates at 63, which is the
+test code itself, and the model applies the same dead band there.
+
+The blocks are characterised at -20, 22, 64 and 105 C at each corner, and the trip points
+in both modes and the decision noise are interpolated linearly in temperature between
+those four. The kinks at 22 and 64 C in the fast_hot curves come from that interpolation.
+Every case starts a generator of its own from seed 20261225, so the six cases see the
+same draws, six for the search and one for each slot. The record writes ``build/model/records/heating_<corner>.csv`` (trip
+error against time every 10 us, with and without slots, with the code and temperature)
+and ``heating_summary.txt``, and draws ``doc/plots/model_heating.png``.
+
+.. figure:: plots/model_heating.png
+
+   Trip error against time on a die heating from -20 C to 105 C in 10 ms, for a part of
+   +12 mV and -12 mV offset calibrated cold, with slots at k = 9 and without. Model,
+   schematic blocks.
+
+The figures below come from the model on schematic blocks, revision 2c50087
+(2026-12-26), which took 91 s on one core for the three corners. The worst error is taken
+over the last millisecond (96 to 105 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset
+     - Worst error, no slots
+     - Worst error, slots
+     - Code, start to end
+     - Code changes
+   * - tt
+     - +12 mV
+     - -1.202 mV
+     - -0.462 mV
+     - 14 to 15
+     - 1
+   * - tt
+     - -12 mV
+     - +1.115 mV
+     - +0.379 mV
+     - 50 to 49
+     - 1
+   * - slow_cold
+     - +12 mV
+     - -1.019 mV
+     - -0.235 mV
+     - 15 to 16
+     - 1
+   * - slow_cold
+     - -12 mV
+     - +1.277 mV
+     - +0.498 mV
+     - 49 to 48
+     - 1
+   * - fast_hot
+     - +12 mV
+     - -1.245 mV
+     - -0.552 mV
+     - 13 to 14
+     - 1
+   * - fast_hot
+     - -12 mV
+     - +0.726 mV
+     - +0.037 mV
+     - 51 to 50
+     - 1
+
+Without slots the part drifts by 1.0 to 1.3 mV, because the step grows with temperature
+and the code found cold sits 17 to 19 codes from the middle. The -12 mV part at fast_hot
+drifts only 0.75 mV, because the systematic drift of about -0.2 mV there works against it. With slots every part moves by exactly
+one code, between 4.9 and 8.2 ms, and ends within 0.56 mV. A part moves only once its
+trip point has drifted by half a step plus the dead band (about 0.5 mV), and then waits
+for the next test in its direction, which comes every second slot. The error therefore
+reached 0.59 to 0.65 mV just before each change.
+
 Trim linearity
 ~~~~~~~~~~~~~~
 
