@@ -18,7 +18,7 @@ MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt
 MODEL_RECORDS := build/model/records
 
 .PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean \
-	model-curves model-residual model-dnl-mismatch model-drift model-heating model-linearity plots plots-transistors plots-model
+	slot-delay model-curves model-residual model-dnl-mismatch model-drift model-heating model-linearity plots plots-transistors plots-model
 
 all: cosim $(SPICEINIT) $(LAYOUT) $(BLOCK_LAYOUTS) model-curves
 
@@ -142,6 +142,16 @@ crossings: all build/requirements.stamp
 			|| failed="$$failed $$case"; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
+
+# Delay from a rail at the small overdrives of a slot's test, outside CI, which sizes the
+# slot's waits (doc/slot_waits.rst)
+SLOT_DELAY_CORNERS ?= fast_hot
+
+slot-delay: all build/requirements.stamp
+	mkdir -p build/slot_delay
+	signoff sim signoff/records.toml slot_delay --corner $(SLOT_DELAY_CORNERS) --samples 0 -j 1 \
+		--out build/slot_delay > build/slot_delay/sweep.log 2>&1 || { tail -n 20 build/slot_delay/sweep.log; exit 1; }
+	grep -E '^slot_delay ' build/slot_delay/sweep.log
 
 # Model trip points against code for the logic testbench, schematic blocks at each corner
 model-curves: $(MODEL_CURVES)

@@ -52,13 +52,12 @@ foreach slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set up = $&odd
   source $ROOT/benches/common/code.ngs
   op
-  let high = v(out) > 0.5 * v(vdd)
-  if $up = 1
-    if high > 0
+  if v(out) > 0.5 * v(vdd)
+    if $up = 1
       set present = $code
     end
   else
-    if high = 0
+    if $up = 0
       let lower = $present - 1
       if lower < 0
         let lower = 0
