@@ -24,8 +24,10 @@ module autotrim_cal (
     localparam logic [3:0] FINISH_WAIT = 4'd1;
 
     // Slot waits in cycles, from the delay sweep of the channel at small overdrive
-    localparam logic [4:0] SLOT_START_WAIT = 5'd6;
-    localparam logic [4:0] SLOT_TEST_WAIT = 5'd14;
+    // The decision is read two cycles after it is synchronised, so the test leaves the
+    // comparator about 595 ns, against 331 ns from a rail at 0.1 mV at fast_hot.
+    localparam logic [4:0] SLOT_START_WAIT = 5'd4;
+    localparam logic [4:0] SLOT_TEST_WAIT = 5'd8;
 
     typedef enum logic [1:0] {
         SLOT_IDLE,
