@@ -100,10 +100,10 @@ def search(parameters, input_offset=0.0, decision_noise=None):
 
 # background slots
 
-# Overdrive that a slot's test wait resolves from the rail its start code drove the gain
-# node to. From the delay sweep of the channel at fast_hot, provisional until that sweep
-# is run on the slot's own waits.
-SLOT_DEAD_BAND = 0.15e-3
+# Overdrive that a slot's test wait surely resolves from the rail its start code drove the
+# gain node to. The delay sweep of the channel at fast_hot gives 331 ns from a rail at
+# 0.1 mV, its smallest overdrive, against the test's 595 ns, so the true band is smaller.
+SLOT_DEAD_BAND = 0.1e-3
 
 
 def slot(parameters, code, up, input_offset=0.0, noise=0.0, dead_band=SLOT_DEAD_BAND):
