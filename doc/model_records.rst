@@ -362,8 +362,9 @@ above the line. Up and down tests alternate, the first slot after the search bei
 test, and the code stays at 63 on an up test and at 0 on a down test. The dead band comes
 from the start code, which drives the gain node to the side on which the test keeps the
 code, so the test wait must resolve the overdrive from a rail. The model takes it as
-0.15 mV (``SLOT_DEAD_BAND``), a provisional value that the delay sweep of the channel at
-fast_hot sets. Note that at code 62 the up test's start code saturates at 63, which is the
+0.1 mV (``SLOT_DEAD_BAND``). The delay sweep of the channel at fast_hot
+(``doc/slot_waits.rst``) gives 331 ns from a rail at 0.1 mV, its smallest overdrive,
+against the 595 ns that the test wait leaves, so the true band is smaller. Note that at code 62 the up test's start code saturates at 63, which is the
 test code itself, and the model applies the same dead band there.
 
 The blocks are characterised at -20, 22, 64 and 105 C at each corner, and the trip points
@@ -380,8 +381,8 @@ and ``heating_summary.txt``, and draws ``doc/plots/model_heating.png``.
    +12 mV and -12 mV offset calibrated cold, with slots at k = 9 and without. Model,
    schematic blocks.
 
-The figures below come from the model on schematic blocks, revision 2c50087
-(2026-12-26), which took 91 s on one core for the three corners. The worst error is taken
+The figures below come from the model on schematic blocks, revision dc3f4b7
+(2026-12-26), which took about 95 s on one core for the three corners. The worst error is taken
 over the last millisecond (96 to 105 C).
 
 .. list-table::
@@ -414,9 +415,9 @@ over the last millisecond (96 to 105 C).
    * - slow_cold
      - -12 mV
      - +1.277 mV
-     - +0.498 mV
-     - 49 to 48
-     - 1
+     - +0.476 mV
+     - 49 to 47
+     - 2
    * - fast_hot
      - +12 mV
      - -1.245 mV
@@ -432,11 +433,12 @@ over the last millisecond (96 to 105 C).
 
 Without slots the part drifts by 1.0 to 1.3 mV, because the step grows with temperature
 and the code found cold sits 17 to 19 codes from the middle. The -12 mV part at fast_hot
-drifts only 0.75 mV, because the systematic drift of about -0.2 mV there works against it. With slots every part moves by exactly
-one code, between 4.9 and 8.2 ms, and ends within 0.56 mV. A part moves only once its
-trip point has drifted by half a step plus the dead band (about 0.5 mV), and then waits
-for the next test in its direction, which comes every second slot. The error therefore
-reached 0.59 to 0.65 mV just before each change.
+drifts only 0.75 mV, because the systematic drift of about -0.2 mV there works against it.
+With slots every part ends within 0.56 mV. Five of the six move by exactly one code,
+and the -12 mV part at slow_cold by two. A part moves only once its trip point has
+drifted by half a step plus the dead band (about 0.45 mV), and then waits for the next
+test in its direction, which comes every second slot. The error therefore reaches about
+0.6 mV just before a change.
 
 Trim linearity
 ~~~~~~~~~~~~~~
