@@ -17,10 +17,12 @@ signoff/records.toml slot_delay --corner fast_hot``, on the channel with every a
 extracted from its layout. The deck calibrates at DC, finds the trip point in normal mode,
 and then steps ``sense`` with a 1 ns edge from 100 mV on the far side of the trip point to
 0.1, 0.15, 0.2, 0.3, 0.4, 0.5 and 0.7 mV past it, rising and falling. The delay runs from
-the input's midpoint to ``out`` at half the rail, into the benches' 50 fF. fast_hot is the
+the input's midpoint to the output inverter at half the rail, into the benches' 50 fF. The
+sweep ran before the output latch was added, when the inverter drove ``out`` directly. It
+now drives ``decision``, which the logic reads, so the figures hold for the slot. fast_hot is the
 corner that the plan names, where the pair's gain is lowest.
 
-Revision 03886a4 (2026-12-26) gave, at fast_hot (about 30 minutes on one core):
+Revision b3898bc (2026-12-26) gave, at fast_hot (about 30 minutes on one core):
 
 ============  =========  =========
 Overdrive     Rise (ns)  Fall (ns)
