@@ -23,7 +23,8 @@ module autotrim_cal (
     localparam logic [3:0] TRIAL_WAIT = 4'd4;
     localparam logic [3:0] FINISH_WAIT = 4'd1;
 
-    // Slot waits in cycles, from the delay sweep of the channel at small overdrive
+    // Slot waits in cycles
+    // The test wait includes the two cycles of the decision synchroniser.
     localparam logic [4:0] SLOT_START_WAIT = 5'd6;
     localparam logic [4:0] SLOT_TEST_WAIT = 5'd14;
 
@@ -72,7 +73,8 @@ module autotrim_cal (
     // Period values 0 and 1 turn the slots off. The interval runs on through a slot, so
     // slots start exactly 2^(k+4) cycles apart.
     assign slots_on = period >= 4'd2;
-    assign interval_last = 19'((20'd1 << (period + 4'd4)) - 20'd1);
+    // The shift is widened to five bits, since k + 4 reaches 19.
+    assign interval_last = 19'((20'd1 << (5'(period) + 5'd4)) - 20'd1);
     assign slot_due = done && slots_on && interval == interval_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -109,6 +111,7 @@ module autotrim_cal (
                 end
             end else begin
                 done    <= 1'b1;
+                valid   <= 1'b1;
                 present <= code;
             end
         end else if (done) begin
