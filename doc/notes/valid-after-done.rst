@@ -4,7 +4,7 @@ valid rose a cycle after done
 The first slot logic set ``valid`` only in the idle phase of the slot sequence, from
 ``hold`` being low. After the start-up search that took one extra edge, so for one cycle
 ``done`` was high with no slot running and ``valid`` still low, and with slots off
-``valid`` never matched ``done``. The testbench checks ``valid`` against ``done`` on every
+``valid`` trailed ``done`` by a cycle. The testbench checks ``valid`` against ``done`` on every
 edge of the search.
 
 The search now sets ``valid`` in the same edge as ``done``. After a slot it still rises one
