@@ -48,9 +48,12 @@ cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
 	sed 's|$$ROOT|$(CURDIR)|g' benches/blocks/cosim_smoke.sp > $(COSIM_DIR)/cosim_smoke.sp
 	cd $(COSIM_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
 		ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
-	@grep -E '^(code|cal_us|cal_to_done_ns|out_after_done) = [-+.0-9e]+$$' $(COSIM_DIR)/cosim_smoke.log \
-		| tee $(COSIM_DIR)/cosim_smoke.figures
-	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 4
+	@grep -E '^(code|cal_us|cal_to_done_ns|decision_after_done|valid_after_done|hold_seen) = [-+.0-9e]+$$' \
+		$(COSIM_DIR)/cosim_smoke.log | tee $(COSIM_DIR)/cosim_smoke.figures
+	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 6
+	@for figure in 'code = 19' 'valid_after_done = 1' 'hold_seen = 0'; do \
+		grep -qx "$$figure" $(COSIM_DIR)/cosim_smoke.figures || { echo "cosim-smoke: no '$$figure'"; exit 1; }; \
+	done
 
 # Drawn analog blocks, each written by its klayout.db script
 layout: $(LAYOUT) $(BLOCK_LAYOUTS)
