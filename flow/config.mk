@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-# About 90 cells in a 60 um square core. A smaller core leaves the platform's
+# About 400 cells in a 110 um square core. A smaller core leaves the platform's
 # TopMetal2 straps no room (PDN-0185), and the 17.5 um margin holds its ring.
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.7

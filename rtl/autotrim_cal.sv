@@ -1,9 +1,9 @@
 // This is the trim logic of the autotrim comparator. After reset release it runs a
 // successive-approximation search of the 6-bit code with both comparator inputs on thr
 // (cal high), 40 cycles in all, then raises done. With period at k = 2 to 15 it then
-// re-trims in a short slot every 2^(k+4) cycles: hold freezes the output latch, the
-// slot makes one up or down decision at one code step, and valid marks when out
-// follows sense again.
+// re-trims in a short slot every 2^(k+4) cycles, in which hold freezes the output latch
+// and one up or down test moves the code by at most one step. valid is high while out
+// follows sense.
 
 module autotrim_cal (
     input  logic       clk,
@@ -19,9 +19,9 @@ module autotrim_cal (
 
     // The first decision lands on the 13th edge after release: two edges in the
     // release synchroniser, ten counted down here, then the decision edge.
-    localparam logic [3:0] FIRST_WAIT = 4'd10;
-    localparam logic [3:0] TRIAL_WAIT = 4'd4;
-    localparam logic [3:0] FINISH_WAIT = 4'd1;
+    localparam logic [4:0] FIRST_WAIT = 5'd10;
+    localparam logic [4:0] TRIAL_WAIT = 5'd4;
+    localparam logic [4:0] FINISH_WAIT = 5'd1;
 
     // Slot waits in cycles
     // The test wait includes the two cycles of the decision synchroniser.
@@ -38,17 +38,18 @@ module autotrim_cal (
     logic [1:0]  release_sync;
     logic [1:0]  decision_sync;
     logic [5:0]  trial;
-    logic [3:0]  timer;
+    logic [4:0]  timer;
     logic        running;
     logic        decide;
 
     logic [5:0]  present;
     logic [18:0] interval;
-    logic [18:0] interval_last;
+    logic [18:0] interval_mask;
     logic        slots_on;
     logic        slot_due;
+    logic [2:0]  step;
+    logic [5:0]  slot_code;
     slot_phase_t phase;
-    logic [4:0]  slot_timer;
     logic        up_test;
 
     // Reset release synchroniser
@@ -67,21 +68,41 @@ module autotrim_cal (
         else decision_sync <= {decision_sync[0], decision};
     end
 
-    assign decide = running && timer == 4'd0;
+    assign decide = running && timer == 5'd0;
 
     // Slot interval
-    // Period values 0 and 1 turn the slots off. The interval runs on through a slot, so
-    // slots start exactly 2^(k+4) cycles apart.
+    // Period values 0 and 1 turn the slots off. The counter runs on from done, through
+    // the slots, and a slot is due whenever its low k + 4 bits are all ones, so slots
+    // start exactly 2^(k+4) cycles apart. The shift is five bits wide, since k + 4 reaches 19.
     assign slots_on = period >= 4'd2;
-    // The shift is widened to five bits, since k + 4 reaches 19.
-    assign interval_last = 19'((20'd1 << (5'(period) + 5'd4)) - 20'd1);
-    assign slot_due = done && slots_on && interval == interval_last;
+    assign interval_mask = 19'((20'd1 << (5'(period) + 5'd4)) - 20'd1);
+    assign slot_due = done && slots_on && (interval & interval_mask) == interval_mask;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) interval <= '0;
-        else if (!done || !slots_on || slot_due) interval <= '0;
+        else if (!done || !slots_on) interval <= '0;
         else interval <= interval + 19'd1;
     end
+
+    // Slot codes
+    // One adder gives the start code (+3 or -2), the test code (+1 or 0) and the new
+    // code (+1, -1 or 0) from the present code, each in the edge that ends a phase.
+    always_comb begin
+        step = 3'd0;
+        case (phase)
+            // Start code two steps past the test code, on the side where the test
+            // keeps the code, so every slot starts from the same side.
+            SLOT_IDLE: step = up_test ? 3'd3 : -3'd2;
+            SLOT_START: step = up_test ? 3'd1 : 3'd0;
+            SLOT_TEST: begin
+                if (up_test && decision_sync[1]) step = 3'd1;
+                if (!up_test && !decision_sync[1]) step = -3'd1;
+            end
+            default: step = 3'd0;
+        endcase
+    end
+
+    assign slot_code = saturate(8'(present) + {{5{step[2]}}, step});
 
     // Search and slots
     always_ff @(posedge clk or negedge rst_n) begin
@@ -93,13 +114,12 @@ module autotrim_cal (
             done       <= 1'b0;
             present    <= 6'b100000;
             phase      <= SLOT_IDLE;
-            slot_timer <= '0;
             up_test    <= 1'b1;
             hold       <= 1'b0;
             valid      <= 1'b0;
         end else if (running) begin
             if (!decide) begin
-                timer <= timer - 4'd1;
+                timer <= timer - 5'd1;
             end else if (cal) begin
                 code  <= (decision_sync[1] ? code : code & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
@@ -115,52 +135,44 @@ module autotrim_cal (
                 present <= code;
             end
         end else if (done) begin
+            // The search's timer counts the slot waits once done is high.
             case (phase)
                 SLOT_IDLE: begin
                     if (slot_due) begin
-                        // Start code two steps past the test code, on the side where the
-                        // test keeps the code, so every slot starts from the same side.
                         hold       <= 1'b1;
                         cal        <= 1'b1;
                         valid      <= 1'b0;
-                        code       <= up_test ? saturate(8'(present) + 8'd3) : saturate(8'(present) - 8'd2);
-                        slot_timer <= SLOT_START_WAIT - 5'd1;
+                        code       <= slot_code;
+                        timer      <= SLOT_START_WAIT - 5'd1;
                         phase      <= SLOT_START;
                     end else begin
                         valid <= !hold;
                     end
                 end
                 SLOT_START: begin
-                    if (slot_timer != 5'd0) begin
-                        slot_timer <= slot_timer - 5'd1;
+                    if (timer != 5'd0) begin
+                        timer <= timer - 5'd1;
                     end else begin
-                        code       <= up_test ? saturate(8'(present) + 8'd1) : present;
-                        slot_timer <= SLOT_TEST_WAIT - 5'd1;
-                        phase      <= SLOT_TEST;
+                        code  <= slot_code;
+                        timer <= SLOT_TEST_WAIT - 5'd1;
+                        phase <= SLOT_TEST;
                     end
                 end
                 SLOT_TEST: begin
-                    if (slot_timer != 5'd0) begin
-                        slot_timer <= slot_timer - 5'd1;
+                    if (timer != 5'd0) begin
+                        timer <= timer - 5'd1;
                     end else begin
-                        if (up_test && decision_sync[1]) begin
-                            present <= code;
-                            code    <= code;
-                        end else if (!up_test && !decision_sync[1]) begin
-                            present <= saturate(8'(present) - 8'd1);
-                            code    <= saturate(8'(present) - 8'd1);
-                        end else begin
-                            code <= present;
-                        end
-                        cal        <= 1'b0;
-                        up_test    <= !up_test;
-                        slot_timer <= 5'd1;
-                        phase      <= SLOT_RELEASE;
+                        present <= slot_code;
+                        code    <= slot_code;
+                        cal     <= 1'b0;
+                        up_test <= !up_test;
+                        timer   <= 5'd1;
+                        phase   <= SLOT_RELEASE;
                     end
                 end
                 SLOT_RELEASE: begin
-                    if (slot_timer != 5'd0) begin
-                        slot_timer <= slot_timer - 5'd1;
+                    if (timer != 5'd0) begin
+                        timer <= timer - 5'd1;
                     end else begin
                         hold  <= 1'b0;
                         phase <= SLOT_IDLE;
