@@ -468,11 +468,11 @@ module tb_autotrim_cal;
 
     // Steady part
     // The trip point sits `above_uv` from the line at one code, and sense is held
-    // 30 mV above the line, below it, or swapped every two slots.
+    // 30 mV above the line (pattern 0), below it (1), or swapped every two slots (2).
     task automatic steady_case(input int at_code, input int above_uv, input int sense_pattern);
         int slots = 8;
 
-        restart(2, offset_at(6'(at_code), above_uv), sense_pattern == 2 ? -30000 : 30000);
+        restart(2, offset_at(6'(at_code), above_uv), sense_pattern == 0 ? 30000 : -30000);
         for (int slot = 0; slot < slots; slot++) begin
             if (sense_pattern == 2 && slot % 2 == 0) sense_uv = -sense_uv;
             follow_slots(1, -1);
@@ -484,21 +484,17 @@ module tb_autotrim_cal;
         cases++;
     endtask
 
-    // Offset step after done, which the slots must follow one code at a time
+    // Offset step after done, which twelve slots must follow one code at a time
     task automatic tracking_case(input int start_offset_uv, input int step_uv);
-        int   expected_slots;
-        int   residual;
+        int         residual;
         logic [5:0] first_code;
 
         restart(2, start_offset_uv, 10000);
         follow_slots(2, -1);
         offset_uv += step_uv;
         first_code = code;
-        expected_slots = 4 * (step_uv < 0 ? -step_uv : step_uv) / 600 + 4;
-        for (int slot = 0; slot < expected_slots; slot++) begin
-            slots_seen = 0;
-            follow_slots(1, -1);
-        end
+        clear_counts();
+        follow_slots(12, -1);
         residual = trip_uv(code, 1'b1);
         if ((code != 6'd0 && residual > dead_band_uv * (1.0 + DEAD_BAND_MARGIN))
                 || (code != 6'd63 && -trip_uv(code + 6'd1, 1'b1) > dead_band_uv * (1.0 + DEAD_BAND_MARGIN)))
@@ -605,16 +601,15 @@ module tb_autotrim_cal;
             restart(2, -40000, -30000);
             follow_slots(6, -1);
             if (code !== 6'd63) fail("code left 63");
-            for (int end_code = 0; end_code < 8; end_code++) begin
-                restart(2, offset_at(6'(end_code < 4 ? 60 + end_code : end_code - 4), -350),
-                        end_code % 2 == 0 ? 30000 : -30000);
+            for (int index = 0; index < 8; index++) begin
+                restart(2, offset_at(6'(index < 4 ? 60 + index : index - 4), -350),
+                        index % 2 == 0 ? 30000 : -30000);
                 follow_slots(4, -1);
             end
             cases += 10;
         end
 
         // Steady parts within the dead band and just outside it, from either side
-        load_curve({curve_folder, "/trip_fast_hot.txt"});
         foreach (CORNER_NAMES[i]) begin
             load_curve({curve_folder, "/trip_", CORNER_NAMES[i], ".txt"});
             for (int pattern = 0; pattern < 3; pattern++) begin
