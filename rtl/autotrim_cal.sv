@@ -47,6 +47,7 @@ module autotrim_cal (
     logic [18:0] interval_mask;
     logic        slots_on;
     logic        slot_due;
+    logic        test_high;
     logic [2:0]  step;
     logic [5:0]  slot_code;
     slot_phase_t phase;
@@ -87,6 +88,8 @@ module autotrim_cal (
     // Slot codes
     // One adder gives the start code (+3 or -2), the test code (+1 or 0) and the new
     // code (+1, -1 or 0) from the present code, each in the edge that ends a phase.
+    assign test_high = decision_sync[1];
+
     always_comb begin
         step = 3'd0;
         case (phase)
@@ -95,8 +98,8 @@ module autotrim_cal (
             SLOT_IDLE: step = up_test ? 3'd3 : -3'd2;
             SLOT_START: step = up_test ? 3'd1 : 3'd0;
             SLOT_TEST: begin
-                if (up_test && decision_sync[1]) step = 3'd1;
-                if (!up_test && !decision_sync[1]) step = -3'd1;
+                if (up_test && test_high) step = 3'd1;
+                if (!up_test && !test_high) step = -3'd1;
             end
             default: step = 3'd0;
         endcase
