@@ -18,19 +18,19 @@ the line. The bias comes from 17 uA that the tile sinks from ``ibias``.
 ::
 
                +-----------+ inp  +------------------------------+
-    sense ---->| input_mux |----->| frontend                     | gain  +-----+
-    thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |--+--> out
-           |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+  |
-           |         ^ cal        +------------------------------+                |
-           |         |               ^ trim_p       ^ trim_n                      |
-           |         |            +------------------------------+                |
-           |         |            | trim_dac                     |<-- idac        |
-           |         |            +------------------------------+    |           |
-           |         |                 ^ code[5:0], cal               |           |
-           |   +-------------------------------------------+          |           |
-           |   | autotrim_cal (SystemVerilog, SAR)         |<---------|-----------+
-           |   +-------------------------------------------+          |
-           |       ^ clk  ^ rst_n      done -->                       |
+    sense ---->| input_mux |----->| frontend                     | gain  +-----+ decision +-------+
+    thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |----+---->| latch |--> out
+           |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+    |     +-------+
+           |         ^ cal        +------------------------------+                  |         ^ hold
+           |         |               ^ trim_p       ^ trim_n                        |         |
+           |         |            +------------------------------+                  |         |
+           |         |            | trim_dac                     |<-- idac          |         |
+           |         |            +------------------------------+    |             |         |
+           |         |                 ^ code[5:0], cal               |             |         |
+           |   +-------------------------------------------+          |             |         |
+           |   | autotrim_cal (SystemVerilog, SAR, slots)  |<---------|-------------+         |
+           |   +-------------------------------------------+----------|-----------------------+
+           |       ^ clk  ^ rst_n  ^ period     done, valid -->       |
     ibias -----> bias_mirror --> vbp, vbn, idac ----------------------+
 
 Ports
@@ -68,18 +68,27 @@ Ports
      - in
      - logic
      - low holds the code at 32, and calibration starts at its release
+   * - period[3:0]
+     - in
+     - logic, static
+     - background recalibration interval: 0 (or 1) for none, k = 2 to 15 for one slot every
+       2^(k+4) clock cycles
    * - out
      - out
      - logic
-     - high when sense is above thr, valid while done is high
+     - high when sense is above thr, valid while valid is high, held at its last value during a slot
    * - done
      - out
      - logic
-     - high once the code is final and sense is connected
+     - high once the start-up code is final and sense is connected
+   * - valid
+     - out
+     - logic
+     - high while out follows sense: done is high and no slot is running
    * - code[5:0]
      - out
      - logic
-     - final trim code, for test
+     - present trim code, for test
 
 Operation
 ---------
@@ -92,7 +101,7 @@ while ``sense`` is above the trimmed trip point. The comparator is continuous-ti
 ``out`` follows the input without a clock. With 10 mV of overdrive into 50 fF it answers
 within about 24 ns rising and 30 ns falling at the worst corner (fast_hot), the falling
 case on a step from the far end of the input range, and the delay plot gives smaller and
-larger overdrives. The code stays fixed until the next reset.
+larger overdrives. With ``period`` at 0 the code stays fixed until the next reset.
 
 Calibration
 ~~~~~~~~~~~
@@ -120,6 +129,101 @@ arrival on parts with 12 mV of planted offset passed up to 1.1 us at every corne
 failed at 1.2 us at slow_cold, where the MSB decision was read while the current was
 still rising and the search ended about 12 mV from the line (``doc/bias_arrival.rst``). The ``large_offset``
 bench brings its current up at exactly 0.8 us in every CI run.
+
+Background recalibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A part calibrated cold drifts as the die heats, because the trim step grows by 7 to 10%
+from -20 C to 105 C. A part that needed 12 mV of trim then trips about 1.2 mV off when hot.
+With ``period`` set to k from 2 to 15 the logic re-trims the channel in short slots after
+``done``, one every 2^(k+4) clock cycles, and each slot moves the code by at most one step.
+Up and down tests alternate from slot to slot, the first one after ``done`` being an up
+test. The comparator's own decision (``decision``, the output inverter) feeds the logic,
+while a kit latch (``sg13g2_dllrq_1``) between ``decision`` and ``out`` holds ``out`` at its
+last value for the length of the slot. ``valid`` is low while ``out`` is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cycle
+     - Slot step (c is the present code)
+   * - 0
+     - ``hold`` and ``cal`` rise, and the code goes to a start code two steps past the test
+       code on the side where the test keeps the code: c + 3 for an up test, c - 2 for a
+       down test
+   * - 4
+     - the test code is applied: c + 1 (up test) or c (down test)
+   * - 12
+     - the synchronised ``decision`` is read: the up test keeps c + 1 when it is high, the
+       down test sets c - 1 when it is low, otherwise the code returns to c. ``cal`` falls
+   * - 14
+     - ``hold`` falls and ``out`` follows ``decision`` again
+   * - 15
+     - ``valid`` rises
+   * - 2^(k+4)
+     - the next slot begins
+
+Codes saturate at 0 and 63, so an up test at 63 and a down test at 0 keep the code. The
+start code puts the gain node on the same side in every slot, whichever side ``sense``
+was on before it, so a part that sits at its code keeps it. Its test then changes the code
+only when the overdrive toward the change is larger than what the eight-cycle test wait
+resolves from a rail, which the delay sweep in ``doc/slot_waits.rst`` puts below 0.1 mV.
+Within two codes of either end the start code saturates and this no longer holds exactly.
+Reset during a slot returns every output, ``hold`` included, to its reset state.
+
+The blanking, from ``hold`` rising to ``valid`` rising, is 15 cycles (1.5 us at 10 MHz).
+An event on ``sense`` during a slot reaches ``out`` when the latch opens, so the latency
+grows to at most the blanking plus the normal delay. The blind share of the time falls
+with k:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - k
+     - Slot interval
+     - Blind share
+     - Fastest tracking
+   * - 2
+     - 6.4 us
+     - 23%
+     - 55 mV/ms
+   * - 4
+     - 25.6 us
+     - 5.9%
+     - 14 mV/ms
+   * - 6
+     - 102.4 us
+     - 1.5%
+     - 3.4 mV/ms
+   * - 8
+     - 409.6 us
+     - 0.37%
+     - 0.85 mV/ms
+   * - 9
+     - 819.2 us
+     - 0.18%
+     - 0.43 mV/ms
+   * - 10
+     - 1.64 ms
+     - 0.092%
+     - 0.21 mV/ms
+   * - 12
+     - 6.55 ms
+     - 0.023%
+     - 53 uV/ms
+   * - 15
+     - 52.4 ms
+     - 0.0029%
+     - 6.7 uV/ms
+
+The fastest tracking is one step of about 0.7 mV every second slot, since only every
+other test moves the code in a given direction. A die heating from -20 C to 105 C in 10 ms
+moves a 12 mV part by about 0.12 mV/ms, so k = 9 follows it with room to spare, and the
+model's heating record (``doc/model_records.rst``) shows such parts ending within 0.56 mV
+of the line where they end 0.7 to 1.3 mV off without slots. The bench and rows that hold
+the slot on the transistors are described under the electrical characteristics.
 
 Electrical characteristics
 --------------------------
