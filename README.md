@@ -6,19 +6,19 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ```
             +-----------+ inp  +------------------------------+
- sense ---->| input_mux |----->| frontend                     | gain  +-----+
- thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |--+--> out
-        |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+  |
-        |         ^ cal        +------------------------------+                |
-        |         |               ^ trim_p       ^ trim_n                      |
-        |         |            +------------------------------+                |
-        |         |            | trim_dac                     |<-- idac        |
-        |         |            +------------------------------+    |           |
-        |         |                 ^ code[5:0], cal               |           |
-        |   +-------------------------------------------+          |           |
-        |   | autotrim_cal (SystemVerilog, SAR)         |<---------|-----------+
-        |   +-------------------------------------------+          |
-        |       ^ clk  ^ rst_n      done -->                       |
+ sense ---->| input_mux |----->| frontend                     | gain  +-----+ decision +-------+
+ thr ---+-->|           |----->| SF -> NMOS pair -> masters   |------>| inv |----+---->| latch |--> out
+        |   +-----------+ inn  |   -> PMOS copy / NMOS copy   |       +-----+    |     +-------+
+        |         ^ cal        +------------------------------+                  |         ^ hold
+        |         |               ^ trim_p       ^ trim_n                        |         |
+        |         |            +------------------------------+                  |         |
+        |         |            | trim_dac                     |<-- idac          |         |
+        |         |            +------------------------------+    |             |         |
+        |         |                 ^ code[5:0], cal               |             |         |
+        |   +-------------------------------------------+          |             |         |
+        |   | autotrim_cal (SystemVerilog, SAR, slots)  |<---------|-------------+         |
+        |   +-------------------------------------------+----------|-----------------------+
+        |       ^ clk  ^ rst_n  ^ period     done, valid -->       |
  ibias -----> bias_mirror --> vbp, vbn, idac ----------------------+
 ```
 
@@ -103,9 +103,11 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | ibias | in | 17 uA within 15%, sunk by the bench | PMOS diode at the pin; must reach its value no later than 0.8 us after `rst_n` rises |
 | clk | in | 10 MHz | calibration logic only |
 | rst_n | in | logic | low resets the code to 32, and calibration starts at its release, which may come as soon as the supply has ramped if `ibias` follows within 0.8 us |
-| out | out | logic | high when sense is above thr, valid while `done` is high |
-| done | out | logic | high once the code is final and sense is connected |
-| code[5:0] | out | logic | final trim code |
+| period[3:0] | in | logic, static | background recalibration: 0 (or 1) for none, k = 2 to 15 for a slot every 2^(k+4) clock cycles |
+| out | out | logic | high when sense is above thr, valid while `valid` is high, held at its last value during a slot |
+| done | out | logic | high once the start-up code is final and sense is connected |
+| valid | out | logic | high while `out` follows sense: `done` is high and no slot is running |
+| code[5:0] | out | logic | present trim code |
 
 ## Layout of the repository
 
