@@ -20,21 +20,23 @@ and then steps ``sense`` with a 1 ns edge from 100 mV on the far side of the tri
 the input's midpoint to the output inverter at half the rail, into the benches' 50 fF. The
 sweep ran before the output latch was added, when the inverter drove ``out`` directly. It
 now drives ``decision``, which the logic reads, so the figures hold for the slot. fast_hot is the
-corner that the plan names, where the pair's gain is lowest.
+corner that the plan names, where the pair's gain is lowest, and it is the slowest here too.
 
-Revision b3898bc (2026-12-26) gave, at fast_hot (about 30 minutes on one core):
+Revision b3898bc (2026-12-26) gave, at fast_hot (about 30 minutes on one core), and at
+slow_cold for comparison (``make slot-delay SLOT_DELAY_CORNERS=slow_cold`` on revision
+03886a4, whose deck and channel are the same):
 
-============  =========  =========
-Overdrive     Rise (ns)  Fall (ns)
-============  =========  =========
-0.1 mV        331        307
-0.15 mV       277        257
-0.2 mV        242        226
-0.3 mV        199        187
-0.4 mV        172        163
-0.5 mV        154        146
-0.7 mV        129        124
-============  =========  =========
+============  ===============  ===============  ===============  ===============
+Overdrive     fast_hot rise    fast_hot fall    slow_cold rise   slow_cold fall
+============  ===============  ===============  ===============  ===============
+0.1 mV        331 ns           307 ns           164 ns           198 ns
+0.15 mV       277 ns           257 ns           133 ns           165 ns
+0.2 mV        242 ns           226 ns           114 ns           143 ns
+0.3 mV        199 ns           187 ns           91 ns            117 ns
+0.4 mV        172 ns           163 ns           77 ns            100 ns
+0.5 mV        154 ns           146 ns           67 ns            89 ns
+0.7 mV        129 ns           124 ns           55 ns            73 ns
+============  ===============  ===============  ===============  ===============
 
 The delay follows about 130 ns plus 20 ns mV over the overdrive, so it is shorter at small
 overdrive than the 23 ns plus 120 ns mV that was estimated for the channel before its
