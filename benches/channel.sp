@@ -1,6 +1,7 @@
 megsense-autotrim channel bench: supply ramp, reset release, calibration by the logic, slow ramps of sense
 .include $ROOT/cells/autotrim.spice
 .include $ROOT/benches/common/channel_tran.spice
+.include $ROOT/benches/common/channel_sense.spice
 
 .control
 set num_threads=1

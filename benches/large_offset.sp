@@ -1,6 +1,7 @@
 megsense-autotrim large-offset bench: the channel bench on a part with about 12 mV of planted offset
 .include $ROOT/cells/autotrim.spice
 .include $ROOT/benches/common/channel_tran.spice
+.include $ROOT/benches/common/channel_sense.spice
 
 * late bench current
 * It reaches its value 0.8 us after reset release, the latest that the port table allows,

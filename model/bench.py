@@ -111,7 +111,7 @@ def channel_figures(folder):
     nominal = setting_from_environment()
     parameters = blocks.wrap(lambda: blocks.characterise(nominal, folder / "blocks", noise=False))
 
-    drivers = blocks.kit_cell("sg13g2_buf_1") + blocks.kit_cell("sg13g2_inv_1")
+    drivers = "".join(blocks.kit_cell(name) for name in ("sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dllrq_1"))
     blocks.run_deck(folder / "channel", "channel", blocks.channel_deck(nominal, drivers))
     transistors = blocks.wrap(lambda: blocks.channel_trips(folder / "channel"))
 

@@ -323,7 +323,7 @@ def characterise(setting, folder, noise=True):
 # the channel on transistors, every code in normal mode
 
 def kit_cell(name, pdk_root=None):
-    """One subcircuit from the kit's standard cells, for the channel top's drivers."""
+    """One subcircuit from the kit's standard cells, for the channel top's drivers and latch."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     text = (Path(pdk_root) / KIT_CELLS).read_text()
     found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)

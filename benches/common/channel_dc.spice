@@ -40,6 +40,8 @@ Vc5 c5_src 0 {bit5}
 Rc5 c5_src code5 200 noisy=0
 Vcal cal_src 0 {vsup*calmode}
 Rcal cal_src cal 200 noisy=0
+Vhold hold_src 0 0
+Rhold hold_src hold 200 noisy=0
 
-Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal out autotrim
+Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal hold decision out autotrim
 Cload out 0 50f

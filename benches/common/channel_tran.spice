@@ -1,9 +1,9 @@
-* megsense-autotrim transient netlist shared by the channel benches (channel, large_offset)
-* The deck that includes it includes the channel top first and gives the .control block.
+* megsense-autotrim transient netlist shared by the channel benches (channel, large_offset, recal)
+* The deck that includes it includes the channel top first, and gives the sense source
+* Vsense (sense_src to ground) and the .control block.
 
 * Reset is released at the end of the supply ramp, as a tile's own power-on reset would.
 .param ramp=0.5u release=0.53u
-.param settle=5.4u rise_end=9.4u hold_end=9.6u fall_end=12.6u
 
 * rails behind their source impedance, the logic's own
 Vsup vsup_src 0 PWL(0 0 {ramp} {vdd})
@@ -19,10 +19,9 @@ Rlogic vlogic_src vlogic 2
 Ibias ibias 0 PWL(-1n 0 {release+bias_late-ramp} 0 {release+bias_late} {bench_bias})
 Rbias_out ibias 0 100meg
 
-* threshold line and sense, 10 mV below the line until the ramps
+* threshold line, and sense behind its source impedance
 Vthr thr_src 0 {vthr}
 Rthr thr_src thr 2k
-Vsense sense_src 0 PWL(0 {vthr-10m} {settle} {vthr-10m} {rise_end} {vthr+6m} {hold_end} {vthr+6m} {fall_end} {vthr-6m})
 Rsense sense_src sense 10k
 
 * clock and reset through kit buffers
@@ -33,17 +32,27 @@ Vrst rst_src 0 PWL(0 0 {release} 0 {release+1n} {vdd})
 Rrst rst_src rst_in 50
 Xrst_buf rst_n rst_in vlogic 0 sg13g2_buf_1
 
+* slot period, static; 0 turns the slots off
+.param period=0
+Vperiod0 period0 0 {vdd*(period-2*floor(period/2))}
+Vperiod1 period1 0 {vdd*(floor(period/2)-2*floor(period/4))}
+Vperiod2 period2 0 {vdd*(floor(period/4)-2*floor(period/8))}
+Vperiod3 period3 0 {vdd*(floor(period/8)-2*floor(period/16))}
+
 * calibration logic, one input vector and one output vector
 .model autotrim_logic d_cosim simulation="$ROOT/build/cosim/autotrim_cal_cosim.so" delay=10p
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-Ain [out clk rst_n] [out_d clk_d rst_n_d] to_digital
-Alogic [out_d rst_n_d clk_d] [done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d] autotrim_logic
-Aout [done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [done cal_l code5_l code4_l code3_l code2_l code1_l code0_l] to_analog
+Ain [decision clk rst_n period3 period2 period1 period0]
++ [decision_d clk_d rst_n_d period3_d period2_d period1_d period0_d] to_digital
+Alogic [period3_d period2_d period1_d period0_d decision_d rst_n_d clk_d]
++ [valid_d hold_d done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d] autotrim_logic
+Aout [valid_d hold_d done_d cal_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [valid hold_l done cal_l code5_l code4_l code3_l code2_l code1_l code0_l] to_analog
 
 * logic outputs into the channel's drivers
 Rcal cal_l cal 200
+Rhold hold_l hold 200
 Rc0 code0_l code0 200
 Rc1 code1_l code1 200
 Rc2 code2_l code2 200
@@ -51,5 +60,5 @@ Rc3 code3_l code3 200
 Rc4 code4_l code4 200
 Rc5 code5_l code5 200
 
-Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal out autotrim
+Xdut vdd 0 sense thr ibias code0 code1 code2 code3 code4 code5 cal hold decision out autotrim
 Cout_load out 0 5f
