@@ -209,6 +209,127 @@ def large_offset_figures(folder, clock_period=100e-9):
     return figures + [("planted_mv", 1e3 * planted), ("plant_mv", 1e3 * planted * signs[0])]
 
 
+# background recalibration
+
+def rising_crossings(time, values, level, after):
+    """Every time after `after` at which values rise through level, interpolated."""
+    above = np.asarray(values, dtype=float) - level
+    start = max(int(np.searchsorted(time, after)), 1)
+    index = np.nonzero((above[start - 1:-1] < 0) & (above[start:] >= 0))[0] + start
+    return [float(time[i - 1] + (time[i] - time[i - 1]) * above[i - 1] / (above[i - 1] - above[i])) for i in index]
+
+
+def code_at(table, when, half):
+    return sum(int(value_at(table, f"v(code{bit})", when) > half) << bit for bit in range(6))
+
+
+def step_latency(time, sense, line, out, half, start, stop, falling):
+    """Time from sense crossing the line to out crossing half the rail the same way, for
+    the first step after start. The output must follow before stop."""
+    step = crossing(time, np.asarray(sense) - np.asarray(line), 0.0, rising=not falling, after=start)
+    try:
+        follows = crossing(time, out, half, rising=not falling, after=step)
+    except MeasureError:
+        follows = math.inf
+    if follows > stop:
+        raise MeasureError(f"out does not follow the step at {step:g} s before {stop:g} s")
+    return step, follows - step
+
+
+def ramp_trip(table, start, stop, half):
+    """Mean of the line-referred sense at out's rising and falling crossings within a ramp
+    up and back down, which takes out the lag that a single ramp leaves."""
+    time, out = column(table, "time"), column(table, "v(out)")
+    offset = column(table, "v(sense)") - column(table, "v(thr)")
+    rise = crossing(time, out, half, rising=True, after=start)
+    fall = crossing(time, out, half, rising=False, after=rise)
+    if fall > stop:
+        raise MeasureError(f"no falling crossing of out in the ramp from {start:g} to {stop:g} s")
+    return float(np.interp(rise, time, offset) + np.interp(fall, time, offset)) / 2
+
+
+def boundary_distance(folder, planted):
+    """Plant level minus the plant at which code 32 flips its decision in calibration mode."""
+    sweep = read_table(Path(folder) / "boundary.dat", least_rows=10)
+    plant, decision = column(sweep, "v-sweep"), column(sweep, "v(decision)")
+    half = column(sweep, "v(vdd)")[0] / 2
+    if not (np.all(column(sweep, "v(cal)") > half) and np.all(column(sweep, "v(code5)") > half)):
+        raise MeasureError("the boundary sweep did not hold code 32 in calibration mode")
+    falling = decision[0] > decision[-1]
+    return planted - crossing(plant, decision, half, rising=not falling)
+
+
+def recal_figures(folder, clock_period=100e-9):
+    """Blanking, code changes, tracking and latency of one recalibration case."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import recal_stimulus as stimulus
+
+    table = read_table(Path(folder) / "recal.dat")
+    time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
+    cases = np.unique(np.round(column(table, "v(case_number)"), 6))
+    if cases.size != 1 or cases[0] not in stimulus.SLOTS:
+        raise MeasureError(f"v(case_number) is {', '.join(f'{case:g}' for case in cases)}, not one case")
+    case = int(cases[0])
+    slots = stimulus.SLOTS[case]
+
+    release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
+    done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
+    holds = rising_crossings(time, column(table, "v(hold)"), half, after=done)
+    valids = [crossing(time, column(table, "v(valid)"), half, rising=True, after=hold) for hold in holds]
+    if len(holds) != slots:
+        raise MeasureError(f"case {case} ran {len(holds)} slots, not {slots}")
+    blankings = [valid - hold for hold, valid in zip(holds, valids)]
+    figures = [("case", case), ("boundary_distance_mv", 1e3 * boundary_distance(folder, column(table, "v(planted)")[0])),
+               ("blanking_us", 1e6 * max(blankings))]
+
+    cycles = sorted(set(cycle for chosen in stimulus.LATENCY_CYCLES.values() for cycle in chosen))
+    reach = int(round(max(blankings) / clock_period))
+    if cycles != list(range(stimulus.FIRST_CYCLE, max(reach, stimulus.LAST_CYCLE) + 1)):
+        raise MeasureError(f"the latency steps do not cover every cycle from {stimulus.FIRST_CYCLE} to {reach}")
+
+    # codes before and after each slot
+    codes = [code_at(table, holds[0] - clock_period / 2, half)]
+    codes += [code_at(table, valid + clock_period / 2, half) for valid in valids]
+    figures.append(("code_start", codes[0]))
+    figures += [("slot_code", code) for code in codes[1:]]
+    if case in stimulus.STEADY_CASES:
+        figures.append(("steady_code_changes", sum(after != before for before, after in zip(codes, codes[1:]))))
+
+    # sense parked on the case's side before every slot
+    # Steps are timed at the bench's sources. The sense and thr nodes ring by up to 15 mV
+    # for a few ns when cal switches the input, and would cross each other there.
+    source, line = column(table, "v(sense_src)"), column(table, "v(thr_src)")
+    offset = source - line
+    for slot, hold in enumerate(holds, start=1):
+        parked = float(np.interp(hold - 1.5 * clock_period, time, offset))
+        if abs(parked - stimulus.parked_side(case, slot) * stimulus.PARKED) > 1e-3:
+            raise MeasureError(f"sense sits {1e3 * parked:.3g} mV from the line before slot {slot}")
+
+    # latency of one step per slot, each in its own cycle
+    beyond = []
+    for slot, (hold, blanking) in enumerate(zip(holds, blankings), start=1):
+        falling = stimulus.parked_side(case, slot) > 0
+        step, latency = step_latency(time, source, line, column(table, "v(out)"), half,
+                                     hold - 1.5 * clock_period, hold + stimulus.RESTORE, falling)
+        cycle = math.floor((step - hold) / clock_period)
+        if cycle != stimulus.LATENCY_CYCLES[case][slot - 1]:
+            raise MeasureError(f"the step of slot {slot} lands in cycle {cycle}, "
+                               f"not {stimulus.LATENCY_CYCLES[case][slot - 1]}")
+        figures.append(("latency_ns", 1e9 * latency))
+        beyond.append(latency - blanking)
+    figures.append(("latency_beyond_blanking_ns", 1e9 * max(beyond)))
+
+    if case == stimulus.TRACKING:
+        ramp = 2 * stimulus.RAMP_TIME
+        before = done + stimulus.PRE_STEP_RAMP_START
+        after = holds[stimulus.TRACKING_SLOTS - 1] + stimulus.RESTORE
+        planted = column(table, "v(planted)")
+        figures += [("trip_before_mv", 1e3 * ramp_trip(table, before, before + ramp, half)),
+                    ("plant_step_mv", 1e3 * (planted[-1] - planted[0])),
+                    ("tracking_error_mv", 1e3 * ramp_trip(table, after, after + ramp, half))]
+    return figures
+
+
 # Input-referred noise from one .noise run: ngspice's integrated total and the output
 # spectrum of the same run, both over the DC gain. The flicker figure is the rms over the
 # lowest decade, where the thermal floor adds under a percent.
@@ -278,7 +399,7 @@ def noise_figures(folder):
 
 BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,
            "ripple": ripple_figures, "channel": channel_figures, "large_offset": large_offset_figures,
-           "noise": noise_figures}
+           "noise": noise_figures, "recal": recal_figures}
 
 
 def main(arguments):

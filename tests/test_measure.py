@@ -535,3 +535,225 @@ def test_main_fails_on_missing_data(tmp_path, capsys):
 
 def test_main_rejects_unknown_bench(capsys):
     assert measure.main(["nobench"]) == 2
+
+
+# background recalibration
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import recal_stimulus as stimulus  # noqa: E402
+
+RAIL, LINE, CLOCK = 1.2, 0.25, 100e-9
+
+
+def rc_step(tmp_path, falling):
+    """sense, line and an RC output from ngspice, the output switching as sense crosses the line."""
+    deck = (CASES / "recal_rc_step.sp").read_text().replace(".param falling=1", f".param falling={int(falling)}")
+    (tmp_path / "rc.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return measure.read_table(tmp_path / "rc_step.dat")
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_step_latency_from_ngspice(tmp_path, falling):
+    table = rc_step(tmp_path, falling)
+    step, latency = measure.step_latency(table["time"], table["v(sense)"], table["v(line)"], table["v(out)"],
+                                         RAIL / 2, 50e-9, 250e-9, falling)
+    assert step == pytest.approx(100.75e-9, abs=0.02e-9)
+    assert latency == pytest.approx(10e-9 * math.log(2), abs=0.05e-9)
+
+
+def test_step_latency_needs_the_output_to_follow(tmp_path):
+    table = rc_step(tmp_path, falling=True)
+    with pytest.raises(MeasureError, match="does not follow"):
+        measure.step_latency(table["time"], table["v(sense)"], table["v(line)"], table["v(out)"],
+                             RAIL / 2, 50e-9, 104e-9, falling=True)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.step_latency(table["time"], table["v(sense)"], table["v(line)"], table["v(out)"],
+                             RAIL / 2, 50e-9, 250e-9, falling=False)
+
+
+class Waves:
+    """Piecewise-linear waveforms with 4 ns edges, sampled every 2 ns."""
+
+    EDGE = 4e-9
+
+    def __init__(self, stop):
+        self.time = np.arange(0, stop, 2e-9)
+        self.columns = {"time": self.time}
+
+    def levels(self, name, start, changes):
+        """changes: (time, level) or (time, level, duration) in order; each change starts
+        its edge, or its ramp, at that time."""
+        points, level = [(0.0, start)], start
+        for when, new, *duration in changes:
+            points += [(when, level), (when + (duration[0] if duration else self.EDGE), new)]
+            level = new
+        times, values = zip(*points)
+        self.columns[name] = np.interp(self.time, times, values)
+
+    def logic(self, name, rises, falls=()):
+        changes = sorted([(when, RAIL) for when in rises] + [(when, 0.0) for when in falls])
+        self.levels(name, 0.0, changes)
+
+
+def recal_run(folder, case, blankings=None, codes=None, latencies=None, trips=(0.3e-3, 0.5e-3),
+              boundary=0.28e-3, planted=0.23e-3, slots=None, step_shift=0.0):
+    """recal.dat and boundary.dat of one case as the bench writes them. codes holds the code
+    after calibration and after each slot; trips the line-referred trip points before the
+    plant step and after the tracking slots."""
+    slots = slots or stimulus.SLOTS[case]
+    blankings = blankings or [2.3e-6] * slots
+    codes = codes or [32] * (slots + 1)
+    latencies = latencies or [30e-9] * slots
+    done = 4.5e-6
+    holds = [done + 6.4e-6 * slot for slot in range(1, slots + 1)]
+    valids = [hold + blanking for hold, blanking in zip(holds, blankings)]
+    waves = Waves(holds[-1] + stimulus.RESTORE + 0.5e-6)
+    waves.logic("v(vdd)", [0.0])
+    waves.columns["v(vdd)"][:] = RAIL
+    waves.logic("v(rst_n)", [0.53e-6])
+    waves.logic("v(done)", [done])
+    waves.logic("v(hold)", holds, [valid - CLOCK for valid in valids])
+    waves.logic("v(valid)", [done + CLOCK] + valids, holds)
+
+    # sense and out: parked, one step per slot, and the tracking ramps
+    # A step of sense crosses the line 3 ns into its edge, out crosses half the rail 2 ns into its own.
+    sense, out = [], []
+    start_level = stimulus.parked_side(case, 1) * stimulus.PARKED
+    span, ramp_time = stimulus.RAMP_SPAN, stimulus.RAMP_TIME
+    ramps = []
+    for slot, hold in enumerate(holds, start=1):
+        side, next_side = stimulus.parked_side(case, slot), stimulus.parked_side(case, slot + 1)
+        step = hold + stimulus.LATENCY_CYCLES[case][slot - 1] * CLOCK + stimulus.STEP_INTO_CYCLE + step_shift
+        sense.append((step, -side * stimulus.OVERDRIVE))
+        out.append((step + 1e-9 + latencies[slot - 1], RAIL * (side < 0)))
+        if case == stimulus.TRACKING and slot == stimulus.TRACKING_SLOTS:
+            ramps.append((hold + stimulus.RESTORE + 10e-9, trips[1]))
+            sense.append((hold + stimulus.RESTORE, -span))
+            sense.append((hold + stimulus.RESTORE + 20e-9 + 2 * ramp_time, next_side * stimulus.PARKED))
+        else:
+            sense.append((hold + stimulus.RESTORE, next_side * stimulus.PARKED))
+            out.append((hold + stimulus.RESTORE + 50e-9, RAIL * (next_side > 0)))
+    if case == stimulus.TRACKING:
+        ramps.append((done + stimulus.PRE_STEP_RAMP_START, trips[0]))
+        sense.append((done + 4.0e-6, stimulus.parked_side(case, 1) * stimulus.PARKED))
+        out.append((done + 4.05e-6, RAIL * (stimulus.parked_side(case, 1) > 0)))
+        start_level = -span
+        for start, trip in ramps:
+            # out rises where the rising ramp passes trip + 0.1 mV, falls where the falling one passes trip - 0.1 mV
+            up = start + ramp_time * (trip + 1e-4 + span) / (2 * span)
+            down = start + ramp_time + ramp_time * (span - trip + 1e-4) / (2 * span)
+            sense += [(start, span, ramp_time), (start + ramp_time + 1e-9, -span, ramp_time)]
+            out += [(up - 2e-9, RAIL), (down - 2e-9, 0.0)]
+    waves.levels("sense_offset", start_level, sorted(sense))
+    waves.levels("v(out)", RAIL * (start_level > 0), sorted(out))
+    waves.columns["v(thr)"] = np.full(waves.time.size, LINE)
+    waves.columns["v(sense)"] = LINE + waves.columns.pop("sense_offset")
+    waves.columns["v(thr_src)"], waves.columns["v(sense_src)"] = waves.columns["v(thr)"], waves.columns["v(sense)"]
+    waves.levels("v(planted)", planted, [(done + 4.5e-6, planted + (3e-3 if case == stimulus.TRACKING else 0))])
+    waves.columns["v(case_number)"] = np.full(waves.time.size, float(case))
+    edges = [holds[0] - 2 * CLOCK] + [valid for valid in valids]
+    for bit in range(6):
+        levels = [RAIL * ((code >> bit) & 1) for code in codes]
+        waves.levels(f"v(code{bit})", levels[0], list(zip(edges[1:], levels[1:])))
+    write_table(Path(folder) / "recal.dat", waves.columns)
+
+    plant = np.linspace(boundary - 0.15e-3, boundary + 0.15e-3, 151)
+    decision = RAIL / (1 + np.exp((plant - boundary) / 10e-6))
+    write_table(Path(folder) / "boundary.dat", {"v-sweep": plant, "v(decision)": decision, "v(vdd)": np.full(151, RAIL),
+                                                "v(cal)": np.full(151, RAIL), "v(code5)": np.full(151, RAIL)})
+
+
+def figure(figures, name):
+    values = [value for key, value in figures if key == name]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+def test_recal_steady_known_answer(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE, codes=[32, 32, 31, 31, 31])
+    figures = measure.recal_figures(tmp_path)
+    assert figure(figures, "case") == 1
+    assert figure(figures, "blanking_us") == pytest.approx(2.3, abs=0.002)
+    assert figure(figures, "steady_code_changes") == 1
+    assert [value for name, value in figures if name == "slot_code"] == [32, 31, 31, 31]
+    assert figure(figures, "boundary_distance_mv") == pytest.approx(-0.05, abs=0.002)
+    assert [value for name, value in figures if name == "latency_ns"] == pytest.approx([30] * 4, abs=1)
+    assert figure(figures, "latency_beyond_blanking_ns") == pytest.approx(30 - 2300, abs=1)
+
+
+def test_recal_code_changes_count_every_slot(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ALTERNATING, codes=[32, 33, 32, 33, 32])
+    assert figure(measure.recal_figures(tmp_path), "steady_code_changes") == 4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_recal_blanking_and_latency_take_the_worst_slot(tmp_path, order):
+    blankings = [2.3e-6, 2.5e-6, 0.9e-6, 2.3e-6][::order]
+    latencies = [0.3e-6, 0.45e-6, 0.96e-6, 30e-9][::order]
+    recal_run(tmp_path, stimulus.STEADY_BELOW, blankings=blankings, latencies=latencies)
+    figures = measure.recal_figures(tmp_path)
+    assert figure(figures, "blanking_us") == pytest.approx(2.5, abs=0.002)
+    # beyond their own blanking: -2000, -2050, +60 and -2270 ns
+    assert figure(figures, "latency_beyond_blanking_ns") == pytest.approx(60, abs=2)
+
+
+def test_recal_tracking_known_answer(tmp_path):
+    recal_run(tmp_path, stimulus.TRACKING, codes=[32] * 8 + [33] * 8, trips=(0.3e-3, -0.7e-3))
+    figures = measure.recal_figures(tmp_path)
+    assert figure(figures, "trip_before_mv") == pytest.approx(0.3, abs=0.01)
+    assert figure(figures, "tracking_error_mv") == pytest.approx(-0.7, abs=0.01)
+    assert figure(figures, "plant_step_mv") == pytest.approx(3.0, abs=1e-6)
+    assert [value for name, value in figures if name == "slot_code"][-1] == 33
+    assert not [value for name, value in figures if name == "steady_code_changes"]
+
+
+def test_recal_wrong_slot_count_fails(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE, slots=3)
+    with pytest.raises(MeasureError, match="ran 3 slots, not 4"):
+        measure.recal_figures(tmp_path)
+
+
+def test_recal_step_in_the_wrong_cycle_fails(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE, step_shift=CLOCK)
+    with pytest.raises(MeasureError, match="lands in cycle 15, not 14"):
+        measure.recal_figures(tmp_path)
+
+
+def test_recal_without_boundary_sweep_fails(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE)
+    (tmp_path / "boundary.dat").unlink()
+    with pytest.raises(MeasureError, match="boundary.dat: missing"):
+        measure.recal_figures(tmp_path)
+
+
+def test_recal_garbled_case_fails(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE)
+    data = measure.read_table(tmp_path / "recal.dat")
+    data["v(case_number)"][100:] = 2
+    write_table(tmp_path / "recal.dat", data)
+    with pytest.raises(MeasureError, match="not one case"):
+        measure.recal_figures(tmp_path)
+
+
+def test_recal_stimulus_covers_every_cycle_once():
+    cycles = [cycle for chosen in stimulus.LATENCY_CYCLES.values() for cycle in chosen]
+    assert sorted(cycles) == list(range(stimulus.FIRST_CYCLE, stimulus.LAST_CYCLE + 1))
+    assert all(len(stimulus.LATENCY_CYCLES[case]) == stimulus.SLOTS[case] for case in stimulus.SLOTS)
+    assert all(cycle >= 1 for case in stimulus.STEADY_CASES for cycle in stimulus.LATENCY_CYCLES[case])
+
+
+def test_recal_boundary_sweep_off_code_32_fails(tmp_path):
+    recal_run(tmp_path, stimulus.STEADY_BELOW)
+    sweep = measure.read_table(tmp_path / "boundary.dat")
+    sweep["v(code5)"][:] = 0
+    write_table(tmp_path / "boundary.dat", sweep)
+    with pytest.raises(MeasureError, match="did not hold code 32"):
+        measure.recal_figures(tmp_path)
+
+
+@pytest.mark.parametrize("planted, distance", [(0.23e-3, -0.05), (0.36e-3, 0.08)])
+def test_recal_boundary_distance_keeps_its_sign(tmp_path, planted, distance):
+    recal_run(tmp_path, stimulus.STEADY_ABOVE, planted=planted)
+    assert figure(measure.recal_figures(tmp_path), "boundary_distance_mv") == pytest.approx(distance, abs=0.002)

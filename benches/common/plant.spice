@@ -31,8 +31,11 @@ XPS4 shifted ibias replica_vdd replica_vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p a
 XPF 0 thr_src shifted shifted sg13_lv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 
 * plant level, with an optional step of plant_step at plant_step_at for the tracking case
+* The recalibration bench sweeps and sets Vplant_base from its control block, with alter
+* and no reset.
 .param plant_step=0 plant_step_at=1
-Vplanted planted 0 PWL(0 {planted} {plant_step_at} {planted} {plant_step_at+1n} {planted+plant_step})
+Vplanted planted plant_base PWL(0 {planted} {plant_step_at} {planted} {plant_step_at+1n} {planted+plant_step})
+Vplant_base plant_base 0 0
 Bplant plant_drive 0 V = v(reference) + v(planted)
 Vplant plant_drive shifted 0
 Fplant_n 0 xdut.xfront.fn Vplant {max(offset_sign, 0)}
