@@ -6,7 +6,6 @@ from pathlib import Path
 
 TARGET = Path(__file__).resolve().parent / "common" / "recal_stimulus.spice"
 
-# slot timing, the logic's own
 CLOCK = 100e-9
 
 # sense levels against the line, in volts
@@ -31,6 +30,7 @@ TRACKING_SLOTS = 12
 
 STEADY_ABOVE, STEADY_BELOW, STEADY_ALTERNATING, TRACKING = 1, 2, 3, 4
 STEADY_CASES = (STEADY_ABOVE, STEADY_BELOW, STEADY_ALTERNATING)
+# The tracking case runs three slots past its twelve, to host the last latency steps.
 SLOTS = {STEADY_ABOVE: 4, STEADY_BELOW: 4, STEADY_ALTERNATING: 4, TRACKING: 15}
 
 # Latency steps cover every cycle from the one before hold rises (-1) to cycle 25,
