@@ -49,8 +49,8 @@ Ain [decision clk rst_n period3 period2 period1 period0]
 .endif
 
 * slot period, static, 0 turns the slots off
-* Each bit comes up with the supply. A constant source would give the bridge no event
-* after the reset that follows a DC analysis, and the logic would then read 0.
+* Each bit comes up with the supply. With constant sources, a transient run after a DC
+* sweep and a reset gave the bridge no event, and the logic read 0.
 .param period=0
 Vperiod0 period0 0 PWL(0 0 {ramp} {vdd*(period-2*floor(period/2))})
 Vperiod1 period1 0 PWL(0 0 {ramp} {vdd*(floor(period/2)-2*floor(period/4))})
