@@ -7,7 +7,7 @@ out with `decision` pinned high over the whole range. In a DC analysis the cosim
 logic does not apply its reset and drives every output low, so the sweep ran at code 0
 in normal mode. The bench now forces `code5` and `cal` high through 0.1 Ohm for the
 sweep, against the logic's 200 Ohm. The resistors are 1 TOhm in the deck, and the
-`reset` before the transient puts them back.
+control block sets them back before the transient.
 
 The first transient, which followed that sweep after a `reset`, ran 33 us with
 `period` at 2 and no slot at all. The four `period` bits were constant sources into the
@@ -16,8 +16,8 @@ with the supply ramp, as a tile's tie-offs would. The bench also undoes its DC c
 with `alter` now, so the transient needs no `reset`.
 
 With at most 20 ns steps, case 2 at tt then stopped 0.9 us into its first slot with
-"timestep too small", while the test code resolved slowly on the gain node. It ran with
-at most 10 ns, which costs about 15% more time. Every run also prints one warning that
+"timestep too small", 0.29 us after the test code was applied, with or without the
+`reset`. It ran with at most 10 ns, which costs about 15% more time. Every run also prints one warning that
 the logic's time ran ahead of ngspice's at 1.8 us, during the start-up search. The
 search still takes the channel bench's 3.97 us from reset release to `done`.
 
