@@ -129,6 +129,27 @@ def channel_run(folder):
             "release_us": 1e6 * release, "done_us": 1e6 * done}
 
 
+def recal_run(folder, slot=2, before=0.5e-6, after=3.0e-6):
+    """Waveforms around one background slot of a recalibration run, time from its hold edge."""
+    table = read_table(Path(folder) / "recal.dat")
+    time, supply = column(table, "time"), column(table, "v(vdd)")
+    half = supply[-1] / 2
+    edge, holds = 0.0, []
+    while len(holds) < slot:
+        edge = crossing(time, column(table, "v(hold)"), half, rising=True, after=edge)
+        holds.append(edge)
+        edge += 1e-9
+    valid = crossing(time, column(table, "v(valid)"), half, rising=True, after=holds[-1])
+    window = (time >= holds[-1] - before) & (time <= holds[-1] + after)
+    code = sum((column(table, f"v(code{bit})") > half).astype(int) << bit for bit in range(6))
+    run = {"time_us": 1e6 * (time[window] - holds[-1]), "code": code[window],
+           "input_mv": 1e3 * (column(table, "v(sense)") - column(table, "v(thr)"))[window],
+           "blanking_us": 1e6 * (valid - holds[-1])}
+    for name in ("hold", "cal", "valid", "decision", "out"):
+        run[name] = column(table, f"v({name})")[window]
+    return run
+
+
 # drawing
 
 def figure(rows, columns, height_in, share_x=False, share_y=False):
@@ -264,8 +285,35 @@ def draw_channel(folder, png):
     return [("final_code", int(run["code"][-1])), ("cal_us", run["done_us"] - run["release_us"])]
 
 
+def draw_recal(folder, png):
+    run = recal_run(folder)
+    fig, axes = figure(4, 1, 6.0, share_x=True)
+    time = run["time_us"]
+    control, code, output, sense = (row[0] for row in axes)
+    for offset, name in enumerate(("hold", "cal", "valid")):
+        control.plot(time, run[name] + 1.5 * offset, label=name)
+    control.set_yticks([])
+    control.legend(fontsize=7, loc="center right")
+    code.step(time, run["code"], where="post")
+    code.set_ylabel("trim code")
+    output.plot(time, run["decision"], label="decision")
+    output.plot(time, run["out"], label="out", linestyle="--")
+    output.set_ylabel("V")
+    output.legend(fontsize=7, loc="center right")
+    sense.plot(time, run["input_mv"])
+    sense.set_ylabel("sense - thr (mV)")
+    sense.set_xlabel("time from hold rising (us)")
+    for axis in (control, code, output, sense):
+        axis.axvline(0, color="grey", linestyle="--", linewidth=0.8)
+        axis.axvline(run["blanking_us"], color="grey", linestyle="--", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    control.set_title("background slot: hold rising and valid rising dashed")
+    save(fig, png)
+    return [("blanking_us", run["blanking_us"])]
+
+
 PLOTS = {"trip_points": draw_trip_points, "residual": draw_residuals, "delay": draw_delay,
-         "supply": draw_supply, "channel": draw_channel}
+         "supply": draw_supply, "channel": draw_channel, "recal": draw_recal}
 
 
 def main(arguments):

@@ -506,9 +506,11 @@ def test_heating_without_slots_by_hand(sign):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_heating_with_slots_by_hand(sign):
     # The test code 17 codes from 32 keeps a trip point 16.5 steps from the line, which
-    # passes the dead band once the step exceeds 12.15 / 16.5 mV (at 5.27 ms). The first
-    # matching test after that is slot 7 (5734.4 us), up for +12 mV and down for -12 mV.
-    sign_slot = 6 if sign > 0 else 7
+    # passes the 0.1 mV dead band once the step exceeds 12.1 / 16.5 mV (at 4.76 ms). The
+    # first matching test after that is slot 6 (4915.2 us), a down test, for -12 mV, and
+    # slot 7 (5734.4 us), an up test, for +12 mV.
+    assert DEAD_BAND == pytest.approx(0.1e-3)
+    sign_slot = 6 if sign > 0 else 5
     run = records.heating(linear_table(0.10), sign * 12e-3, seed=1)
     expected = [run["start"]] * sign_slot + [run["start"] + sign] * (12 - sign_slot)
     assert run["slot_codes"].tolist() == expected

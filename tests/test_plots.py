@@ -253,5 +253,41 @@ def test_channel_plot_and_missing_column(tmp_path):
     assert not (tmp_path / "channel.png").exists()
 
 
+# background slot waveform
+
+def recal_table(holds=(10e-6, 16.4e-6), blanking=1.5e-6, vdd=1.2):
+    time = np.linspace(0, 20e-6, 20001)
+    inside = lambda start, stop: np.where((time >= start) & (time < stop), vdd, 0.0)  # noqa: E731
+    hold = sum(inside(start, start + blanking - 0.1e-6) for start in holds)
+    valid = vdd - sum(inside(start, start + blanking) for start in holds)
+    table = {"time": time, "v(vdd)": np.full(time.size, vdd), "v(hold)": hold, "v(valid)": valid,
+             "v(cal)": hold, "v(decision)": np.zeros(time.size), "v(out)": np.zeros(time.size),
+             "v(sense)": np.full(time.size, 0.28), "v(thr)": np.full(time.size, 0.25)}
+    for bit in range(6):
+        table[f"v(code{bit})"] = np.full(time.size, vdd if 32 >> bit & 1 else 0.0)
+    return table
+
+
+def test_recal_window_is_the_second_slot(tmp_path):
+    write_table(tmp_path / "recal.dat", recal_table(holds=(10e-6, 16.4e-6), blanking=1.5e-6))
+    run = plots.recal_run(tmp_path)
+    assert run["blanking_us"] == pytest.approx(1.5, abs=0.002)
+    assert run["time_us"][0] == pytest.approx(-0.5, abs=0.002)
+    assert run["code"][0] == 32 and run["input_mv"][0] == pytest.approx(30)
+    write_table(tmp_path / "recal.dat", recal_table(holds=(10e-6, 16.4e-6), blanking=2.3e-6))
+    assert plots.recal_run(tmp_path)["blanking_us"] == pytest.approx(2.3, abs=0.002)
+
+
+def test_recal_plot_needs_two_slots(tmp_path):
+    write_table(tmp_path / "recal.dat", recal_table())
+    result = run_script("recal", tmp_path, tmp_path / "recal.png")
+    assert result.returncode == 0, result.stderr
+    assert "recal blanking_us = 1.5" in result.stdout
+    write_table(tmp_path / "recal.dat", recal_table(holds=(10e-6,)))
+    result = run_script("recal", tmp_path, tmp_path / "recal.png")
+    assert result.returncode == 1 and "no rising crossing" in result.stderr
+    assert not (tmp_path / "recal.png").exists()
+
+
 def test_unknown_plot_is_refused(tmp_path):
     assert run_script("layout", tmp_path, tmp_path / "x.png").returncode == 2
