@@ -2,7 +2,7 @@
 
 megsense-autotrim is a self-calibrating threshold comparator for the supply-droop and temperature monitor tiles, built on sg13_lv devices in IHP SG13G2. It compares a sense voltage of 0.2 to 0.3 V with a threshold line and, after a start-up calibration, holds its trip point within 2 mV of the line from a 1.2 V rail that switching logic shares.
 
-The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line. The DAC's reference is the difference current of a small replica of the pair with a fixed voltage across its gates, so the trim step follows the pair's gm and a part trimmed at one temperature stays trimmed at another.
+The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line. Once running, the logic can re-trim the channel in short background slots, one code step at a time, while a kit latch holds `out` and `valid` shows that it is held, so a part calibrated cold stays trimmed as the die heats. The DAC's reference is the difference current of a small replica of the pair with a fixed voltage across its gates, so the trim step follows the pair's gm and a part trimmed at one temperature stays trimmed at another.
 
 ```
             +-----------+ inp  +------------------------------+
@@ -91,7 +91,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift` and `make model-linearity` renew the model records. `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift`, `make model-heating` and `make model-linearity` renew the model records. `make slot-delay` reruns the small-overdrive delay sweep that sizes the background slot's waits (`doc/slot_waits.rst`, outside CI). `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
 
 ## Ports
 
