@@ -187,7 +187,7 @@ model-linearity: all
 
 # Datasheet plots, outside CI
 # plots-transistors reruns the delay bench over the overdrives and the supply bench at
-# every corner and the channel bench at tt, then draws from those runs. plots-model draws
+# every corner, and the channel bench and the recalibration bench's case 2 at tt, then draws from those runs. plots-model draws
 # from the model bench's runs and the model's residual records. Either can be pointed at a
 # recorded run by its folder variables, with PLOT_RUNS= to skip the reruns.
 # The delay rows miss their 40 ns below 10 mV of overdrive, so signoff sim exits with 1
@@ -203,6 +203,7 @@ PLOT_RUNS ?= yes
 DELAY_RUNS ?= $(PLOTS)/delay/spec/delay
 SUPPLY_RUNS ?= $(PLOTS)/supply/spec/supply
 CHANNEL_RUN ?= $(PLOTS)/channel/spec/channel/tt
+RECAL_RUN ?= $(PLOTS)/recal/spec/recal/tt_case_2
 MODEL_RUNS ?= $(PLOTS)/model/spec/model
 RESIDUALS ?= build/model/records
 DRAW := python3 benches/datasheet_plots.py
@@ -219,10 +220,12 @@ ifeq ($(PLOT_RUNS),yes)
 	signoff sim $(CONFIG) supply --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) \
 		--out $(PLOTS)/supply > $(PLOTS)/supply.log 2>&1
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(PLOTS)/channel > $(PLOTS)/channel.log 2>&1
+	signoff sim $(CONFIG) recal --corner tt --at case=2 --samples 0 --out $(PLOTS)/recal > $(PLOTS)/recal.log 2>&1
 endif
 	$(DRAW) delay $(DELAY_RUNS) doc/plots/delay_overdrive.png
 	$(DRAW) supply $(SUPPLY_RUNS) doc/plots/supply_trip_point.png
 	$(DRAW) channel $(CHANNEL_RUN) doc/plots/calibration_tt.png
+	$(DRAW) recal $(RECAL_RUN) doc/plots/recal_slot_tt.png
 
 plots-model: build/requirements.stamp
 	mkdir -p $(PLOTS) doc/plots
