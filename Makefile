@@ -187,9 +187,10 @@ model-linearity: all
 
 # Datasheet plots, outside CI
 # plots-transistors reruns the delay bench over the overdrives and the supply bench at
-# every corner, and the channel bench and the recalibration bench's case 2 at tt, then draws from those runs. plots-model draws
-# from the model bench's runs and the model's residual records. Either can be pointed at a
-# recorded run by its folder variables, with PLOT_RUNS= to skip the reruns.
+# every corner, and the channel bench and the recalibration bench's case 2 at tt, then
+# draws from those runs. plots-model draws from the model bench's runs and the model's
+# residual records. Either can be pointed at a recorded run by its folder variables, with
+# PLOT_RUNS= to skip the reruns.
 # The delay rows miss their 40 ns below 10 mV of overdrive, so signoff sim exits with 1
 # on the sweep. That exit is taken when every run printed both delays.
 PLOTS := build/plots
