@@ -228,7 +228,7 @@ the slot on the transistors are described under the electrical characteristics.
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/autotrim.toml`` on revision 6ac3769
+The figures come from ``signoff run signoff/autotrim.toml`` on revision 668e33a
 (2026-12-26, records in ``build/signoff/autotrim/``) and from the four block
 configurations (frontend and trim DAC on revision 6ac3769, bias mirror and input switches
 on revision 3003542, whose files are unchanged since). Every run ended SIGNOFF PASS.
@@ -284,16 +284,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - Limit
      - Source
    * - Residual offset after trim, at the line (``trim`` bench, mismatch)
-     - -0.50 (tt)
-     - 0.24 (sigma)
-     - 0.34 (tt)
+     - -0.43 (slow_cold)
+     - 0.22 (sigma)
+     - 0.34 (slow_cold)
      - mV
      - within 2, stretch 1
      - extracted
    * - Offset before trim, code 32 (``trim`` bench, mismatch)
-     - -2.68 (fast_hot)
-     - 1.18 (sigma)
-     - 2.12 (slow_cold)
+     - -2.04 (fast_hot)
+     - 1.01 (sigma)
+     - 1.98 (slow_cold)
      - mV
      - within 15
      - extracted
@@ -319,16 +319,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - 
      - extracted
    * - Propagation delay, output rising, 10 mV overdrive into 50 fF, from 30 mV and from 0.2 V
-     - 17.7 (slow_cold)
-     - 20.5
-     - 26.2 (fast_hot)
+     - 17.4 (slow_cold)
+     - 20.2
+     - 26.0 (fast_hot)
      - ns
      - at most 40
      - extracted
    * - Propagation delay, output falling, 10 mV overdrive into 50 fF, from 30 mV and from 0.3 V
-     - 18.7 (slow_cold)
-     - 21.5
-     - 30.8 (fast_hot)
+     - 18.2 (slow_cold)
+     - 21.1
+     - 30.6 (fast_hot)
      - ns
      - at most 40
      - extracted
@@ -340,7 +340,7 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 1
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, codes 0 and 63
-     - 0.025 (fast_hot)
+     - 0.022 (fast_hot)
      - 0.49
      - 0.75 (slow_cold)
      - mV
@@ -354,16 +354,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 0
      - extracted
    * - Whole channel trip error at tt alone, slow ramps of sense (``channel`` bench)
-     - -0.32 (falling)
+     - -0.33 (falling)
      - 
-     - 0.45 (rising)
+     - 0.43 (rising)
      - mV
      - within 2
      - extracted, logic cosimulated
    * - Whole channel trip error, every corner (``channel`` bench, mismatch)
-     - -0.68 (slow_cold)
+     - -0.90 (fast_hot)
      - 0.46 (sigma)
-     - 0.72 (fast_hot)
+     - 0.68 (fast_hot)
      - mV
      - within 2
      - extracted, logic cosimulated
@@ -375,19 +375,61 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 6
      - extracted, logic cosimulated
    * - Supply current after calibration
-     - 183.8 (slow_cold)
+     - 182.2 (slow_cold)
      - 186.0
-     - 187.2 (tt)
+     - 186.0 (tt)
      - uA
      - at most 250 at tt
      - extracted, logic cosimulated
    * - Trip-point drift, calibrated at one end of -20 to 105 C and measured at the other (mismatch)
-     - -0.36 (fast_hot)
+     - -0.42 (fast_hot)
      - 0.12 (sigma)
-     - 0.33 (fast_hot)
+     - 0.37 (fast_hot)
      - mV
      - within 1 (own row)
      - extracted
+   * - Trip error at 105 C, 12 mV part calibrated at -20 C, after sixteen slot decisions at DC (``recal_drift`` bench, both signs)
+     - -0.36 (slow_cold)
+     - 0.36
+     - 0.36 (tt)
+     - mV
+     - within 0.5 (own row)
+     - extracted
+   * - The same part at 105 C without slots, for comparison
+     - -1.68 (slow_cold)
+     - -1.12
+     - 1.20 (slow_cold)
+     - mV
+     - 
+     - extracted
+   * - Blanking of a background slot, ``hold`` rising to ``valid`` rising (``recal`` bench)
+     - 1.5
+     - 1.5
+     - 1.5
+     - us
+     - at most 2.5 (own row)
+     - extracted, logic cosimulated
+   * - Code changes over four slots, part 0.05 mV from the boundary of code 32, ``sense`` 30 mV above, below or alternating
+     - 1
+     - 1
+     - 1
+     - 
+     - at most 1 (own row)
+     - extracted, logic cosimulated
+   * - Trip error twelve slots after a 3 mV offset step, at k = 2
+     - -0.20 (slow_cold)
+     - -0.19
+     - -0.15 (fast_hot)
+     - mV
+     - within 1 (own row)
+     - extracted, logic cosimulated
+   * - Latency of a 10 mV step on ``sense`` at any cycle of a slot, beyond the blanking
+     - 
+     - -80
+     - -80 (every corner)
+     - ns
+     - at most 40 (own row)
+     - extracted, logic cosimulated
    * - DC gain from sense to the gain node
      - 60.5 (slow_cold)
      - 61.9
@@ -396,16 +438,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 55 (own row)
      - extracted
    * - Input-referred noise, 1 Hz to 10 GHz, estimate from ``.noise``
-     - 40.4 (tt)
-     - 40.4
-     - 43.4 (fast_hot)
+     - 40.3 (tt)
+     - 40.3
+     - 43.5 (fast_hot)
      - uV rms
      - stretch 200
      - extracted, estimate
    * - Input-referred noise above 1 kHz, estimate
      - 33.8 (tt)
      - 33.8
-     - 36.3 (fast_hot)
+     - 36.4 (fast_hot)
      - uV rms
      -
      - extracted, estimate
@@ -452,9 +494,9 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 200 (own row)
      - extracted
    * - Model trip point against the transistors, worst of 64 codes (``model`` bench)
-     - 0.010 (tt)
-     - 0.010
-     - 0.030 (slow_cold)
+     - 0.012 (tt)
+     - 0.012
+     - 0.029 (slow_cold)
      - mV
      - at most 0.4
      - model against extracted
@@ -480,16 +522,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - within 2, stretch 1
      - model, schematic blocks
    * - Calibration logic, setup slack with 5% derate (``flow`` bench)
-     - 8.96 (slow library)
+     - 8.25 (slow library)
      -
-     - 9.58 (fast library)
+     - 9.29 (fast library)
      - ns
      - at least 0
      - routed logic, extracted RC
    * - Calibration logic, hold slack with 5% derate (``flow`` bench)
      - 0.13 (fast library)
      -
-     - 0.40 (slow library)
+     - 0.39 (slow library)
      - ns
      - at least 0
      - routed logic, extracted RC
@@ -516,6 +558,33 @@ spectrum of the same run, so an integrator can extend the band to a longer watch
 by adding about 13 uV rms in quadrature for every decade below 1 Hz. Before revision
 85045fa the bench took the square root of ``onoise_total`` as if it were in squared volts
 and started at 1 kHz, so it printed 169 to 187 uV, about four times the true figure.
+
+The ``recal`` bench runs the whole channel with the logic cosimulated and ``period`` at 2,
+a slot every 6.4 us, in four cases at every corner. Before the transient a DC sweep of the
+plant (the follower replicas of the large-offset bench) finds the calibration-mode
+boundary of code 32, and the part is planted 0.05 mV to the side where code 32 decides
+high (own row ``recal_boundary``, within 0.1 mV). Cases 1 and 2 park ``sense`` 30 mV above
+and below the line for four slots. Case 3 parks it above before each up test and below
+before each down test, which is the phase in which a gain node left over from normal
+mode would push every test toward a change (the plan's "alternating between slot pairs",
+taken at its worst). In every case and corner the search ended at 31, since its trials do
+not resolve 0.05 mV, the first up test moved the part to 32 and the code then held, one
+change in four slots. Case 4 steps the plant by 3 mV after the search and runs fifteen
+slots, and the trip point is taken as the mean of a rising and a falling ramp of
+``sense`` after the twelfth. The code fell one step every second slot, from 31 to 27, and
+the trip point ended within 0.20 mV of the line. Each slot also carries one latency step,
+``sense`` moving from 30 mV on one side to 10 mV on the other, 80 ns into one cycle, and
+the cases together cover every cycle from the one before ``hold`` rises to cycle 25. The
+worst step is the one 20 ns before ``hold`` rises, which the latch closes on before the
+comparator answers, so it reaches ``out`` 1.42 us later, 80 ns inside the blanking.
+The twelve runs take about 2,300 CPU seconds, the longest (case 4) about 390 s.
+
+The ``recal_drift`` bench repeats the start-up search at -20 C at DC on a part planted with
+12 mV of either sign, heats it to 105 C and then makes sixteen slot decisions at DC as the
+logic makes them, alternating up and down tests. The plant is a threshold shift that
+stays constant over temperature, because the replicas that size it run at the bench's
+temperature. Without slots the part trips 0.67 to 1.68 mV off at 105 C, and with them
+within 0.36 mV.
 
 Stability and start-up
 ----------------------

@@ -155,7 +155,7 @@ The signed-off channel (frontend drawn, the other blocks as schematics) was read
      - The trim step grows 7 to 10% from -20 C to 105 C, so a part with 12 mV of offset calibrated cold lands about 17 codes from mid scale and trips about 1.2 mV off when hot. The own drift row passed at 0.39 mV only because its samples carry less than 2 mV of offset.
      - minor
      - Background recalibration, which trims the part again once it is hot, and a drift case on parts with about 12 mV of offset planted as a threshold shift.
-     - Not yet covered. The rows of the background recalibration, which come with that work, will cover it.
+     - ``recal_drift``: a part planted with 12 mV of either sign as a threshold shift that bench follower replicas hold constant over temperature, calibrated at -20 C and measured at 105 C after sixteen slot decisions at DC. Worst -0.36 mV with the slots (slow_cold, -12 mV) against -1.68 mV without them (slow_cold, +12 mV), on revision 668e33a. The model's heating record (``doc/model_records.rst``) follows such parts over a 10 ms heating at k = 9: within 0.56 mV with slots, up to 1.28 mV off without.
    * - R17
      - With the follower wells (nets ``fp`` and ``fn``) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck passed, although NW.b1 asks 1.8 um between n-wells of different nets.
      - tool
@@ -190,12 +190,12 @@ The plan's part beyond the specification (every block drawn, background recalibr
      - In normal mode with ``sense`` 30 mV or more from the line the gain node sits near a rail, and a one-step test gives at most half a step of overdrive. A part 0.1 mV from a code boundary with ``sense`` on alternating sides between slots toggles its code every slot pair.
      - major
      - A slot first waits at the present code, its waits are sized from a delay sweep at 0.1 to 0.7 mV from 100 mV on the far side, and where that is not enough the gain node is first driven to one known side.
-     - Not yet covered. ``recal_steady`` comes with the background recalibration.
+     - A delay sweep from 100 mV on the far side (``doc/slot_waits.rst``) gave 331 ns at 0.1 mV at fast_hot, so the slot waits four cycles at a start code two steps past the test code on the side where the test keeps the code, and eight at the test code, which leaves the comparator about 595 ns. ``recal_steady`` plants a part 0.05 mV from the boundary of code 32 with ``sense`` 30 mV above, below, or above before each up test and below before each down test: one code change in four slots in every case at every corner, the first up test correcting the search's code 31 to 32 and the code then holding (revision 668e33a).
    * - R21
      - The hold latch blinds ``out`` during a slot, and a slot that decided on the held port would keep every up test with ``sense`` 10 mV above the line and climb to code 63.
      - major
      - The inverter's output feeds the synchroniser and the latch, the latch feeds only ``out``, and ``valid`` rises one cycle after the latch opens.
-     - Not yet covered. ``recal_latency`` comes with the background recalibration.
+     - The logic reads ``decision`` (the output inverter), and a kit latch between ``decision`` and ``out`` holds only ``out``. ``recal_latency`` steps ``sense`` from 30 mV on one side to 10 mV on the other at every cycle from the one before ``hold`` rises to cycle 25, one step a slot: worst 80 ns inside the blanking of 1.5 us (the step 20 ns before ``hold`` rises), at every corner (revision 668e33a). ``pair_latency`` comes with the second channel.
    * - R22
      - Once the DAC has a layout key, the benches simulate the extracted GDS, which a patch of ``cells/trim_dac.py`` does not touch, so both planted DAC faults would crash in LVS rather than be caught.
      - major
