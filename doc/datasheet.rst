@@ -600,8 +600,8 @@ Area
 
 Every analog block is drawn. The area below is the sum of the drawn blocks' bounding boxes
 and the placed logic's cell area, labelled as such because it leaves out the wiring between
-the blocks, the output inverter and the seven control buffers (kit cells of about 56 um2
-together).
+the blocks, the output inverter, the output latch and the eight control buffers (kit
+cells of about 93 um2 together).
 
 .. list-table::
    :header-rows: 1
@@ -622,11 +622,11 @@ together).
    * - Input switches (three transmission gates, the kit's inverter)
      - 292 um2
      - bounding box of the drawn layout, 15 by 19 um
-   * - Calibration logic, placed and routed
-     - 1,796 um2 of cell area (92 cells, fill cells not counted)
-     - ``flow`` bench, stock flow at 45% core utilisation in a 95 by 95 um die
+   * - Calibration logic with the background slots, placed and routed
+     - 5,804 um2 of cell area (380 cells, fill cells not counted)
+     - ``flow`` bench on revision 668e33a, stock flow at 45% core utilisation in a 145 by 145 um die
    * - Sum of the drawn blocks' bounding boxes and the placed logic
-     - 14,021 um2
+     - 18,028 um2
      - labelled sum, no wiring between blocks
 
 The bounding boxes are the ``area_um2`` figures of ``signoff run`` on each block's own
@@ -714,6 +714,34 @@ Run ``make model-residual`` (seed 20261225). No draw lies beyond 1 mV, and the w
 -0.66 mV at slow_cold. The decision noise is the model's estimate from 1 Hz in volts
 (44 to 47 uV). The record before revision 85045fa used four times that noise and had one
 draw in 10,000 at -1.20 mV.
+
+Background slot at tt
+~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/recal_slot_tt.png
+
+   The second slot of the ``recal`` bench's case 2 at tt, a down test at code 32 with
+   ``sense`` parked 30 mV below the line: the start code 30 drives ``decision`` high, the
+   test code 32 keeps it high (the part sits 0.05 mV on that side), the code stays, and
+   ``out`` holds low until ``hold`` falls. The step of ``sense`` at 2 us is the slot's
+   latency step, which lands after ``valid`` in this case. Whole channel, every analog
+   block extracted, logic cosimulated.
+
+Run ``signoff sim signoff/autotrim.toml recal --corner tt --at case=2 --samples 0 --out
+build/plots/recal`` (part of ``make plots-transistors``). The plot was drawn by
+``python3 benches/datasheet_plots.py recal`` from that run on revision 9e33936, whose
+bench is that of revision 668e33a.
+
+Heating with background slots
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/model_heating.png
+
+   Trip error of parts with 12 mV of offset of either sign, calibrated at -20 C while
+   the die heats to 105 C in 10 ms, with slots at k = 9 and without. Model, schematic
+   blocks.
+
+Run ``make model-heating``. ``doc/model_records.rst`` gives the record and its figures.
 
 Layout
 ~~~~~~

@@ -24,33 +24,39 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-Every figure below comes from `signoff run signoff/autotrim.toml` on revision 6ac3769 (2026-12-26, 8 cores), which ended SIGNOFF PASS, and from the four block configurations, each ending SIGNOFF PASS (the frontend and the trim DAC on revision 6ac3769, the bias mirror and the input switches on revision 3003542, whose files are unchanged since). Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+Every figure below comes from `signoff run signoff/autotrim.toml` on revision 668e33a (2026-12-26, 8 cores), which ended SIGNOFF PASS, and from the four block configurations, each ending SIGNOFF PASS (the frontend and the trim DAC on revision 6ac3769, the bias mirror and the input switches on revision 3003542, whose files are unchanged since). Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.50 mV | tt sample 13, 60 samples | met, extracted |
+| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.43 mV | slow_cold sample 4, 60 samples | met, extracted |
 | Trim range, low / high | beyond -15 / +15 mV | -22.4 / +21.1 mV | fast_hot | met, extracted |
-| Propagation delay, rise / fall, 10 mV into 50 fF, steps from 30 mV and from the input range's far end | at most 40 ns | 26.2 / 30.8 ns | fast_hot, fall from 0.3 V | met, extracted |
+| Propagation delay, rise / fall, 10 mV into 50 fF, steps from 30 mV and from the input range's far end | at most 40 ns | 26.0 / 30.6 ns | fast_hot, fall from 0.3 V | met, extracted |
 | Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.75 mV | slow_cold, code 0 | met, extracted |
 | Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met, extracted |
-| Whole channel trip error, typical | within 2 mV | 0.45 mV | tt | met, extracted with the logic |
-| Whole channel trip error, every corner | within 2 mV | 0.72 mV | fast_hot sample 1, 12 samples | met, extracted with the logic |
+| Whole channel trip error, typical | within 2 mV | 0.43 mV | tt | met, extracted with the logic |
+| Whole channel trip error, every corner | within 2 mV | -0.90 mV | fast_hot sample 3, 12 samples | met, extracted with the logic |
 | Calibration time | at most 6 us | 3.97 us | every run | met, extracted with the logic |
 | Supply current after calibration | at most 250 uA | 186 uA | tt | met, extracted |
-| Input-referred noise, 1 Hz to 10 GHz, estimate from `.noise` | stretch 200 uV | 43.4 uV | fast_hot | met, extracted |
-| Model against transistors, worst of 64 codes | 0.4 mV | 0.030 mV | slow_cold | met, model against extracted |
+| Input-referred noise, 1 Hz to 10 GHz, estimate from `.noise` | stretch 200 uV | 43.5 uV | fast_hot | met, extracted |
+| Model against transistors, worst of 64 codes | 0.4 mV | 0.029 mV | slow_cold | met, model against extracted |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
-| Setup / hold slack of the calibration logic, 5% derate | at least 0 | 8.96 / 0.13 ns | slow / fast library | met, routed with extracted RC |
+| Setup / hold slack of the calibration logic, 5% derate | at least 0 | 8.25 / 0.13 ns | slow / fast library | met, routed with extracted RC |
 | Violations after routing | none | none | | met |
 
 The project's own rows, from the design reviews, are met in the same runs, extracted:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | -0.36 mV | fast_hot sample 10, 20 samples |
-| Offset before trim, code 32 | within 15 mV | -2.68 mV | fast_hot sample 5, 20 samples |
-| Whole channel with about 12 mV of planted offset of either sign, bench current reaching its value 0.8 us after reset release | within 2 mV | 0.72 mV | slow_cold, positive plant |
+| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | -0.42 mV | fast_hot sample 7, 20 samples |
+| Offset before trim, code 32 | within 15 mV | -2.04 mV | fast_hot sample 6, 20 samples |
+| Whole channel with about 12 mV of planted offset of either sign, bench current reaching its value 0.8 us after reset release | within 2 mV | 0.73 mV | slow_cold, positive plant |
 | Offset planted by the large-offset bench, either sign | 11 to 14 mV | 12.00 mV | every corner and sign |
+| Trip error at 105 C of a 12 mV part calibrated at -20 C, after sixteen slot decisions at DC (without slots: -1.68 mV) | within 0.5 mV | -0.36 mV | slow_cold, negative plant |
+| Background slot blanking, `hold` rising to `valid` rising, k = 2 | at most 2.5 us | 1.5 us | every slot, case and corner |
+| Code changes over four slots, part 0.05 mV from a code boundary, `sense` 30 mV above, below or alternating | at most 1 | 1 | every case and corner |
+| Trip error twelve slots after a 3 mV offset step | within 1 mV | -0.20 mV | slow_cold |
+| Latency of a 10 mV step on `sense` at any cycle of a slot, beyond the blanking | at most 40 ns | -80 ns | every corner, step 20 ns before `hold` |
+| Recalibration bench's plant against the code-32 boundary | within 0.1 mV | -0.05 mV | every case and corner |
 | Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 298 / 336 / 177 mV | slow_cold / fast_hot / slow_cold |
 | DC gain to the gain node | at least 55 dB | 60.5 dB | slow_cold |
 | Output wrong at the first clock after `done` | none | none | 4 samples at tt |
@@ -65,7 +71,7 @@ The project's own rows, from the design reviews, are met in the same runs, extra
 | DAC units' current within 1% of final after the supply ramp (`bias_mirror`) | at most 1 us | 617 ns | fast_hot |
 | `inp` within 0.1 mV of `sense` after `cal` falls, follower gate load (`input_mux`) | at most 200 ns | 10.2 ns | fast_hot |
 
-Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,299 um2 (frontend), 4,251 um2 (trim DAC), 2,382 um2 (bias mirror) and 292 um2 (input switches), each its bounding box as `layout/rules.py` measures it. With the placed logic's 1,796 um2 of cell area they sum to 14,021 um2, a labelled sum that leaves out the wiring between blocks. The trim DAC took 24,356 um2 before it was redrawn with its group nets over the array. Six planted faults are caught: two in the DAC's generator and one in the calibration logic by the channel's rows, and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
+Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,299 um2 (frontend), 4,251 um2 (trim DAC), 2,382 um2 (bias mirror) and 292 um2 (input switches), each its bounding box as `layout/rules.py` measures it. With the placed logic's 5,804 um2 of cell area they sum to 18,028 um2, a labelled sum that leaves out the wiring between blocks. The trim DAC took 24,356 um2 before it was redrawn with its group nets over the array. Seven planted faults are caught: two in the DAC's generator by the channel's rows, two in the calibration logic (the decision inverted, and `hold` released together with `cal`) by the logic testbench, and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
 
 The kit's NW.b1 check (1.8 um between n-wells of different nets) does not guard our layouts. With the follower wells (nets `fp` and `fn`) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck ran and flagged nothing. Our own rule script `layout/rules.py` therefore stands in for it on every drawn block. It takes each well's net from its ties through contacts and metal, with the labels giving names, and the `nwell_spacing` row holds the number of different-net wells closer than 1.8 um at zero. Its tests build that 1.0 um copy of the frontend, which gives two violations, while the frontend as drawn keeps its follower wells 2.0 um apart.
 
@@ -73,11 +79,13 @@ The design holds the bench current `ibias` within 15% of its 17 uA. `signoff sim
 
 The block benches were also run once at the crossings of supply, temperature, threshold line, resistor corner and process skew (fs and sf at both ends of supply and temperature) that the three corners do not hold, and `doc/crossings.rst` records them (revision 9912554, every block extracted, every row met). The pair keeps 154 mV of Vds at fs, 1.08 V and -20 C with the bench current 15% high, against the 150 mV of its own row. Everything still open is listed in `signoff/pending`.
 
-The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 92 cells on 1,796 um2 of cell area. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
+The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature, a die heating from -20 C to 105 C with and without background slots, and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 380 cells on 5,804 um2 of cell area. The background slots took it from 92 cells, mostly in the 19-bit slot interval counter and the slot's registers (55 flip-flops in all). `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench takes the integrated rms output noise at the gain node (`onoise_total`, which ngspice gives in volts) from 1 Hz to 10 GHz at the calibrated trip point and divides it by the DC gain, with the bench's own resistors made noiseless. The band starts at 1 Hz because a tile watches its rail for about a second after calibration. The bench also prints the parts above and below 1 kHz (34 to 36 uV and 21 to 24 uV) and the flicker noise over one decade (12 to 14 uV from 1 to 10 Hz), read from the spectrum that the same run writes, so an integrator can extend the band to its own watching time. Before revision 85045fa the bench took the square root of `onoise_total` as if it were in squared volts and started at 1 kHz, and printed 169 to 187 uV, about four times the true figure. The model's decision noise took the same error, and its residual record has been rerun (`doc/model_records.rst`).
 
 The bench current must reach its value within 0.8 us of reset release. The first decision of the search is read about 1.3 us after release, and a sweep of the current's arrival at every corner passed up to 1.1 us and failed at 1.2 us at slow_cold (`doc/bias_arrival.rst`). The large-offset bench brings its current up at exactly 0.8 us, so its rows hold that statement in every CI run.
+
+Background recalibration re-trims the channel after start-up in slots of 1.5 us, one every 2^(k+4) clock cycles for `period` = k from 2 to 15, each moving the code by at most one step (the datasheet's section on it gives the sequence and the blind time against k). A slot starts from a code two steps past its test code, so the gain node starts on the same side whichever side `sense` was on; its waits come from a delay sweep at 0.1 to 0.7 mV of overdrive from 100 mV on the far side at fast_hot (`doc/slot_waits.rst`, 331 ns at 0.1 mV against the test's 595 ns). The `recal` bench runs the whole channel with the logic cosimulated at k = 2 in four cases at each corner, and the `recal_drift` bench makes the slots' decisions at DC on a 12 mV part calibrated cold and measured hot. Its case 3 parks `sense` above the line before each up test and below before each down test, which we take as the worst phase of the plan's "alternating between slot pairs". The search's own trials do not resolve 0.05 mV, so the part planted there ends the search one code low, and the first up test corrects it.
 
 ## Running it
 
@@ -91,7 +99,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations: `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift`, `make model-heating` and `make model-linearity` renew the model records. `make slot-delay` reruns the small-overdrive delay sweep that sizes the background slot's waits (`doc/slot_waits.rst`, outside CI). `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
+`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations (`signoff/records.toml` only adds the slot delay sweep's bench for `make slot-delay`, outside CI): `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift`, `make model-heating` and `make model-linearity` renew the model records. `make slot-delay` reruns the small-overdrive delay sweep that sizes the background slot's waits (`doc/slot_waits.rst`, outside CI). `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
 
 ## Ports
 
@@ -119,6 +127,6 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | model/ | the Python model, its block simulations, the `model` and `model_blocks` benches, the gradient figures of the drawn arrays and the record scripts |
 | flow/ | the stock flow's configuration, SDC, run script and the slack and routing read-out |
 | layout/ | one klayout.db script per drawn block with the shared drawing primitives (`draw.py`), our own LU.b, wide-metal and NW.b1 check (`rules.py`) and the layout picture script |
-| signoff/ | the five configurations, the locked limits copies and `pending` |
+| signoff/ | the five configurations, the locked limits copies, `pending` and `records.toml` (benches for records outside CI) |
 | tests/ | pytest for the measurement code, the model, the flow read-out, the plot script and the rule check, with `cases/`, and the planted faults in `faults/` |
 | doc/ | the datasheet with its plots (`plots/`), the design review, the model records, the crossing runs and the notes on design failures |
