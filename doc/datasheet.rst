@@ -646,9 +646,11 @@ Every plot below is drawn by ``benches/datasheet_plots.py`` from the run folders
 with it. ``make plots`` reruns the transistor runs into ``build/plots/`` and draws every
 plot, and ``make plots-transistors PLOT_RUNS= DELAY_RUNS=...`` draws from a recorded run
 instead. A missing run folder or file stops the script with an error, and no picture is
-written then. Every plot below was made by ``make plots PLOT_JOBS=4`` on revision 6ac3769
-(2026-12-26, 23 minutes on four cores), in which ``signoff sim`` extracted every
-analog block from its drawn layout.
+written then. The plots up to the model's residual were made by ``make plots PLOT_JOBS=4`` on revision
+6ac3769 (2026-12-26, 23 minutes on four cores), in which ``signoff sim`` extracted every
+analog block from its drawn layout. That was before the output latch was added, which
+moved the sign-off delays by less than 0.3 ns and left the calibration unchanged. The
+slot and heating plots name their own runs.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -729,8 +731,8 @@ Background slot at tt
 
 Run ``signoff sim signoff/autotrim.toml recal --corner tt --at case=2 --samples 0 --out
 build/plots/recal`` (part of ``make plots-transistors``). The plot was drawn by
-``python3 benches/datasheet_plots.py recal`` from that run on revision 9e33936, whose
-bench is that of revision 668e33a.
+``python3 benches/datasheet_plots.py recal`` from that run on revision 44ea37c, whose
+bench, channel and logic are those of revision 668e33a.
 
 Heating with background slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
