@@ -569,7 +569,9 @@ before each down test, which is the phase in which a gain node left over from no
 mode would push every test toward a change (the plan's "alternating between slot pairs",
 taken at its worst). In every case and corner the search ended at 31, since its trials do
 not resolve 0.05 mV, the first up test moved the part to 32 and the code then held, one
-change in four slots. Case 4 steps the plant by 3 mV after the search and runs fifteen
+change in four slots. Once outside CI, case 3 also ran at tt with ``sense`` above the line
+for the first slot pair and below it for the second (a scratch copy of the stimulus on
+revision efd970d), with the same result. Case 4 steps the plant by 3 mV after the search and runs fifteen
 slots, and the trip point is taken as the mean of a rising and a falling ramp of
 ``sense`` after the twelfth. The code fell one step every second slot, from 31 to 27, and
 the trip point ended within 0.20 mV of the line. Each slot also carries one latency step,
