@@ -136,6 +136,56 @@ def test_delay_figures_keep_edges_apart(tmp_path):
     assert [value for _, value in figures] == pytest.approx([12, 30, 14, 33], abs=0.05)
 
 
+
+# slot delay sweep
+
+def slot_delay_folder(folder, skip=None):
+    for index, microvolts in enumerate(measure.SLOT_OVERDRIVES_UV):
+        for name in ("rise", "fall"):
+            if (name, microvolts) == skip:
+                continue
+            delay = (100 - 10 * index + (0 if name == "rise" else 5)) * 1e-9
+            write_table(folder / f"step_{name}_{microvolts}.dat", step_run(name == "rise", delay=delay))
+
+
+def test_slot_delay_figures_by_overdrive_and_edge(tmp_path):
+    slot_delay_folder(tmp_path)
+    figures = dict(measure.slot_delay_figures(tmp_path))
+    assert len(figures) == 2 * len(measure.SLOT_OVERDRIVES_UV)
+    assert figures["rise_100uv_ns"] == pytest.approx(100, abs=0.05)
+    assert figures["fall_100uv_ns"] == pytest.approx(105, abs=0.05)
+    assert figures["rise_700uv_ns"] == pytest.approx(40, abs=0.05)
+    assert figures["fall_700uv_ns"] == pytest.approx(45, abs=0.05)
+
+
+def test_slot_delay_missing_overdrive_fails(tmp_path):
+    slot_delay_folder(tmp_path, skip=("fall", 300))
+    with pytest.raises(MeasureError, match="step_fall_300.dat: missing"):
+        measure.slot_delay_figures(tmp_path)
+
+
+# recalibration drift
+
+def recal_drift_folder(folder, cold, before, after, threshold=0.3):
+    for name, error in (("trip_cold", cold), ("trip_hot_before", before), ("trip_hot_after", after)):
+        write_table(folder / f"{name}.dat", sweep(threshold + error, threshold=threshold))
+
+
+def test_recal_drift_errors_against_the_line_both_signs(tmp_path):
+    recal_drift_folder(tmp_path, 0.0001, -0.00168, 0.00036)
+    figures = measure.recal_drift_figures(tmp_path)
+    assert [name for name, _ in figures] == ["cold_error_mv", "no_slots_error_mv", "trip_error_mv"]
+    assert [value for _, value in figures] == pytest.approx([0.1, -1.68, 0.36], abs=0.01)
+    recal_drift_folder(tmp_path, -0.0002, 0.0012, -0.00036, threshold=0.2)
+    assert [value for _, value in measure.recal_drift_figures(tmp_path)] == pytest.approx([-0.2, 1.2, -0.36], abs=0.01)
+
+
+def test_recal_drift_without_hot_sweep_fails(tmp_path):
+    recal_drift_folder(tmp_path, 0.0, 0.001, 0.0)
+    (tmp_path / "trip_hot_after.dat").unlink()
+    with pytest.raises(MeasureError, match="trip_hot_after.dat: missing"):
+        measure.recal_drift_figures(tmp_path)
+
 def test_far_end_step_only_beyond_30_mv(tmp_path):
     # a trip point at 0.21 V leaves only the falling step from 0.3 V
     delay_folder(tmp_path, 0.21, rise=20e-9, fall=8e-9, far={"fall": 36e-9})
