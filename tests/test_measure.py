@@ -13,6 +13,18 @@ from measure import MeasureError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def run_case(tmp_path, name, parameter=None, value=None, timeout=60):
+    """Runs a deck of tests/cases in tmp_path with ngspice, one .param set from its 1, and
+    fails on any ngspice error."""
+    deck = (CASES / name).read_text()
+    if parameter is not None:
+        assert f".param {parameter}=1" in deck, f"{name} sets no {parameter}"
+        deck = deck.replace(f".param {parameter}=1", f".param {parameter}={value}")
+    (tmp_path / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=timeout)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
 def write_table(path, columns):
     names = list(columns)
     rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
@@ -383,10 +395,7 @@ def test_large_offset_known_answer_both_signs(tmp_path):
 
 def ohm_followers(tmp_path, sign):
     """v(fn), v(fp) and v(plant_sign) from ngspice, 1.2 uA planted into 10 kOhm on one side."""
-    deck = (CASES / "large_offset_ohm.sp").read_text().replace(".param sign=1", f".param sign={sign}")
-    (tmp_path / "ohm.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "ohm.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+    run_case(tmp_path, "large_offset_ohm.sp", "sign", sign)
     return measure.read_table(tmp_path / "followers.dat")
 
 
@@ -464,10 +473,7 @@ def decades(points_per_decade=20, low=1.0, high=10e9):
 
 def test_ktc_from_ngspice(tmp_path):
     # kT/C of 1 pF at the deck's 27 C, from physics: the band must be read in volts
-    deck = tmp_path / "ktc_noise.sp"
-    deck.write_text((CASES / "ktc_noise.sp").read_text())
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    run_case(tmp_path, "ktc_noise.sp", timeout=120)
     values = dict(measure.noise_figures(tmp_path))
     expected = 1e6 * math.sqrt(BOLTZMANN * 300.15 / 1e-12)
     assert values["input_uv"] == pytest.approx(expected, rel=0.01)
@@ -597,10 +603,7 @@ RAIL, LINE, CLOCK = 1.2, 0.25, 100e-9
 
 def rc_step(tmp_path, falling):
     """sense, line and an RC output from ngspice, the output switching as sense crosses the line."""
-    deck = (CASES / "recal_rc_step.sp").read_text().replace(".param falling=1", f".param falling={int(falling)}")
-    (tmp_path / "rc.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+    run_case(tmp_path, "recal_rc_step.sp", "falling", int(falling))
     return measure.read_table(tmp_path / "rc_step.dat")
 
 
