@@ -14,7 +14,7 @@ Vplant_sign plant_sign 0 {offset_sign}
 * The follower runs in weak inversion, so a fixed current plants a different voltage at
 * each corner (2.8 uA gave 6.6 to 8.9 mV). Two bench copies of one follower with its
 * four-unit source sit on the bench current and the threshold line, and Bplant holds the
-* second copy's source 12 mV above the first's. The current that Bplant has to supply is
+* second copy's source the plant level (12 mV unless a bench sets it) above the first's. The current that Bplant has to supply is
 * the plant, copied into fp or fn by Fplant. It follows corner, temperature, supply and
 * the bench current's arrival, and is zero while the bench current is. The replicas run
 * from a copy of the rail, so that the channel's supply current leaves them out.
