@@ -10,7 +10,7 @@ Rrail vsup_src vdd 2
 Ibias ibias 0 PWL(0 0 {ramp} 17u)
 Rbias_out ibias 0 100meg
 
-Xdut vdd 0 ibias vbn idac bias_mirror
+Xdut vdd 0 ibias vbn idac idac_open bias_mirror
 
 * DAC reference diode, 32 units under the wide cascode
 Vidac idac ref 0

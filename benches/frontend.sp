@@ -21,7 +21,7 @@ Rhigh high_src high 200
 Vlow low_src 0 0
 Rlow low_src low 200
 
-Xbias vdd 0 ibias vbn idac bias_mirror
+Xbias vdd 0 ibias vbn idac idac_open bias_mirror
 Xdac vdd 0 idac low low low low low high low trim_p trim_n trim_dac
 Xdut vdd 0 inp inn ibias vbn trim_p trim_n gain frontend
 Xout out gain vdd 0 sg13g2_inv_1

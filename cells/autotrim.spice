@@ -12,7 +12,8 @@ Xbuf_cal cal_d cal vdd vss sg13g2_buf_1
 Xbuf_hold hold_d hold vdd vss sg13g2_buf_1
 
 * analog blocks
-Xbias vdd vss ibias vbn idac bias_mirror
+* The second DAC reference serves a second channel; here it is left open.
+Xbias vdd vss ibias vbn idac idac_open bias_mirror
 Xmux vdd vss sense thr cal_d inp inn input_mux
 Xfront vdd vss inp inn ibias vbn trim_p trim_n gain frontend
 Xdac vdd vss idac code0_d code1_d code2_d code3_d code4_d code5_d cal_d trim_p trim_n trim_dac

@@ -1,5 +1,5 @@
-* bias_mirror: bench reference to vbp, vbn and the DAC reference
-.subckt bias_mirror vdd vss ibias vbn idac
+* bias_mirror: bench reference to vbp, vbn and the DAC references of two channels
+.subckt bias_mirror vdd vss ibias vbn idac idac_b
 
 * PMOS diode, 17 uA from the bench
 * Four units of 4.25 uA each. Long channel keeps the copies accurate at Vsd down to 0.3 V.
@@ -47,6 +47,7 @@ XMY side side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=2
 XMYC difference side vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; takes the low side's current out of the high side
 XMX difference difference vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u ; same as XMY, carries the difference, about 6.3 uA at tt
 XMR idac difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4/5 copy, about 5.1 uA at tt into the DAC's 32-unit diode
+XMRB idac_b difference vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; the same copy for a second channel's DAC; left open in a one-channel tile, it carries no current
 
 * dummies
 * Every matched row ends in dummy fingers on the same diffusion, gates on the rail. Where

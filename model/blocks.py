@@ -113,7 +113,7 @@ def dac_deck(setting, master):
     return (preamble(setting, "trim_dac groups at the masters' level")
             + "Vdd vdd 0 {vsup}\n"
             "Ibias ibias 0 17u\n"
-            "Xbias vdd 0 ibias vbn idac bias_mirror\n"
+            "Xbias vdd 0 ibias vbn idac idac_open bias_mirror\n"
             "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
             f"Vtp trim_p 0 {master:.9g}\n"
             f"Vtn trim_n 0 {master:.9g}\n"
@@ -155,7 +155,7 @@ def unit_deck(setting, master, extra):
     return (preamble(setting, "trim_dac reference line with a little extra current")
             + "Vdd vdd 0 {vsup}\n"
             "Ibias ibias 0 17u\n"
-            "Xbias vdd 0 ibias vbn idac bias_mirror\n"
+            "Xbias vdd 0 ibias vbn idac idac_open bias_mirror\n"
             "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
             "Iextra vdd idac 0\n"
             f"Vtp trim_p 0 {master:.9g}\n"
@@ -191,7 +191,7 @@ def unit_gm_over_id(setting, folder, master, groups, fixed, share=0.02):
 
 FRONTEND_BENCH = """Vdd vdd 0 {vsup}
 Ibias ibias 0 17u
-Xbias vdd 0 ibias vbn idac bias_mirror
+Xbias vdd 0 ibias vbn idac idac_open bias_mirror
 Vsense sense_src 0 {vline}
 Rsense sense_src sense 10k noisy=0
 Vthr thr_src 0 {vline}

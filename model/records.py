@@ -47,7 +47,7 @@ def unit_deck(setting):
     return (blocks.preamble(setting, "trim_dac unit gm/Id at the working point")
             + "Vdd vdd 0 {vsup}\n"
             "Ibias ibias 0 17u\n"
-            "Xbias vdd 0 ibias vbn idac bias_mirror\n"
+            "Xbias vdd 0 ibias vbn idac idac_open bias_mirror\n"
             "Xdac vdd 0 idac code0 code1 code2 code3 code4 code5 cal trim_p trim_n trim_dac\n"
             "Vtp trim_p 0 {vsup-0.5}\n"
             "Vtn trim_n 0 {vsup-0.5}\n"

@@ -11,7 +11,7 @@ frontend DC characterisation
 Vdd vdd 0 {vdd}
 Ibias ibias 0 17u
 
-Xbias vdd 0 ibias vbn idac bias_mirror
+Xbias vdd 0 ibias vbn idac idac_open bias_mirror
 Xfront vdd 0 inp inn ibias vbn trim_p trim_n gain frontend
 Xout out gain vdd 0 sg13g2_inv_1
 Cload out 0 50f
