@@ -6,7 +6,7 @@ megsense-autotrim recalibration bench: slots every 64 cycles on a part planted a
 .param bias_late=0.8u
 
 * case 1 to 3: steady with sense parked above, below, or alternating; case 4: tracking
-.param case=1 period=2 digital_clock=1
+.param case=1 period=2
 Vcase case_number 0 {case}
 
 * slot timing
@@ -43,7 +43,6 @@ set wr_vecnames
 
 * code 32 boundary at DC, supply and bench current at their values
 alter vsup = $&supply
-alter vlogic = $&supply
 alter ibias = $&current
 alter vforce = $&supply
 alter rforce_cal = 0.1
@@ -70,7 +69,6 @@ let level = boundary + high_side * side_offset
 * is given.
 alter vplant_base = $&level
 alter vsup = 0
-alter vlogic = 0
 alter ibias = 0
 alter vforce = 0
 alter rforce_cal = 1e12

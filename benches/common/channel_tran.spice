@@ -5,12 +5,10 @@
 * Reset is released at the end of the supply ramp, as a tile's own power-on reset would.
 .param ramp=0.5u release=0.53u
 
-* rails behind their source impedance, the logic's own
+* rail behind its source impedance
 Vsup vsup_src 0 PWL(0 0 {ramp} {vdd})
 Rrail vsup_src vdd_l 2
 Lrail vdd_l vdd 1n
-Vlogic vlogic_src 0 PWL(0 0 {ramp} {vdd})
-Rlogic vlogic_src vlogic 2
 
 * bench bias sink, 17 uA nominal
 * It rises over one ramp time and reaches its value bias_late after reset release. The
@@ -25,28 +23,18 @@ Rthr thr_src thr 2k
 Rsense sense_src sense 10k
 
 * clock and reset
-* With digital_clock at 1 they reach the logic as digital signals. Only the logic sees
-* them, so the channel's solver no longer steps through two buffered edges a cycle. A
-* 20 us run with two slots fell from 318 s to 75 s at tt (both with 20 ns steps at most).
-.param digital_clock=0
-.if (digital_clock == 1)
+* They reach the logic as digital signals. Only the logic sees them, so the channel's
+* solver does not step through two buffered edges a cycle: a 20 us run with two slots
+* fell from 318 s to 75 s at tt (both with 20 ns steps at most). The measurements read
+* the clock through an unloaded bridge output.
 Vclock_control clock_control 0 0
 Aclock clock_control clk_d clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
 + rise_delay=10p fall_delay=10p
+Aclock_view [clk_d] [clk] to_analog
 Vrst rst_n 0 PWL(0 0 {release} 0 {release+1n} {vdd})
 Ain [decision rst_n period3 period2 period1 period0]
 + [decision_d rst_n_d period3_d period2_d period1_d period0_d] to_digital
-.else
-Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
-Rclk clk_src clk_in 50
-Xclk_buf clk clk_in vlogic 0 sg13g2_buf_1
-Vrst rst_src 0 PWL(0 0 {release} 0 {release+1n} {vdd})
-Rrst rst_src rst_in 50
-Xrst_buf rst_n rst_in vlogic 0 sg13g2_buf_1
-Ain [decision clk rst_n period3 period2 period1 period0]
-+ [decision_d clk_d rst_n_d period3_d period2_d period1_d period0_d] to_digital
-.endif
 
 * slot period, static, 0 turns the slots off
 * Each bit comes up with the supply. With constant sources, a transient run after a DC
