@@ -2,7 +2,10 @@
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/autotrim_cal_cosim.so
-RTL := rtl/autotrim_cal.sv rtl/autotrim_cal_cosim.sv
+DUAL_COSIM_LIB := $(COSIM_DIR)/autotrim_dual_cal_cosim.so
+CHANNEL_RTL := rtl/autotrim_cal_channel.sv
+RTL := $(CHANNEL_RTL) rtl/autotrim_cal.sv rtl/autotrim_cal_cosim.sv
+DUAL_RTL := $(CHANNEL_RTL) rtl/autotrim_dual_cal.sv rtl/autotrim_dual_cal_cosim.sv
 
 SPICEINIT := build/spiceinit/.spiceinit
 CONFIG := signoff/autotrim.toml
@@ -29,22 +32,31 @@ $(SPICEINIT):
 	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set numdgt=10"; \
 	  for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $@
 
-# Cosimulation library for d_cosim
-# vlnggen names its library after the first source whose name ends in .v, so the
+# Cosimulation libraries for d_cosim
+# vlnggen names its library after the first source whose name ends in .v, so each
 # wrapper is linked in under that name. Verilator reads it as SystemVerilog all the same.
 # ngspice exits with 0 even when vlnggen stops early, so the library itself is checked.
-cosim: $(COSIM_LIB)
+# Both libraries share build/cosim, and each rule clears only its own files.
+cosim: $(COSIM_LIB) $(DUAL_COSIM_LIB)
+
+# $(call vlnggen,WRAPPER,SOURCES)
+define vlnggen
+	rm -rf $(COSIM_DIR)/$(1).so $(COSIM_DIR)/$(1).v $(COSIM_DIR)/$(1)_obj_dir $(COSIM_DIR)/$(1).log
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/$(1).sv $(COSIM_DIR)/$(1).v
+	cd $(COSIM_DIR) && ngspice -- vlnggen -Wall --top-module $(1) \
+		$(addprefix ../../,$(2)) $(1).v < /dev/null > $(1).log 2>&1
+	@test -f $(COSIM_DIR)/$(1).so || { tail -n 20 $(COSIM_DIR)/$(1).log; echo "no $(COSIM_DIR)/$(1).so built"; exit 1; }
+endef
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	ln -s ../../rtl/autotrim_cal_cosim.sv $(COSIM_DIR)/autotrim_cal_cosim.v
-	cd $(COSIM_DIR) && ngspice -- vlnggen -Wall --top-module autotrim_cal_cosim \
-		../../rtl/autotrim_cal.sv autotrim_cal_cosim.v < /dev/null > vlnggen.log 2>&1
-	@test -f $@ || { tail -n 20 $(COSIM_DIR)/vlnggen.log; echo "no $@ built"; exit 1; }
+	$(call vlnggen,autotrim_cal_cosim,$(filter-out %_cosim.sv,$(RTL)))
 
-# Smoke deck, with $ROOT put in as signoff does
-cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
+$(DUAL_COSIM_LIB): $(DUAL_RTL)
+	$(call vlnggen,autotrim_dual_cal_cosim,$(filter-out %_cosim.sv,$(DUAL_RTL)))
+
+# Smoke decks, with $ROOT put in as signoff does
+cosim-smoke: $(COSIM_LIB) $(DUAL_COSIM_LIB) $(SPICEINIT)
 	sed 's|$$ROOT|$(CURDIR)|g' benches/blocks/cosim_smoke.sp > $(COSIM_DIR)/cosim_smoke.sp
 	cd $(COSIM_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
 		ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
@@ -53,6 +65,16 @@ cosim-smoke: $(COSIM_LIB) $(SPICEINIT)
 	@test $$(wc -l < $(COSIM_DIR)/cosim_smoke.figures) -eq 6
 	@for figure in 'code = 19' 'valid_after_done = 1' 'hold_seen = 0'; do \
 		grep -qx "$$figure" $(COSIM_DIR)/cosim_smoke.figures || { echo "cosim-smoke: no '$$figure'"; exit 1; }; \
+	done
+	sed 's|$$ROOT|$(CURDIR)|g' benches/blocks/cosim_dual_smoke.sp > $(COSIM_DIR)/cosim_dual_smoke.sp
+	cd $(COSIM_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
+		ngspice -b cosim_dual_smoke.sp > cosim_dual_smoke.log 2>&1
+	@grep -E '^(code_a|code_b|cal_us|slot_b_after_done_us|slot_a_after_done_us|sel_follows_hold|valid_held) = [-+.0-9e]+$$' \
+		$(COSIM_DIR)/cosim_dual_smoke.log | tee $(COSIM_DIR)/cosim_dual_smoke.figures
+	@test $$(wc -l < $(COSIM_DIR)/cosim_dual_smoke.figures) -eq 7
+	@for figure in 'code_a = 19' 'code_b = 41' 'slot_b_after_done_us = 3.2' 'slot_a_after_done_us = 6.4' \
+			'sel_follows_hold = 1' 'valid_held = 1'; do \
+		grep -qx "$$figure" $(COSIM_DIR)/cosim_dual_smoke.figures || { echo "cosim-smoke: no '$$figure'"; exit 1; }; \
 	done
 
 # Drawn analog blocks, each written by its klayout.db script

@@ -3,7 +3,7 @@
 export DESIGN_NAME = autotrim_cal
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/autotrim_cal.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/autotrim_cal_channel.sv $(DESIGN_DIR)/../rtl/autotrim_cal.sv
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 100000

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Logic benches of autotrim_cal, built from scratch in build/logic
+# Logic benches of autotrim_cal and autotrim_dual_cal, built from scratch in build/logic
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 here="$root/benches/logic"
 build="$root/build/logic"
-rtl="$root/rtl/autotrim_cal.sv"
+rtl=("$root/rtl/autotrim_cal_channel.sv" "$root/rtl/autotrim_cal.sv")
+dual_rtl=("$root/rtl/autotrim_cal_channel.sv" "$root/rtl/autotrim_dual_cal.sv")
 
 # A step that fails shows its log and stops the run, so no figure is printed
 # for a bench that did not build or finish.
@@ -33,17 +34,19 @@ mkdir -p "$build"
 
 # Lint
 run lint.log verilator --lint-only -Wall --top-module autotrim_cal_cosim \
-    "$rtl" "$root/rtl/autotrim_cal_cosim.sv"
+    "${rtl[@]}" "$root/rtl/autotrim_cal_cosim.sv"
+run dual_lint.log verilator --lint-only -Wall --top-module autotrim_dual_cal_cosim \
+    "${dual_rtl[@]}" "$root/rtl/autotrim_dual_cal_cosim.sv"
 
 # Self-checking bench
 run verilator_build.log verilator --binary --timing --timescale 1ns/1ps \
     --no-sched-zero-delay -Wall -j 2 --top-module tb_autotrim_cal \
-    -Mdir "$build/verilator" -o tb_autotrim_cal "$rtl" "$here/tb_autotrim_cal.sv"
+    -Mdir "$build/verilator" -o tb_autotrim_cal "${rtl[@]}" "$here/tb_autotrim_cal.sv"
 run verilator_run.log "$build/verilator/tb_autotrim_cal" "+curves=$root/build/model"
 
 # Reset test
 run icarus_build.log iverilog -g2012 -Wall -Wno-timescale -s tb_autotrim_cal_reset \
-    -o "$build/tb_autotrim_cal_reset.vvp" "$rtl" "$here/tb_autotrim_cal_reset.sv"
+    -o "$build/tb_autotrim_cal_reset.vvp" "${rtl[@]}" "$here/tb_autotrim_cal_reset.sv"
 run icarus_run.log vvp -n "$build/tb_autotrim_cal_reset.vvp"
 
 figure failures verilator_run.log
