@@ -7,13 +7,13 @@ import klayout.db as db
 
 from draw import METAL1, METAL2, METAL3, TRACK_W, VIA_SIZE, Drawing, Island, um
 
-PORTS = ["vdd", "vss", "ibias", "vbn", "idac"]
+PORTS = ["vdd", "vss", "ibias", "vbn", "idac", "idac_b"]
 PROBED = ["upper", "lower", "level", "replica_tail", "difference", "side"]
 
 # Finger sequences, one letter a finger, "-" a dummy inside the row. Every row also gets a
 # dummy at each end on its end strip.
 BIAS_P = "SPPFFFFPP"
-MIRROR_P = "YCXRRCXYYXCXCRRYYXC"
+MIRROR_P = "YCXCXYYRRQQXCQQRRCXCXYY"
 BIAS_N = "TNNT"
 REPLICA = ["ABB-", "BAAA", "ABB-"]
 
@@ -25,6 +25,7 @@ UNITS = {
     "Y": ("XMY", "side", "side"),
     "C": ("XMYC", "side", "difference"),
     "X": ("XMX", "difference", "difference"),
+    "Q": ("XMRB", "difference", "idac_b"),
     "R": ("XMR", "difference", "idac"),
     "N": ("XMN", "vbn", "vbn"),
     "T": ("XMT", "vbn", "replica_tail"),
@@ -84,7 +85,7 @@ def build():
     gates, strips = row(BIAS_P, "vdd", "vdd")
     bias_p = Island("bias_p", "p", 5, 4, gates, strips, well="vdd", tap="vdd")
 
-    # band 2: replica loads Y, YC, X and the DAC copy R
+    # band 2: replica loads Y, YC, X and the DAC copies R and Q
     gates, strips = row(MIRROR_P, "vdd", "vdd")
     mirror = Island("mirror", "p", 4, 2, gates, strips, well="vdd", tap="vdd")
 
@@ -105,15 +106,17 @@ def build():
     near, apart, well_apart = 300, 1000, 1500
     plan = [
         ([bias_p], [], ["ibias", "vdd"], ["ibias", "vbn", "upper"]),
-        ([mirror], [], ["side", "difference", "vdd"], ["side", "difference", "idac"]),
+        ([mirror], [], ["side", "difference", "vdd"], ["side", "difference", "idac", "idac_b"]),
         ([bias_n] + replica + [level], [apart, near, near, well_apart], ["vbn", "vss", "upper", "lower"],
          ["vbn", "replica_tail", "difference", "side", "vss", "level"]),
     ]
     return bias, plan, replica
 
 
-LEFT = ["difference", "vbn", "ibias", "vss"]
-RIGHT = ["side", "vdd", "lower", "level", "upper"]
+# The DAC references leave on the outer spines, idac to the left and idac_b to the right,
+# so that each channel's DAC meets its own at the block edge on its side.
+LEFT = ["difference", "vbn", "ibias", "vss", "idac"]
+RIGHT = ["side", "vdd", "lower", "level", "upper", "idac_b"]
 
 
 def resistor(bias, name, bends, trans):
