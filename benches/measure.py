@@ -245,8 +245,8 @@ def rising_crossings(time, values, level, after):
     return [float(time[i - 1] + (time[i] - time[i - 1]) * above[i - 1] / (above[i - 1] - above[i])) for i in index]
 
 
-def code_at(table, when, half):
-    return sum(int(value_at(table, f"v(code{bit})", when) > half) << bit for bit in range(6))
+def code_at(table, when, half, bus="code"):
+    return sum(int(value_at(table, f"v({bus}{bit})", when) > half) << bit for bit in range(6))
 
 
 def step_latency(time, sense, line, out, half, start, stop, falling):
@@ -356,6 +356,150 @@ def recal_figures(folder, clock_period=100e-9):
     return figures
 
 
+# two-channel macro
+
+def dual_figures(folder, clock_period=100e-9):
+    """Calibration time, both outputs at the first clock after done, idle current, each
+    channel's trip error on its rising and its falling ramp, and both final codes.
+
+    The trip errors come in the order A rising, A falling, B rising, B falling.
+    """
+    table = read_table(Path(folder) / "dual.dat")
+    time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
+    release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
+    done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
+    first_edge = crossing(time, column(table, "v(clk)"), half, rising=True, after=done + 1e-12)
+    out_errors = 0
+    for channel in "ab":
+        above = value_at(table, f"v(sense_{channel})", first_edge) > value_at(table, f"v(thr_{channel})", first_edge)
+        high = value_at(table, f"v(out_{channel})", first_edge) > value_at(table, "v(vdd)", first_edge) / 2
+        out_errors += int(above != high)
+    idle = mean_over(table, "i(vsup)", done + 3 * clock_period, done + 8 * clock_period)
+    figures = [("cal_us", 1e6 * (done - release)), ("out_errors", out_errors), ("idd_ua", -1e6 * idle)]
+
+    ramp_start = done + 8 * clock_period
+    for channel in "ab":
+        out = column(table, f"v(out_{channel})")
+        offset = column(table, f"v(sense_{channel})") - column(table, f"v(thr_{channel})")
+        for rising in (True, False):
+            when = crossing(time, out, half, rising=rising, after=ramp_start)
+            figures.append(("trip_error_mv", 1e3 * float(np.interp(when, time, offset))))
+    return figures + [(f"code_{channel}", code_at(table, time[-1], half, bus=f"code_{channel}")) for channel in "ab"]
+
+
+def settled_latency(time, out, half, step, stop, rising):
+    """Time from step until out last crosses half the rail into the side that the step
+    asks for, before stop, so that a glitch after the first crossing counts."""
+    time, above = np.asarray(time, dtype=float), np.asarray(out, dtype=float) - half
+    if (np.interp(stop, time, above) > 0) != rising:
+        raise MeasureError(f"out is not {'high' if rising else 'low'} at {stop:g} s, after the step at {step:g} s")
+    start = max(int(np.searchsorted(time, step, side="right")), 1)
+    end = int(np.searchsorted(time, stop, side="right"))
+    before, now = above[start - 1:end - 1], above[start:end]
+    entering = (before < 0) & (now >= 0) if rising else (before > 0) & (now <= 0)
+    indices = np.nonzero(entering)[0] + start
+    if indices.size == 0:
+        raise MeasureError(f"out was {'high' if rising else 'low'} before the step at {step:g} s")
+    i = indices[-1]
+    return float(time[i - 1] + (time[i] - time[i - 1]) * above[i - 1] / (above[i - 1] - above[i])) - step
+
+
+# The latency steps of the pair bench must cover these cycles around each channel's
+# first slot, counted from the edge on which its hold rises.
+PAIR_CYCLES = range(-1, 26)
+
+
+def pair_figures(folder, clock_period=100e-9):
+    """Worst latency from the line crossing of sense to each output, over steps that cover
+    every cycle of PAIR_CYCLES around both slots, and the time either valid spends low
+    after done."""
+    table = read_table(Path(folder) / "pair.dat")
+    time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
+    release = crossing(time, column(table, "v(rst_n)"), half, rising=True)
+    done = crossing(time, column(table, "v(done)"), half, rising=True, after=release)
+    holds = {}
+    for channel in "ab":
+        rises = rising_crossings(time, column(table, f"v(hold_{channel})"), half, after=done)
+        if not rises:
+            raise MeasureError(f"no slot of channel {channel} after done")
+        holds[channel] = rises[0]
+
+    # steps at the bench's sources, as in the recalibration bench
+    offset = column(table, "v(sense_a_src)") - column(table, "v(thr_a_src)")
+    start = int(np.searchsorted(time, done))
+    sides = offset[start:] > 0
+    changes = np.nonzero(sides[1:] != sides[:-1])[0] + start + 1
+    steps = [float(time[i - 1] + (time[i] - time[i - 1]) * offset[i - 1] / (offset[i - 1] - offset[i])) for i in changes]
+    for channel, hold in holds.items():
+        cycles = {math.floor((step - hold) / clock_period) for step in steps}
+        missing = [cycle for cycle in PAIR_CYCLES if cycle not in cycles]
+        if missing:
+            raise MeasureError(f"no step in cycles {', '.join(map(str, missing))} of channel {channel}'s slot")
+
+    figures = []
+    for channel in "ab":
+        out = column(table, f"v(out_{channel})")
+        latencies = [settled_latency(time, out, half, step, stop, rising=bool(offset[i] > 0))
+                     for step, stop, i in zip(steps, steps[1:] + [float(time[-1])], changes)]
+        figures.append((f"latency_{channel}_ns", 1e9 * max(latencies)))
+    for channel in "ab":
+        window = time > done + 1e-9
+        low = (column(table, f"v(valid_{channel})")[window] < half).astype(float)
+        figures.append(("valid_low_ns", 1e9 * float(np.trapezoid(low, time[window]))))
+    return figures
+
+
+# B's sense is held within one step of the deck's sweep from its trip point, and A's
+# output must rise and fall at least four times while B is watched.
+LINEAR_SHARE = 0.8
+SWEEP_STEP = 5e-6
+A_TOGGLES = 4
+
+
+def crosstalk_figures(folder):
+    """B's trip point against its line, the slope of its gain node there, and the largest
+    deviation of that node while A toggles, referred to B's input through the slope.
+
+    The referred figure holds only while the node stays where the DC slope is within
+    LINEAR_SHARE of its value at the trip point, and the span of that part is printed.
+    """
+    folder = Path(folder)
+    sweep = read_table(folder / "crosstalk_sweep.dat", least_rows=10)
+    sense, gain = column(sweep, "v(sense_b)"), column(sweep, "v(xdut.xb.gain)")
+    trip = crossing(sense, column(sweep, "v(out_b)"), column(sweep, "v(vdd)")[0] / 2, rising=True)
+    slopes = np.gradient(gain, sense)
+    slope, level = float(np.interp(trip, sense, slopes)), float(np.interp(trip, sense, gain))
+
+    # linear part of the sweep around the trip point
+    index = int(np.searchsorted(sense, trip))
+    steep = np.abs(slopes) >= LINEAR_SHARE * abs(slope)
+    low, high = index, index - 1
+    while low > 0 and steep[low - 1]:
+        low -= 1
+    while high < len(sense) - 1 and steep[high + 1]:
+        high += 1
+    if high < low:
+        raise MeasureError("the sweep holds no steep point beside the trip point")
+    span = min(abs(gain[low] - level), abs(gain[high] - level))
+
+    run = read_table(folder / "crosstalk.dat")
+    held = column(run, "v(sense_b_src)")
+    if np.max(np.abs(held - trip)) > SWEEP_STEP:
+        raise MeasureError(f"sense_b sits {1e6 * np.max(np.abs(held - trip)):.3g} uV from B's trip point")
+    half = column(run, "v(vdd)")[0] / 2
+    toggles = [len(rising_crossings(column(run, "time"), sign * column(run, "v(out_a)"), sign * half, after=0.0))
+               for sign in (1, -1)]
+    if min(toggles) < A_TOGGLES:
+        raise MeasureError(f"out_a rose {toggles[0]} and fell {toggles[1]} times, not {A_TOGGLES} each")
+    deviation = column(run, "v(xdut.xb.gain)") - column(run, "v(xdut.xb.gain)")[0]
+    excursion = float(np.max(np.abs(deviation)))
+    if excursion > span:
+        raise MeasureError(f"B's gain node moved {1e3 * excursion:.3g} mV, beyond its linear {1e3 * span:.3g} mV")
+    return [("trip_mv", 1e3 * (trip - column(sweep, "v(thr_b)")[0])), ("slope_v_per_mv", 1e-3 * abs(slope)),
+            ("linear_span_mv", 1e3 * span), ("gain_excursion_mv", 1e3 * excursion),
+            ("trip_shift_mv", 1e3 * excursion / abs(slope))]
+
+
 # Input-referred noise from one .noise run: ngspice's integrated total and the output
 # spectrum of the same run, both over the DC gain. The flicker figure is the rms over the
 # lowest decade, where the thermal floor adds under a percent.
@@ -426,7 +570,8 @@ def noise_figures(folder):
 BENCHES = {"trim": trim_figures, "delay": delay_figures, "supply": supply_figures,
            "ripple": ripple_figures, "channel": channel_figures, "large_offset": large_offset_figures,
            "noise": noise_figures, "slot_delay": slot_delay_figures,
-           "recal_drift": recal_drift_figures, "recal": recal_figures}
+           "recal_drift": recal_drift_figures, "recal": recal_figures, "dual": dual_figures,
+           "pair": pair_figures, "crosstalk": crosstalk_figures}
 
 
 def main(arguments):

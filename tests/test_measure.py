@@ -810,3 +810,241 @@ def test_recal_boundary_sweep_off_code_32_fails(tmp_path):
 def test_recal_boundary_distance_keeps_its_sign(tmp_path, planted, distance):
     recal_run(tmp_path, stimulus.STEADY_ABOVE, planted=planted)
     assert figure(measure.recal_figures(tmp_path), "boundary_distance_mv") == pytest.approx(distance, abs=0.002)
+
+
+# two-channel macro
+
+def test_dual_known_answer_from_ngspice(tmp_path):
+    # rail load by Ohm's law, trip errors of set comparator offsets plus an RC lag of ln 2 times 100 ns at 4 mV/us
+    run_case(tmp_path, "dual_rc.sp")
+    figures = measure.dual_figures(tmp_path)
+    lag = 1e3 * 4e3 * 100e-9 * math.log(2)
+    assert figure(figures, "idd_ua") == pytest.approx(1e6 * 1.2 / 4002, abs=0.01)
+    assert figure(figures, "cal_us") == pytest.approx(3.97, abs=0.001)
+    assert figure(figures, "out_errors") == 0
+    assert [value for name, value in figures if name == "trip_error_mv"] == pytest.approx(
+        [0.5 + lag, 0.5 - lag, -0.3 + lag, -0.3 - lag], abs=0.002)
+    assert (figure(figures, "code_a"), figure(figures, "code_b")) == (37, 26)
+
+
+def dual_run(out_a_high=False, out_b_high=True, done_at=4.5e-6):
+    """dual.dat columns: A parked 10 mV below its line and B 10 mV above, each out at the
+    first clock after done as given, ramps crossing 0.2 mV (A) and -0.4 mV (B) off the line."""
+    time = np.arange(0, 8.4e-6, 1e-9)
+    columns = {"time": time, "v(vdd)": np.full(time.size, RAIL), "v(rst_n)": RAIL * (time > 0.53e-6),
+               "v(done)": RAIL * (time > done_at), "v(clk)": RAIL * ((time % CLOCK) < CLOCK / 2),
+               "i(vsup)": np.where(time > done_at, -310e-6, -500e-6)}
+    ramp = np.interp(time, [0, 5.4e-6, 5.401e-6, 6.9e-6, 8.4e-6], [-0.01, -0.01, -0.003, 0.003, -0.003])
+    for channel, sign, trip, early in (("a", 1, 0.2e-3, out_a_high), ("b", -1, -0.4e-3, out_b_high)):
+        offset = sign * ramp
+        columns[f"v(sense_{channel})"] = LINE + offset
+        columns[f"v(thr_{channel})"] = np.full(time.size, LINE)
+        out = RAIL * (offset > trip)
+        out[(time > done_at) & (time < done_at + 2 * CLOCK)] = RAIL * early
+        columns[f"v(out_{channel})"] = out
+        for bit in range(6):
+            columns[f"v(code_{channel}{bit})"] = np.full(time.size, RAIL * (((31 if sign > 0 else 34) >> bit) & 1))
+    return columns
+
+
+def test_dual_trip_errors_in_order_with_their_signs(tmp_path):
+    write_table(tmp_path / "dual.dat", dual_run())
+    figures = measure.dual_figures(tmp_path)
+    assert [value for name, value in figures if name == "trip_error_mv"] == pytest.approx([0.2, 0.2, -0.4, -0.4], abs=0.01)
+    assert figure(figures, "idd_ua") == pytest.approx(310, abs=0.01)
+    assert (figure(figures, "code_a"), figure(figures, "code_b")) == (31, 34)
+
+
+@pytest.mark.parametrize("a_high, b_high, errors", [(False, True, 0), (True, True, 1), (False, False, 1), (True, False, 2)])
+def test_dual_output_errors_per_channel(tmp_path, a_high, b_high, errors):
+    write_table(tmp_path / "dual.dat", dual_run(out_a_high=a_high, out_b_high=b_high))
+    assert figure(measure.dual_figures(tmp_path), "out_errors") == errors
+
+
+def test_dual_without_done_fails(tmp_path):
+    write_table(tmp_path / "dual.dat", dual_run(done_at=9e-6))
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.dual_figures(tmp_path)
+
+
+def test_dual_without_channel_b_code_fails(tmp_path):
+    columns = dual_run()
+    del columns["v(code_b3)"]
+    write_table(tmp_path / "dual.dat", columns)
+    with pytest.raises(MeasureError, match="no column v\\(code_b3\\)"):
+        measure.dual_figures(tmp_path)
+
+
+# pair
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_settled_latency_from_ngspice(tmp_path, falling):
+    table = rc_step(tmp_path, falling)
+    latency = measure.settled_latency(table["time"], table["v(out)"], RAIL / 2, 100.75e-9, 250e-9, rising=not falling)
+    assert latency == pytest.approx(10e-9 * math.log(2), abs=0.05e-9)
+
+
+def test_settled_latency_counts_a_glitch():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    out = np.interp(time, [0, 20e-9, 21e-9, 30e-9, 31e-9, 40e-9, 41e-9], [0, 0, RAIL, RAIL, 0, 0, RAIL])
+    assert measure.settled_latency(time, out, RAIL / 2, 5e-9, 90e-9, rising=True) == pytest.approx(35.5e-9, abs=0.01e-9)
+    with pytest.raises(MeasureError, match="not low"):
+        measure.settled_latency(time, out, RAIL / 2, 5e-9, 90e-9, rising=False)
+
+
+def pair_run(folder, latencies=None, skip=None, valid_drop=None, slots="ab"):
+    """pair.dat as the pair bench writes it: 60 alternating steps 80 ns into every cycle
+    from the one before B's slot. latencies maps (channel, step index) to a latency other
+    than 20 ns (A) and 24 ns (B), or None where out does not follow; skip drops the step
+    of one cycle of B's slot."""
+    latencies = latencies or {}
+    done = 4.5e-6
+    holds = {"b": done + 32 * CLOCK, "a": done + 64 * CLOCK}
+    time = np.arange(4e-6, holds["b"] + 59 * CLOCK + 40e-9, 0.5e-9)
+    columns = {"time": time, "v(vdd)": np.full(time.size, RAIL), "v(rst_n)": RAIL * (time > 4.1e-6),
+               "v(done)": RAIL * (time > done), "v(thr_a_src)": np.full(time.size, LINE)}
+    offset = [(0.0, 0.03)]
+    outs = {"a": [(0.0, RAIL)], "b": [(0.0, RAIL)]}
+    for index in range(60):
+        if index - 1 == skip:
+            continue
+        step = holds["b"] - CLOCK + 80e-9 + index * CLOCK
+        side = -1 if index % 2 == 0 else 1
+        offset += [(step, -side * 0.03), (step + 1e-9, side * 0.01), (step + 60e-9, side * 0.01), (step + 61e-9, side * 0.03)]
+        for channel, usual in (("a", 20e-9), ("b", 24e-9)):
+            latency = latencies.get((channel, index), usual)
+            follows = step + 0.75e-9 + (usual if latency is None else latency) - 0.5e-9
+            level = outs[channel][-1][1] if latency is None else RAIL * (side > 0)
+            outs[channel] += [(follows, outs[channel][-1][1]), (follows + 1e-9, level)]
+    times, levels = zip(*offset)
+    columns["v(sense_a_src)"] = LINE + np.interp(time, times, levels)
+    for channel in "ab":
+        times, levels = zip(*sorted(outs[channel]))
+        columns[f"v(out_{channel})"] = np.interp(time, times, levels)
+        hold = holds[channel]
+        columns[f"v(hold_{channel})"] = RAIL * ((time > hold) & (time < hold + 1.5e-6) & (channel in slots))
+        valid = RAIL * (time > done)
+        if valid_drop and valid_drop[0] == channel:
+            valid[(time > valid_drop[1]) & (time < valid_drop[1] + 100e-9)] = 0
+        columns[f"v(valid_{channel})"] = valid
+    write_table(Path(folder) / "pair.dat", columns)
+
+
+def test_pair_known_answer(tmp_path):
+    pair_run(tmp_path)
+    figures = measure.pair_figures(tmp_path)
+    assert figure(figures, "latency_a_ns") == pytest.approx(20, abs=0.3)
+    assert figure(figures, "latency_b_ns") == pytest.approx(24, abs=0.3)
+    assert [value for name, value in figures if name == "valid_low_ns"] == pytest.approx([0, 0], abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_latency_takes_the_worst_step(tmp_path, order):
+    late = dict(zip([("a", 3), ("a", 50), ("b", 10), ("b", 40)], [31e-9, 37e-9, 33e-9, 27e-9][::order]))
+    pair_run(tmp_path, latencies=late)
+    figures = measure.pair_figures(tmp_path)
+    assert figure(figures, "latency_a_ns") == pytest.approx(37 if order == 1 else 33, abs=0.3)
+    assert figure(figures, "latency_b_ns") == pytest.approx(33 if order == 1 else 37, abs=0.3)
+
+
+def test_pair_valid_low_is_timed_per_channel(tmp_path):
+    pair_run(tmp_path, valid_drop=("b", 10e-6))
+    assert [value for name, value in measure.pair_figures(tmp_path) if name == "valid_low_ns"] == pytest.approx([0, 100], abs=1)
+
+
+def test_pair_missing_cycle_fails(tmp_path):
+    pair_run(tmp_path, skip=12)
+    with pytest.raises(MeasureError, match="no step in cycles 12 of channel b"):
+        measure.pair_figures(tmp_path)
+
+
+def test_pair_without_a_slot_fails(tmp_path):
+    pair_run(tmp_path, slots="b")
+    with pytest.raises(MeasureError, match="no slot of channel a"):
+        measure.pair_figures(tmp_path)
+
+
+def test_pair_output_that_misses_a_step_fails(tmp_path):
+    pair_run(tmp_path, latencies={("a", 20): None})
+    with pytest.raises(MeasureError, match="out is not"):
+        measure.pair_figures(tmp_path)
+
+
+# crosstalk
+
+def test_crosstalk_known_answer_from_ngspice(tmp_path):
+    # divider slope a quarter, and 40 mV edges through 1 pF against 3 pF with tau 30 ns and 1 ns edges
+    run_case(tmp_path, "crosstalk_divider.sp")
+    values = dict(measure.crosstalk_figures(tmp_path))
+    kick = 10 * 30 * (1 - math.exp(-1 / 30))
+    assert values["trip_mv"] == pytest.approx(150, abs=0.01)
+    assert values["slope_v_per_mv"] == pytest.approx(0.25e-3, rel=1e-3)
+    assert values["gain_excursion_mv"] == pytest.approx(kick, rel=1e-3)
+    assert values["trip_shift_mv"] == pytest.approx(kick / 0.25, rel=1e-3)
+    assert values["linear_span_mv"] == pytest.approx(25, abs=0.05)
+
+
+def crosstalk_run(folder, kicks=(20e-3, -8e-3), trip=0.2503, held=None, toggles=4):
+    """A tanh gain node of 0.5 V/mV at its trip point, and a transient with out_a toggling
+    and the node kicked by each value of kicks in turn."""
+    sense = np.linspace(0.246, 0.254, 1601)
+    gain = 0.6 - 0.5 * np.tanh((sense - trip) / 1e-3)
+    write_table(Path(folder) / "crosstalk_sweep.dat",
+                {"v(sense_b)": sense, "v(thr_b)": np.full(sense.size, LINE), "v(xdut.xb.gain)": gain,
+                 "v(out_b)": RAIL / (1 + np.exp(np.clip((trip - sense) / 1e-6, -60, 60))), "v(vdd)": np.full(sense.size, RAIL)})
+    time = np.arange(0, 4e-6, 1e-9)
+    node = np.full(time.size, 0.6)
+    for index, kick in enumerate(kicks):
+        node += kick * np.exp(-np.clip(time - (1 + index) * 1e-6, 0, None) / 20e-9) * (time >= (1 + index) * 1e-6)
+    phase = (time + 0.75e-6) % 1e-6
+    out_a = RAIL * (phase < 0.5e-6) if toggles else np.full(time.size, RAIL)
+    write_table(Path(folder) / "crosstalk.dat",
+                {"time": time, "v(xdut.xb.gain)": node, "v(out_a)": out_a,
+                 "v(sense_b_src)": np.full(time.size, trip if held is None else held), "v(vdd)": np.full(time.size, RAIL)})
+
+
+@pytest.mark.parametrize("kicks", [(20e-3, -8e-3), (-8e-3, 20e-3), (8e-3, -20e-3)])
+def test_crosstalk_takes_the_largest_deviation_either_way(tmp_path, kicks):
+    crosstalk_run(tmp_path, kicks=kicks)
+    values = dict(measure.crosstalk_figures(tmp_path))
+    assert values["trip_mv"] == pytest.approx(0.3, abs=0.001)
+    assert values["slope_v_per_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert values["gain_excursion_mv"] == pytest.approx(20, rel=1e-3)
+    assert values["trip_shift_mv"] == pytest.approx(0.04, rel=1e-3)
+    # the slope stays within 80% of its peak out to tanh(atanh(sqrt(0.2))) of 0.5 V
+    assert values["linear_span_mv"] == pytest.approx(500 * math.sqrt(0.2), abs=1)
+
+
+def test_crosstalk_beyond_the_linear_part_fails(tmp_path):
+    crosstalk_run(tmp_path, kicks=(0.3, -8e-3))
+    with pytest.raises(MeasureError, match="beyond its linear"):
+        measure.crosstalk_figures(tmp_path)
+
+
+def test_crosstalk_with_sense_b_off_its_trip_point_fails(tmp_path):
+    crosstalk_run(tmp_path, held=0.25)
+    with pytest.raises(MeasureError, match="from B's trip point"):
+        measure.crosstalk_figures(tmp_path)
+
+
+def test_crosstalk_without_a_toggling_fails(tmp_path):
+    crosstalk_run(tmp_path, toggles=0)
+    with pytest.raises(MeasureError, match="out_a rose 0 and fell 0 times"):
+        measure.crosstalk_figures(tmp_path)
+
+
+def test_crosstalk_without_sweep_fails(tmp_path):
+    crosstalk_run(tmp_path)
+    (tmp_path / "crosstalk_sweep.dat").unlink()
+    with pytest.raises(MeasureError, match="crosstalk_sweep.dat: missing"):
+        measure.crosstalk_figures(tmp_path)
+
+
+def test_crosstalk_garbled_run_fails(tmp_path):
+    crosstalk_run(tmp_path)
+    path = tmp_path / "crosstalk.dat"
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000].replace(lines[1000].split()[1], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.crosstalk_figures(tmp_path)
