@@ -11,22 +11,26 @@ megsense-autotrim pair bench: pair high, both channels calibrated by the logic, 
 .param slot_b={done_at+32*clock} slot_a={done_at+64*clock}
 
 * sense steps, A side only
-* From the cycle before B's slot to 25 cycles into A's, sense steps 80 ns into every
+* From the cycle before each slot to 26 cycles into it, sense steps 80 ns into every
 * cycle, alternately from 30 mV above the line to 10 mV below it and from 30 mV below to
-* 10 mV above. The sum of two square waves gives that sequence, one of 20 mV that makes
-* the steps and one of 10 mV that moves to 30 mV 40 ns before each step.
-.param first_step={slot_b-clock+80n} steps=60 edge=1n
-Vstep step_mid 0 PULSE(20m -20m {first_step} {edge} {edge} {clock-edge} {2*clock} {ceil(steps/2)})
-Vpredrive sense_a_src step_mid PULSE({vthr+10m} {vthr-10m} {first_step+60n} {edge} {edge} {clock-edge}
-+ {2*clock} {ceil(steps/2)})
+* 10 mV above. Two pulse trains a window give that sequence from 30 mV above the line,
+* one of 40 mV that makes the steps and one of 20 mV that moves sense on to 30 mV 40 ns
+* before each step. Each window ends back at 30 mV above the line.
+.param steps=28 edge=1n
+.param window_b={slot_b-clock+80n} window_a={slot_a-clock+80n}
+Vparked parked 0 {vthr+30m}
+Vstep_b step_b parked PULSE(0 -40m {window_b} {edge} {edge} {clock-edge} {2*clock} {steps/2})
+Vpredrive_b predrive_b step_b PULSE(0 -20m {window_b+60n} {edge} {edge} {clock-edge} {2*clock} {steps/2})
+Vstep_a step_a predrive_b PULSE(0 -40m {window_a} {edge} {edge} {clock-edge} {2*clock} {steps/2})
+Vpredrive_a sense_a_src step_a PULSE(0 -20m {window_a+60n} {edge} {edge} {clock-edge} {2*clock} {steps/2})
 
-.csparam stop_at={first_step+(steps-1)*clock+60n}
+.csparam stop_at={window_a+(steps-1)*clock+60n}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out_a) v(out_b) v(sense_a_src) v(thr_a_src) v(hold_a) v(hold_b) v(valid_a) v(valid_b) v(sel_a) v(sel_b) )
+set vectors = ( v(vdd) v(rst_n) v(done) v(out_a) v(out_b) v(sense_a_src) v(thr_a_src) v(hold_a) v(hold_b) v(valid_a) v(valid_b) )
 save $vectors
 tran 1n $&stop_at 0 10n
 wrdata pair.dat $vectors
