@@ -1,9 +1,9 @@
-# Stock OpenROAD flow on the calibration logic, read by $(FLOW_HOME)/Makefile
+# Stock OpenROAD flow on the two-channel calibration logic, read by $(FLOW_HOME)/Makefile
 
-export DESIGN_NAME = autotrim_cal
+export DESIGN_NAME = autotrim_dual_cal
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/autotrim_cal_channel.sv $(DESIGN_DIR)/../rtl/autotrim_cal.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/autotrim_cal_channel.sv $(DESIGN_DIR)/../rtl/autotrim_dual_cal.sv
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 100000
@@ -18,9 +18,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-# About 400 cells in a 110 um square core. A smaller core leaves the platform's
-# TopMetal2 straps no room (PDN-0185), and the 17.5 um margin holds its ring.
-export CORE_UTILIZATION = 45
+# About 700 cells in a core about 140 um square at 50%. A core much below 110 um
+# leaves the platform's TopMetal2 straps no room (PDN-0185), which held the
+# one-channel logic to 45%. The 17.5 um margin holds the ring.
+export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.7
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 

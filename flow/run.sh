@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow on autotrim_cal from scratch in build/flow, then its figures
+# Stock OpenROAD flow on autotrim_dual_cal from scratch in build/flow, then its figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -8,9 +8,10 @@ build="$root/build/flow"
 check="$build/check"
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform="$flow_home/platforms/ihp-sg13g2"
-results="$build/results/ihp-sg13g2/autotrim_cal/base"
-logs="$build/logs/ihp-sg13g2/autotrim_cal/base"
-reports="$build/reports/ihp-sg13g2/autotrim_cal/base"
+design=autotrim_dual_cal
+results="$build/results/ihp-sg13g2/$design/base"
+logs="$build/logs/ihp-sg13g2/$design/base"
+reports="$build/reports/ihp-sg13g2/$design/base"
 
 # A step that fails shows its log and stops the run, so no figure is printed.
 run() {
