@@ -404,14 +404,15 @@ def settled_latency(time, out, half, step, stop, rising):
     return float(time[i - 1] + (time[i] - time[i - 1]) * above[i - 1] / (above[i - 1] - above[i])) - step
 
 
-# The latency steps of the pair bench must cover these cycles around each channel's
-# first slot, counted from the edge on which its hold rises.
+# The latency steps of the pair bench must cover these cycles around A's first slot,
+# counted from the edge on which hold_a rises. out_a then shows B's latch, and out_b
+# its own.
 PAIR_CYCLES = range(-1, 26)
 
 
 def pair_figures(folder, clock_period=100e-9):
     """Worst latency from the line crossing of sense to each output, over steps that cover
-    every cycle of PAIR_CYCLES around both slots, and the time either valid spends low
+    every cycle of PAIR_CYCLES around A's slot, and the time either valid spends low
     after done."""
     table = read_table(Path(folder) / "pair.dat")
     time, half = column(table, "time"), column(table, "v(vdd)")[-1] / 2
@@ -430,11 +431,10 @@ def pair_figures(folder, clock_period=100e-9):
     sides = offset[start:] > 0
     changes = np.nonzero(sides[1:] != sides[:-1])[0] + start + 1
     steps = [float(time[i - 1] + (time[i] - time[i - 1]) * offset[i - 1] / (offset[i - 1] - offset[i])) for i in changes]
-    for channel, hold in holds.items():
-        cycles = {math.floor((step - hold) / clock_period) for step in steps}
-        missing = [cycle for cycle in PAIR_CYCLES if cycle not in cycles]
-        if missing:
-            raise MeasureError(f"no step in cycles {', '.join(map(str, missing))} of channel {channel}'s slot")
+    cycles = {math.floor((step - holds["a"]) / clock_period) for step in steps}
+    missing = [cycle for cycle in PAIR_CYCLES if cycle not in cycles]
+    if missing:
+        raise MeasureError(f"no step in cycles {', '.join(map(str, missing))} of channel a's slot")
 
     figures = []
     for channel in "ab":

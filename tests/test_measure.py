@@ -896,7 +896,7 @@ def pair_run(folder, latencies=None, skip=None, valid_drop=None, slots="ab"):
     """pair.dat as the pair bench writes it: 60 alternating steps 80 ns into every cycle
     from the one before B's slot. latencies maps (channel, step index) to a latency other
     than 20 ns (A) and 24 ns (B), or None where out does not follow; skip drops the step
-    of one cycle of B's slot."""
+    of one cycle of A's slot."""
     latencies = latencies or {}
     done = 4.5e-6
     holds = {"b": done + 32 * CLOCK, "a": done + 64 * CLOCK}
@@ -906,7 +906,7 @@ def pair_run(folder, latencies=None, skip=None, valid_drop=None, slots="ab"):
     offset = [(0.0, 0.03)]
     outs = {"a": [(0.0, RAIL)], "b": [(0.0, RAIL)]}
     for index in range(60):
-        if index - 1 == skip:
+        if index - 33 == skip:
             continue
         step = holds["b"] - CLOCK + 80e-9 + index * CLOCK
         side = -1 if index % 2 == 0 else 1
@@ -954,7 +954,7 @@ def test_pair_valid_low_is_timed_per_channel(tmp_path):
 
 def test_pair_missing_cycle_fails(tmp_path):
     pair_run(tmp_path, skip=12)
-    with pytest.raises(MeasureError, match="no step in cycles 12 of channel b"):
+    with pytest.raises(MeasureError, match="no step in cycles 12 of channel a"):
         measure.pair_figures(tmp_path)
 
 
