@@ -405,9 +405,10 @@ def settled_latency(time, out, half, step, stop, rising):
 
 
 # The latency steps of the pair bench must cover these cycles around A's first slot,
-# counted from the edge on which hold_a rises. out_a then shows B's latch, and out_b
-# its own.
-PAIR_CYCLES = range(-1, 26)
+# counted from the edge on which hold_a rises: the 15 cycles of its blanking, the cycle
+# in which valid_a rises and one on either side. out_a shows B's latch in the slot, and
+# out_b its own.
+PAIR_CYCLES = range(-1, 17)
 
 
 def pair_figures(folder, clock_period=100e-9):

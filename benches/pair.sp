@@ -11,14 +11,14 @@ megsense-autotrim pair bench: pair high, both channels calibrated by the logic, 
 .param slot_a={done_at+64*clock}
 
 * sense steps, A side only
-* From the cycle before A's slot to 26 cycles into it, sense steps 80 ns into every
+* From the cycle before A's slot to cycle 16 of it, sense steps 80 ns into every
 * cycle, alternately from 30 mV above the line to 10 mV below it and from 30 mV below to
 * 10 mV above. Two pulse trains give that sequence from 30 mV above the line, one of
 * 40 mV that makes the steps and one of 20 mV that moves sense on to 30 mV 40 ns before
 * each step. B's slot, 32 cycles earlier, passes with sense parked. Each output decision
 * rings the bench rail, so a second window around B's slot would double the run; the
 * two multiplexers are the same cell and the logic testbench checks sel_b.
-.param steps=28 edge=1n
+.param steps=18 edge=1n
 .param window={slot_a-clock+80n}
 Vparked parked 0 {vthr+30m}
 Vstep step parked PULSE(0 -40m {window} {edge} {edge} {clock-edge} {2*clock} {steps/2})
