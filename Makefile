@@ -20,7 +20,7 @@ MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_CURVES := $(foreach corner,$(MODEL_CORNERS),build/model/trip_$(corner).txt)
 MODEL_RECORDS := build/model/records
 
-.PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel crossings test signoff clean \
+.PHONY: all cosim cosim-smoke layout layout-plot logic flow blocks channel dual crossings test signoff clean \
 	slot-delay model-curves model-residual model-dnl-mismatch model-drift model-heating model-linearity plots plots-transistors plots-model
 
 all: cosim $(SPICEINIT) $(LAYOUT) $(BLOCK_LAYOUTS) model-curves
@@ -114,6 +114,11 @@ flow:
 channel: all build/requirements.stamp
 	signoff sim $(CONFIG) channel --corner tt --samples 0 | tee build/channel.log
 	@grep -E "^channel tt:" build/channel.log
+
+# Two-channel macro at typical: both codes, trip errors and supply current
+dual: all build/requirements.stamp
+	signoff sim $(CONFIG) dual --corner tt --samples 0 | tee build/dual.log
+	@grep -E "^dual tt:" build/dual.log
 
 # Tests of the measurement code and the logic benches
 test: build/requirements.stamp
