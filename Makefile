@@ -121,9 +121,12 @@ dual: all build/requirements.stamp
 	@grep -E "^dual tt:" build/dual.log
 
 # Tests of the measurement code and the logic benches
+# The logic benches run beside pytest, each on its own core.
 test: build/requirements.stamp
-	python3 -m pytest -q tests
-	$(MAKE) -s logic
+	mkdir -p build
+	$(MAKE) -s logic > build/test_logic.log 2>&1 & logic=$$!; \
+	python3 -m pytest -q tests; status=$$?; \
+	wait $$logic || status=1; cat build/test_logic.log; exit $$status
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build

@@ -225,6 +225,83 @@ model's heating record (``doc/model_records.rst``) shows such parts ending withi
 of the line where they end 0.7 to 1.3 mV off without slots. The bench and rows that hold
 the slot on the transistors are described under the electrical characteristics.
 
+Two-channel macro
+~~~~~~~~~~~~~~~~~
+
+``cells/autotrim_dual.spice`` holds two channels around one bias mirror, for a tile that
+watches two rails or watches one rail without a blind slot. Each channel has its own input
+switches, frontend, trim DAC, inverter and latch. The bias mirror feeds both frontends from
+``ibias`` and ``vbn``, and gives each DAC its own reference: ``idac`` to channel A and a
+second copy of the same device, ``idac_b``, to channel B. The one-channel tile leaves
+``idac_b`` open, where it carries no current. One logic module, ``autotrim_dual_cal``, holds
+both searches and the slot scheduler. Both channels calibrate at once from one reset and
+raise one ``done`` after the same 40 cycles.
+
+::
+
+                   +-----------------------+ gain  +-----+   +-------+  held_a
+     sense_a --+-->| channel A: input_mux, |------>| inv |-->| latch |----+------------->|0\
+     thr_a --+-|-->| frontend, trim_dac    |       +-----+   +-------+    |              |  |--> out_a
+             | |   +-----------------------+<-- idac            ^ hold_a  |   +--------->|1/
+             | |                                                          |   |           ^ sel_a
+             | +--[pair]-- sense_b                                        +---|--------->|1\
+             +----[pair]-- thr_b                                              |          |  |--> out_b
+                   +-----------------------+ gain  +-----+   +-------+        |  +------>|0/
+     sense_b ----->| channel B             |------>| inv |-->| latch |--------+--+       ^ sel_b
+     thr_b ------->|                       |       +-----+   +-------+  held_b
+                   +-----------------------+<-- idac_b          ^ hold_b
+     ibias ------> bias_mirror --> vbn and ibias to both frontends, idac, idac_b
+     clk, rst_n, period, pair --> autotrim_dual_cal --> codes, cal and hold of each channel,
+                                                        sel_a, sel_b, valid_a, valid_b
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Port
+     - Direction
+     - Notes
+   * - sense_a, thr_a, out_a, valid_a
+     - in, in, out, out
+     - channel A, as the one-channel tile's sense, thr, out and valid
+   * - sense_b, thr_b, out_b, valid_b
+     - in, in, out, out
+     - channel B. With ``pair`` high, ``sense_b`` and ``thr_b`` are tied to the A side
+       and must be left undriven
+   * - ibias, clk, rst_n, period[3:0]
+     - in
+     - shared, as in the one-channel tile (17 uA for both channels)
+   * - pair
+     - in, static
+     - high ties the two channels to one input and makes each output cover the other's slots
+   * - vdd, vss
+     - supply
+     - shared
+
+Background slots interleave. The slot counter runs from ``done`` as in the one-channel tile,
+and A's slot starts when its low k + 4 bits are all ones, B's half an interval earlier, so
+with k = 2 B's first slot comes 32 cycles after ``done`` and A's 64 cycles after it. A slot
+blanks its channel for 15 cycles and the shortest half interval is 32 cycles, so the two
+channels are never blanked in the same clock cycle for any k from 2 to 15. The logic
+testbench counts such cycles over every k and finds none.
+
+Pair mode
+~~~~~~~~~
+
+With ``pair`` high, transmission gates tie ``sense_b`` to ``sense_a`` and ``thr_b`` to
+``thr_a``, so both channels watch the same input. A kit multiplexer
+(``sg13g2_mux2_1``) in front of each output shows the other channel's latch while its own
+channel is in a slot (``sel_a`` rises and falls with ``hold_a``). Since the two slots never
+overlap, the other latch is always open then, and ``out_a`` answers a step on ``sense``
+within the normal delay at any cycle of a slot. ``valid_a`` and ``valid_b`` stay high from
+``done`` on.
+
+A switch-over can glitch. Each channel trims to within half a step of the line, so the two
+trip points can differ by up to one step (about 0.7 mV). When the select changes while
+``sense`` lies between the two trip points, the port moves from one channel's decision to
+the other's and back, a pulse of about one slot (1.5 us). With ``sense`` more than a step
+from the line both channels agree and the switch-over is clean.
+
 Electrical characteristics
 --------------------------
 

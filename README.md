@@ -2,7 +2,7 @@
 
 megsense-autotrim is a self-calibrating threshold comparator for the supply-droop and temperature monitor tiles, built on sg13_lv devices in IHP SG13G2. It compares a sense voltage of 0.2 to 0.3 V with a threshold line and, after a start-up calibration, holds its trip point within 2 mV of the line from a 1.2 V rail that switching logic shares.
 
-The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line. Once running, the logic can re-trim the channel in short background slots, one code step at a time, while a kit latch holds `out` and `valid` shows that it is held, so a part calibrated cold stays trimmed as the die heats. The DAC's reference is the difference current of a small replica of the pair with a fixed voltage across its gates, so the trim step follows the pair's gm and a part trimmed at one temperature stays trimmed at another.
+The input stage lifts both inputs by one gate-source voltage through matched PMOS source followers into an NMOS pair. Each side of the pair drives its own diode-connected PMOS master. A PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gain node, which a kit inverter turns into a logic level. A 6-bit current DAC sinks trim current from the masters, and a successive-approximation search in SystemVerilog finds the code at start-up while transmission gates tie both inputs to the threshold line. Once running, the logic can re-trim the channel in short background slots, one code step at a time, while a kit latch holds `out` and `valid` shows that it is held, so a part calibrated cold stays trimmed as the die heats. A two-channel macro puts two channels around one bias mirror, calibrates both from one reset and interleaves their slots, and in pair mode the two watch one input and cover each other's slots, so its output is never blind. The DAC's reference is the difference current of a small replica of the pair with a fixed voltage across its gates, so the trim step follows the pair's gm and a part trimmed at one temperature stays trimmed at another.
 
 ```
             +-----------+ inp  +------------------------------+
@@ -20,6 +20,27 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
         |   +-------------------------------------------+----------|-----------------------+
         |       ^ clk  ^ rst_n  ^ period     done, valid -->       |
  ibias -----> bias_mirror --> vbp, vbn, idac ----------------------+
+```
+
+## Two-channel macro
+
+`cells/autotrim_dual.spice` holds two channels (input switches, frontend, trim DAC, inverter and latch each) around one bias mirror, whose second DAC reference `idac_b` feeds channel B. The one-channel tile leaves `idac_b` open, where it carries no current. One logic module, `autotrim_dual_cal`, holds both searches and one slot counter, so both channels calibrate at once from one reset and B's slots fall half an interval before A's. A slot blanks its channel for 15 cycles and the shortest half interval is 32, so the two are never blanked in the same cycle. With `pair` high the tile ties `sense_b` and `thr_b` to the A side, and a kit multiplexer in front of each output shows the other channel's latch while its own channel is in a slot. The model describes each channel on its own, and applies to either channel of the macro.
+
+```
+               +-----------------------+ gain  +-----+   +-------+  held_a
+ sense_a --+-->| channel A: input_mux, |------>| inv |-->| latch |----+------------->|0\
+ thr_a --+-|-->| frontend, trim_dac    |       +-----+   +-------+    |              |  |--> out_a
+         | |   +-----------------------+<-- idac            ^ hold_a  |   +--------->|1/
+         | |                                                          |   |           ^ sel_a
+         | +--[pair]-- sense_b                                        +---|--------->|1\
+         +----[pair]-- thr_b                                              |          |  |--> out_b
+               +-----------------------+ gain  +-----+   +-------+        |  +------>|0/
+ sense_b ----->| channel B             |------>| inv |-->| latch |--------+--+       ^ sel_b
+ thr_b ------->|                       |       +-----+   +-------+  held_b
+               +-----------------------+<-- idac_b          ^ hold_b
+ ibias ------> bias_mirror --> vbn and ibias to both frontends, idac, idac_b
+ clk, rst_n, period, pair --> autotrim_dual_cal --> codes, cal and hold of each channel,
+                                                    sel_a, sel_b, valid_a, valid_b
 ```
 
 ## Results
@@ -117,12 +138,22 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 | valid | out | logic | high while `out` follows sense: `done` is high and no slot is running |
 | code[5:0] | out | logic | present trim code |
 
+The two-channel macro has these ports:
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| sense_a, thr_a, out_a, valid_a | in, in, out, out | as sense, thr, out, valid | channel A |
+| sense_b, thr_b, out_b, valid_b | in, in, out, out | as sense, thr, out, valid | channel B; with `pair` high, `sense_b` and `thr_b` are tied to the A side and must be left undriven |
+| ibias, clk, rst_n, period[3:0] | in | as above | shared by both channels, 17 uA in all |
+| pair | in | logic, static | high: both channels watch `sense_a` against `thr_a`, each output shows the other channel during its own slot, and `valid_a` and `valid_b` stay high from `done` on |
+| vdd, vss | supply | 1.08 to 1.32 V | shared |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit per block, and the channel top `autotrim.spice` |
-| rtl/ | `autotrim_cal.sv` and its one-vector wrapper for d_cosim |
+| cells/ | one subcircuit per block, the channel top `autotrim.spice` and the two-channel top `autotrim_dual.spice` |
+| rtl/ | the one-channel logic `autotrim_cal.sv`, the two-channel `autotrim_dual_cal.sv`, the channel engine that both use, and their one-vector wrappers for d_cosim |
 | benches/ | ngspice decks of the sign-off benches with the netlist and control scripts that the DC and step benches share (`common/`), `measure.py`, block characterisation decks and the logic benches |
 | model/ | the Python model, its block simulations, the `model` and `model_blocks` benches, the gradient figures of the drawn arrays and the record scripts |
 | flow/ | the stock flow's configuration, SDC, run script and the slack and routing read-out |
