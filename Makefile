@@ -121,10 +121,11 @@ dual: all build/requirements.stamp
 	@grep -E "^dual tt:" build/dual.log
 
 # Tests of the measurement code and the logic benches
-# The logic benches run beside pytest, each on its own core.
+# The logic benches run beside pytest, each on its own core, in a folder of their own so
+# that a sign-off running at the same time keeps build/logic.
 test: build/requirements.stamp
 	mkdir -p build
-	$(MAKE) -s logic > build/test_logic.log 2>&1 & logic=$$!; \
+	LOGIC_BUILD=$(CURDIR)/build/test_logic $(MAKE) -s logic > build/test_logic.log 2>&1 & logic=$$!; \
 	python3 -m pytest -q tests; status=$$?; \
 	wait $$logic || status=1; cat build/test_logic.log; exit $$status
 
@@ -217,10 +218,10 @@ model-linearity: all
 
 # Datasheet plots, outside CI
 # plots-transistors reruns the delay bench over the overdrives and the supply bench at
-# every corner, and the channel bench and the recalibration bench's case 2 at tt, then
-# draws from those runs. plots-model draws from the model bench's runs and the model's
-# residual records. Either can be pointed at a recorded run by its folder variables, with
-# PLOT_RUNS= to skip the reruns.
+# every corner, and the channel bench, the recalibration bench's case 2 and the pair
+# bench at tt, then draws from those runs. plots-model draws from the model bench's runs
+# and the model's residual records. Either can be pointed at a recorded run by its folder
+# variables, with PLOT_RUNS= to skip the reruns.
 # The delay rows miss their 40 ns below 10 mV of overdrive, so signoff sim exits with 1
 # on the sweep. That exit is taken when every run printed both delays.
 PLOTS := build/plots
@@ -235,6 +236,7 @@ DELAY_RUNS ?= $(PLOTS)/delay/spec/delay
 SUPPLY_RUNS ?= $(PLOTS)/supply/spec/supply
 CHANNEL_RUN ?= $(PLOTS)/channel/spec/channel/tt
 RECAL_RUN ?= $(PLOTS)/recal/spec/recal/tt_case_2
+PAIR_RUN ?= $(PLOTS)/pair/spec/pair/tt
 MODEL_RUNS ?= $(PLOTS)/model/spec/model
 RESIDUALS ?= build/model/records
 DRAW := python3 benches/datasheet_plots.py
@@ -252,11 +254,13 @@ ifeq ($(PLOT_RUNS),yes)
 		--out $(PLOTS)/supply > $(PLOTS)/supply.log 2>&1
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(PLOTS)/channel > $(PLOTS)/channel.log 2>&1
 	signoff sim $(CONFIG) recal --corner tt --at case=2 --samples 0 --out $(PLOTS)/recal > $(PLOTS)/recal.log 2>&1
+	signoff sim $(CONFIG) pair --corner tt --samples 0 --out $(PLOTS)/pair > $(PLOTS)/pair.log 2>&1
 endif
 	$(DRAW) delay $(DELAY_RUNS) doc/plots/delay_overdrive.png
 	$(DRAW) supply $(SUPPLY_RUNS) doc/plots/supply_trip_point.png
 	$(DRAW) channel $(CHANNEL_RUN) doc/plots/calibration_tt.png
 	$(DRAW) recal $(RECAL_RUN) doc/plots/recal_slot_tt.png
+	$(DRAW) pair $(PAIR_RUN) doc/plots/pair_tt.png
 
 plots-model: build/requirements.stamp
 	mkdir -p $(PLOTS) doc/plots

@@ -135,11 +135,15 @@ let half = v(vdd)[0] / 2
 meas dc trip when v(out_b)=half cross=1
 wrdata crosstalk_sweep.dat v(sense_b) v(thr_b) v(xdut.xb.gain) v(out_b) v(vdd)
 
-* A toggling, B held at its trip point
+* A toggling, B held 20 uV below its trip point
 * Any deviation dV of B's gain node flips B's decision when sense_b lies within dV over
 * the DC slope of the trip point, so that ratio is the trip point's movement while the
-* gain node stays on the linear part of the sweep.
-alter vsense_b dc = $&trip
+* gain node stays on the linear part of the sweep. At the trip point itself B's output
+* chattered at fast_hot on every edge of A, which quadrupled the run, so sense_b sits 20 uV
+* below it, where the node is about 25 mV from the inverter's threshold and the slope is
+* the same within a percent.
+let held = trip - 20u
+alter vsense_b dc = $&held
 set vectors = ( v(xdut.xb.gain) v(out_a) v(out_b) v(sense_a) v(thr_a) v(sense_b) v(sense_b_src) v(vdd) )
 save $vectors
 tran 0.5n $&stop 0 5n

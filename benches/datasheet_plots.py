@@ -150,6 +150,22 @@ def recal_run(folder, slot=2, before=0.5e-6, after=3.0e-6):
     return run
 
 
+def pair_run(folder, before=0.3e-6, after=2.0e-6):
+    """Waveforms of the pair bench around A's first slot, time from hold_a rising."""
+    table = read_table(Path(folder) / "pair.dat")
+    time, supply = column(table, "time"), column(table, "v(vdd)")
+    half = supply[-1] / 2
+    done = crossing(time, column(table, "v(done)"), half, rising=True)
+    hold = crossing(time, column(table, "v(hold_a)"), half, rising=True, after=done)
+    held = crossing(time, column(table, "v(hold_a)"), half, rising=False, after=hold)
+    window = (time >= hold - before) & (time <= hold + after)
+    run = {"time_us": 1e6 * (time[window] - hold), "held_us": 1e6 * (held - hold),
+           "input_mv": 1e3 * (column(table, "v(sense_a_src)") - column(table, "v(thr_a_src)"))[window]}
+    for name in ("hold_a", "hold_b", "valid_a", "out_a", "out_b"):
+        run[name] = column(table, f"v({name})")[window]
+    return run
+
+
 # drawing
 
 def figure(rows, columns, height_in, share_x=False, share_y=False):
@@ -312,8 +328,33 @@ def draw_recal(folder, png):
     return [("blanking_us", run["blanking_us"])]
 
 
+def draw_pair(folder, png):
+    run = pair_run(folder)
+    fig, axes = figure(3, 1, 4.8, share_x=True)
+    time = run["time_us"]
+    control, output, sense = (row[0] for row in axes)
+    for offset, name in enumerate(("hold_a", "valid_a", "hold_b")):
+        control.plot(time, run[name] + 1.5 * offset, label=name)
+    control.set_yticks([])
+    control.legend(fontsize=7, loc="center right")
+    output.plot(time, run["out_a"], label="out_a")
+    output.plot(time, run["out_b"], label="out_b", linestyle="--")
+    output.set_ylabel("V")
+    output.legend(fontsize=7, loc="center right")
+    sense.plot(time, run["input_mv"])
+    sense.set_ylabel("sense - thr (mV)")
+    sense.set_xlabel("time from hold_a rising (us)")
+    for axis in (control, output, sense):
+        axis.axvline(0, color="grey", linestyle="--", linewidth=0.8)
+        axis.axvline(run["held_us"], color="grey", linestyle="--", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    control.set_title("pair mode: out_a shows channel B while hold_a is high (dashed)")
+    save(fig, png)
+    return [("held_us", run["held_us"])]
+
+
 PLOTS = {"trip_points": draw_trip_points, "residual": draw_residuals, "delay": draw_delay,
-         "supply": draw_supply, "channel": draw_channel, "recal": draw_recal}
+         "supply": draw_supply, "channel": draw_channel, "recal": draw_recal, "pair": draw_pair}
 
 
 def main(arguments):

@@ -44,7 +44,7 @@ alterparam vstart = $&level
 let level = $trip + $overdrive
 alterparam vend = $&level
 reset
-tran 20p $stop
+tran 20p $stop 0 50p
 wrdata delay_rise.dat v(sense) v(out) v(vdd)
 
 * falling edge, 30 mV above to the overdrive below
@@ -53,7 +53,7 @@ alterparam vstart = $&level
 let level = $trip - $overdrive
 alterparam vend = $&level
 reset
-tran 20p $stop
+tran 20p $stop 0 50p
 wrdata delay_fall.dat v(sense) v(out) v(vdd)
 
 * the input range's far ends, 0.2 V below and 0.3 V above, where more than 30 mV away
@@ -63,7 +63,7 @@ if gap > 0.03
   let level = $trip + $overdrive
   alterparam vend = $&level
   reset
-  tran 20p $stop
+  tran 20p $stop 0 50p
   wrdata delay_rise_far.dat v(sense) v(out) v(vdd)
 end
 let gap = 0.3 - $trip
@@ -72,7 +72,7 @@ if gap > 0.03
   let level = $trip - $overdrive
   alterparam vend = $&level
   reset
-  tran 20p $stop
+  tran 20p $stop 0 50p
   wrdata delay_fall_far.dat v(sense) v(out) v(vdd)
 end
 .endc

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.xfront.fp) v(xdut.xfront.fn) v(plant_sign) i(vplant) )
 save $vectors
-tran 1n 8.4u 0 10n
+tran 1n 8.4u 0 5n
 wrdata channel.dat $vectors
 rusage time
 .endc

@@ -450,29 +450,35 @@ def pair_figures(folder, clock_period=100e-9):
     return figures
 
 
-# B's sense is held within one step of the deck's sweep from its trip point, and A's
-# output must rise and fall at least four times while B is watched.
+# B's sense is held at most HOLD_LIMIT from its trip point, and A's output must rise and
+# fall at least four times while B is watched.
 LINEAR_SHARE = 0.8
-SWEEP_STEP = 5e-6
+HOLD_LIMIT = 30e-6
 A_TOGGLES = 4
 
 
 def crosstalk_figures(folder):
-    """B's trip point against its line, the slope of its gain node there, and the largest
-    deviation of that node while A toggles, referred to B's input through the slope.
+    """B's trip point against its line, the slope of its gain node where sense_b is held
+    beside it, and the largest deviation of that node while A toggles, referred to B's
+    input through the slope.
 
     The referred figure holds only while the node stays where the DC slope is within
-    LINEAR_SHARE of its value at the trip point, and the span of that part is printed.
+    LINEAR_SHARE of its value at the held point, and the span of that part is printed.
     """
     folder = Path(folder)
     sweep = read_table(folder / "crosstalk_sweep.dat", least_rows=10)
     sense, gain = column(sweep, "v(sense_b)"), column(sweep, "v(xdut.xb.gain)")
     trip = crossing(sense, column(sweep, "v(out_b)"), column(sweep, "v(vdd)")[0] / 2, rising=True)
+    run = read_table(folder / "crosstalk.dat")
+    held = column(run, "v(sense_b_src)")
+    if np.ptp(held) > 1e-9 or abs(held[0] - trip) > HOLD_LIMIT:
+        raise MeasureError(f"sense_b sits {1e6 * np.max(np.abs(held - trip)):.3g} uV from B's trip point")
+    held = float(held[0])
     slopes = np.gradient(gain, sense)
-    slope, level = float(np.interp(trip, sense, slopes)), float(np.interp(trip, sense, gain))
+    slope, level = float(np.interp(held, sense, slopes)), float(np.interp(held, sense, gain))
 
-    # linear part of the sweep around the trip point
-    index = int(np.searchsorted(sense, trip))
+    # linear part of the sweep around the held point
+    index = int(np.searchsorted(sense, held))
     steep = np.abs(slopes) >= LINEAR_SHARE * abs(slope)
     low, high = index, index - 1
     while low > 0 and steep[low - 1]:
@@ -480,13 +486,9 @@ def crosstalk_figures(folder):
     while high < len(sense) - 1 and steep[high + 1]:
         high += 1
     if high < low:
-        raise MeasureError("the sweep holds no steep point beside the trip point")
+        raise MeasureError("the sweep holds no steep point beside the held point")
     span = min(abs(gain[low] - level), abs(gain[high] - level))
 
-    run = read_table(folder / "crosstalk.dat")
-    held = column(run, "v(sense_b_src)")
-    if np.max(np.abs(held - trip)) > SWEEP_STEP:
-        raise MeasureError(f"sense_b sits {1e6 * np.max(np.abs(held - trip)):.3g} uV from B's trip point")
     half = column(run, "v(vdd)")[0] / 2
     toggles = [len(rising_crossings(column(run, "time"), sign * column(run, "v(out_a)"), sign * half, after=0.0))
                for sign in (1, -1)]

@@ -31,7 +31,7 @@ foreach side high low
   end
   alterparam vsense = $&level
   reset
-  tran 20p 260n
+  tran 20p 260n 0 50p
   wrdata ripple_{$side}.dat v(out) v(vdd)
 end
 .endc

@@ -285,6 +285,10 @@ blanks its channel for 15 cycles and the shortest half interval is 32 cycles, so
 channels are never blanked in the same clock cycle for any k from 2 to 15. The logic
 testbench counts such cycles over every k and finds none.
 
+The model (``model/autotrim_model.py``) describes one channel and applies to each channel
+of the macro on its own. It has no term for coupling between the channels, which the
+crosstalk row bounds on the transistors.
+
 Pair mode
 ~~~~~~~~~
 
@@ -507,6 +511,55 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - ns
      - at most 40 (own row)
      - extracted, logic cosimulated
+   * - Two-channel macro, trip error of each channel on rising and falling ramps, nominal devices (``dual`` bench)
+     - @DFMIN@
+     - @DFTYP@
+     - @DFMAX@
+     - mV
+     - within 2 (own row)
+     - extracted, logic cosimulated
+   * - The same, two mismatch samples at each corner
+     - @DMMIN@
+     - @DMTYP@
+     - @DMMAX@
+     - mV
+     - within 2 (own row)
+     - extracted, logic cosimulated
+   * - Two-channel supply current after calibration, ``period`` at 0
+     - @DIMIN@
+     - @DITYP@
+     - @DIMAX@
+     - uA
+     - at most 330 at tt (own row)
+     - extracted, logic cosimulated
+   * - Movement of B's trip point while A's ``sense`` toggles 20 mV either side of its line at 1 MHz (``crosstalk`` bench)
+     - @XTMIN@
+     - @XTTYP@
+     - @XTMAX@
+     - uV
+     - at most 200 (own row)
+     - extracted
+   * - Pair mode, latency of a 10 mV step on ``sense`` to ``out_a`` at any cycle of A's slot (``pair`` bench)
+     - @PLMIN@
+     - @PLTYP@
+     - @PLMAX@
+     - ns
+     - at most 40 (own row)
+     - extracted, logic cosimulated
+   * - Pair mode, time with ``valid_a`` or ``valid_b`` low after ``done``
+     - 0
+     - 0
+     - 0 (every corner)
+     - ns
+     - none (own row)
+     - extracted, logic cosimulated
+   * - Clock cycles in which both channels are blanked, every k from 2 to 15 (logic testbench)
+     - 
+     - 0
+     - 
+     - cycles
+     - none (own row)
+     - RTL
    * - DC gain from sense to the gain node
      - 60.5 (slow_cold)
      - 61.9
@@ -556,12 +609,19 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - ns
      - at most 300 (own row)
      - extracted
-   * - DAC units' current within 1% of final after the supply ramp (``signoff/bias_mirror.toml``)
-     - 396 (slow_cold)
-     - 464
-     - 617 (fast_hot)
+   * - DAC units' current within 1% of final after the supply ramp, the slower of both references, each loaded as in the two-channel macro (``signoff/bias_mirror.toml``)
+     - 414 (slow_cold)
+     - 489
+     - 644 (fast_hot)
      - ns
      - at most 1000 (own row)
+     - extracted
+   * - Second DAC reference against the first, 100 (``idac_b`` / ``idac`` - 1), 10 mismatch samples a corner (``signoff/bias_mirror.toml``)
+     - -1.35 (slow_cold)
+     - 0.71 (sigma)
+     - 0.74 (slow_cold)
+     - %
+     - within 3 (own row)
      - extracted
    * - ``inp`` within 0.1 mV of ``sense`` after ``cal`` falls (``signoff/input_mux.toml``)
      - 9.5 (tt)
@@ -665,6 +725,39 @@ stays constant over temperature, because the replicas that size it run at the be
 temperature. Without slots the part trips 0.67 to 1.68 mV off at 105 C, and with them
 within 0.36 mV.
 
+The ``dual`` bench runs the two-channel macro with ``autotrim_dual_cal`` cosimulated
+behind one d_cosim instance: the supply ramp, one reset release, both searches at once,
+then ramps of ``sense_a`` and ``sense_b`` at 4 mV/us across their lines and back, in
+opposite directions. It runs on nominal devices and two mismatch samples at every corner.
+Both searches took @CAL@ us and ended together, and every output was right at the first
+clock after ``done``. The two channels draw @DITT@ uA at tt with ``period`` at 0, against
+186 uA for the one-channel tile, because they share the bias mirror. A DC operating point
+of the schematic at tt, each block on a supply of its own (outside CI), puts 65 uA in the
+bias mirror (the 17 uA of ``ibias``, its 17 uA copy into ``vbn``, the replica and the two
+DAC references of 5.1 uA each) and 125 to 130 uA in each frontend with its DAC units.
+That leaves about @MARGIN@ uA of the 330 uA row.
+
+The ``crosstalk`` bench sets both codes by a DC search, finds B's trip point and the
+slope of B's gain node there with a DC sweep of ``sense_b`` in 5 uV steps, then holds
+``sense_b`` at that trip point for 4 us while A's ``sense`` toggles 20 mV either side of
+A's line at 1 MHz with 1 ns edges. A deviation dV of the gain node flips B's decision
+exactly when ``sense_b`` lies within dV over the slope of its trip point, so that ratio is
+the trip point's movement while the node stays on the linear part of the sweep, which the
+bench checks. A's edges kick B's gain node by @XTEXC@ mV at most, which moves B's trip
+point by @XTMAX@ uV at most (@XTCORNER@). Part of the kick comes through the open pair
+switches: A's edges move ``sense_b`` by about 1 mV for a nanosecond at tt, behind its
+10 kOhm source, and the figure includes that.
+
+The ``pair`` bench runs the macro with ``pair`` high and ``period`` at 2, ``sense`` and
+``thr`` driven on the A side only. From the cycle before ``hold_a`` rises to cycle 16,
+``sense`` steps 80 ns into every cycle, alternately from 30 mV above the line to 10 mV
+below it and from 30 mV below to 10 mV above. ``out_a`` shows channel B throughout A's
+slot and answered every step within @PLMAX@ ns (@PLCORNER@), the normal delay of an open
+channel, and ``valid_a`` and ``valid_b`` never fell after ``done``. The bench steps around
+A's slot only, because every decision edge of the two channels rings the bench rail for
+a few nanoseconds at 10 ps steps and a second window would double its run time. B's
+multiplexer is the same cell, and the logic testbench checks ``sel_b`` and ``valid_b``.
+
 Stability and start-up
 ----------------------
 
@@ -680,7 +773,8 @@ Area
 Every analog block is drawn. The area below is the sum of the drawn blocks' bounding boxes
 and the placed logic's cell area, labelled as such because it leaves out the wiring between
 the blocks, the output inverter, the output latch and the eight control buffers (kit
-cells of about 93 um2 together).
+cells of about 93 um2 together, for each channel), and in the two-channel macro the
+output multiplexers and the pair switches.
 
 .. list-table::
    :header-rows: 1
@@ -695,22 +789,33 @@ cells of about 93 um2 together).
    * - Trim DAC (unit array, cascodes, switches, the kit's inverters)
      - 4,251 um2
      - bounding box of the drawn layout, 210.3 by 20.2 um
-   * - Bias mirror (bias rows, replica pair, rppd resistors)
-     - 2,382 um2
-     - bounding box of the drawn layout, 58 by 41 um
+   * - Bias mirror (bias rows, replica pair, both DAC references, rppd resistors)
+     - 2,812 um2
+     - bounding box of the drawn layout, 68.1 by 41.3 um
    * - Input switches (three transmission gates, the kit's inverter)
      - 292 um2
      - bounding box of the drawn layout, 15 by 19 um
-   * - Calibration logic with the background slots, placed and routed
+   * - Calibration logic with the background slots, one channel, placed and routed
      - 5,804 um2 of cell area (380 cells, fill cells not counted)
      - ``flow`` bench on revision 668e33a, stock flow at 45% core utilisation in a 145 by 145 um die
-   * - Sum of the drawn blocks' bounding boxes and the placed logic
-     - 18,028 um2
+   * - Sum of the drawn blocks' bounding boxes and the placed logic, one channel
+     - 18,458 um2
+     - labelled sum, no wiring between blocks
+   * - Two-channel logic (both searches, one slot counter), placed and routed
+     - 10,317 um2 of cell area (715 cells, fill cells not counted)
+     - ``flow`` bench on revision @REV@, stock flow at 50% core utilisation
+   * - Two-channel macro: two frontends, two trim DACs, two input switches, one bias mirror and the two-channel logic
+     - 32,813 um2
      - labelled sum, no wiring between blocks
 
 The bounding boxes are the ``area_um2`` figures of ``signoff run`` on each block's own
-configuration (frontend and trim DAC on revision 6ac3769, 2026-12-26, the others on
-revision 3003542), and ``layout/rules.py`` prints the same figures. The trim DAC's 97 long
+configuration (frontend and trim DAC on revision 6ac3769, 2026-12-26, the input switches
+on revision 3003542, the bias mirror with its second reference on revision @REV@), and
+``layout/rules.py`` prints the same figures. The stock flow now places the two-channel
+logic. The one-channel figure is from revision 668e33a. Since then the channel's search
+and slot sequence have moved into a module that both tops use, and a yosys equivalence
+check of the one-channel module against the former one matched on all 74 points (run
+once, outside CI). The trim DAC's 97 long
 unit sinks (0.3 by 13.5 um) sit in nine rows 1.56 um apart, with the rows in facing pairs
 around one ``idac`` line and a substrate tie shared by each two rows. The group nets run on
 Metal4 over the array, and one slice per group below it holds the group's cascode,
@@ -812,6 +917,21 @@ Run ``signoff sim signoff/autotrim.toml recal --corner tt --at case=2 --samples 
 build/plots/recal`` (part of ``make plots-transistors``). The plot was drawn by
 ``python3 benches/datasheet_plots.py recal`` from that run on revision 44ea37c, whose
 bench, channel and logic are those of revision 668e33a.
+
+Pair mode at tt
+~~~~~~~~~~~~~~~
+
+.. figure:: plots/pair_tt.png
+
+   The ``pair`` bench at tt around A's first slot: ``sense`` steps across the line in
+   every cycle, and ``out_a`` follows it throughout, showing channel B while ``hold_a`` is
+   high. ``valid_a`` stays high. Two-channel macro, every analog block extracted, logic
+   cosimulated.
+
+Run ``signoff sim signoff/autotrim.toml pair --corner tt --samples 0 --out
+build/plots/pair`` (part of ``make plots-transistors``). The plot was drawn by
+``python3 benches/datasheet_plots.py pair`` from the ``pair`` run at tt of the CI's
+``signoff run`` on revision @REV@.
 
 Heating with background slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

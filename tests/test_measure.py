@@ -1015,6 +1015,15 @@ def test_crosstalk_takes_the_largest_deviation_either_way(tmp_path, kicks):
     assert values["linear_span_mv"] == pytest.approx(500 * math.sqrt(0.2), abs=1)
 
 
+def test_crosstalk_slope_is_taken_where_sense_b_is_held(tmp_path):
+    # 20 uV below a tanh trip point of 1 mV width the slope is 0.5 (1 - tanh(0.02)^2)
+    crosstalk_run(tmp_path, held=0.2503 - 20e-6)
+    values = dict(measure.crosstalk_figures(tmp_path))
+    slope = 0.5 * (1 - math.tanh(0.02) ** 2)
+    assert values["slope_v_per_mv"] == pytest.approx(slope, rel=1e-3)
+    assert values["trip_shift_mv"] == pytest.approx(20 / slope * 1e-3, rel=1e-3)
+
+
 def test_crosstalk_beyond_the_linear_part_fails(tmp_path):
     crosstalk_run(tmp_path, kicks=(0.3, -8e-3))
     with pytest.raises(MeasureError, match="beyond its linear"):

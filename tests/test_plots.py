@@ -289,5 +289,38 @@ def test_recal_plot_needs_two_slots(tmp_path):
     assert not (tmp_path / "recal.png").exists()
 
 
+# pair mode waveform
+
+def pair_table(hold=12e-6, held=1.4e-6, vdd=1.2, slot=True):
+    time = np.linspace(4e-6, 15e-6, 11001)
+    hold_a = np.where((time >= hold) & (time < hold + held), vdd, 0.0) if slot else np.zeros(time.size)
+    table = {"time": time, "v(vdd)": np.full(time.size, vdd), "v(done)": np.where(time > 5e-6, vdd, 0.0),
+             "v(hold_a)": hold_a, "v(hold_b)": np.zeros(time.size), "v(valid_a)": np.full(time.size, vdd),
+             "v(out_a)": np.zeros(time.size), "v(out_b)": np.zeros(time.size),
+             "v(sense_a_src)": np.full(time.size, 0.22), "v(thr_a_src)": np.full(time.size, 0.25)}
+    return table
+
+
+def test_pair_window_starts_at_hold_a(tmp_path):
+    write_table(tmp_path / "pair.dat", pair_table(hold=12e-6, held=1.4e-6))
+    run = plots.pair_run(tmp_path)
+    assert run["held_us"] == pytest.approx(1.4, abs=0.002)
+    assert run["time_us"][0] == pytest.approx(-0.3, abs=0.002)
+    assert run["input_mv"][0] == pytest.approx(-30)
+    write_table(tmp_path / "pair.dat", pair_table(hold=9e-6, held=2.1e-6))
+    assert plots.pair_run(tmp_path)["held_us"] == pytest.approx(2.1, abs=0.002)
+
+
+def test_pair_plot_needs_a_slot(tmp_path):
+    write_table(tmp_path / "pair.dat", pair_table())
+    result = run_script("pair", tmp_path, tmp_path / "pair.png")
+    assert result.returncode == 0, result.stderr
+    assert "pair held_us = 1.4" in result.stdout
+    write_table(tmp_path / "pair.dat", pair_table(slot=False))
+    result = run_script("pair", tmp_path, tmp_path / "pair.png")
+    assert result.returncode == 1 and "no rising crossing" in result.stderr
+    assert not (tmp_path / "pair.png").exists()
+
+
 def test_unknown_plot_is_refused(tmp_path):
     assert run_script("layout", tmp_path, tmp_path / "x.png").returncode == 2

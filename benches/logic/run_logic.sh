@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 here="$root/benches/logic"
-build="$root/build/logic"
+build="${LOGIC_BUILD:-$root/build/logic}"
 rtl=("$root/rtl/autotrim_cal_channel.sv" "$root/rtl/autotrim_cal.sv")
 dual_rtl=("$root/rtl/autotrim_cal_channel.sv" "$root/rtl/autotrim_dual_cal.sv")
 

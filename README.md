@@ -61,7 +61,7 @@ Every figure below comes from `signoff run signoff/autotrim.toml` on revision 66
 | Input-referred noise, 1 Hz to 10 GHz, estimate from `.noise` | stretch 200 uV | 43.5 uV | fast_hot | met, extracted |
 | Model against transistors, worst of 64 codes | 0.4 mV | 0.029 mV | slow_cold | met, model against extracted |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
-| Setup / hold slack of the calibration logic, 5% derate | at least 0 | 8.25 / 0.13 ns | slow / fast library | met, routed with extracted RC |
+| Setup / hold slack of the two-channel calibration logic, 5% derate | at least 0 | @SETUP@ / @HOLD@ ns | slow / fast library | met, routed with extracted RC |
 | Violations after routing | none | none | | met |
 
 The project's own rows, from the design reviews, are met in the same runs, extracted:
@@ -78,6 +78,14 @@ The project's own rows, from the design reviews, are met in the same runs, extra
 | Trip error twelve slots after a 3 mV offset step | within 1 mV | -0.20 mV | slow_cold |
 | Latency of a 10 mV step on `sense` at any cycle of a slot, beyond the blanking | at most 40 ns | -80 ns | every corner, step 20 ns before `hold` |
 | Recalibration bench's plant against the code-32 boundary | within 0.1 mV | -0.05 mV | every case and corner |
+| Two-channel macro, trip error of each channel after both calibrate from one reset, ramps both ways | within 2 mV | @DFW@ mV | @DFWHERE@ |
+| Two-channel macro, the same on mismatch samples | within 2 mV | @DMW@ mV | @DMWHERE@, 2 samples a corner |
+| Two-channel macro, outputs wrong at the first clock after `done` | none | none | 2 samples a corner |
+| Two-channel supply current after calibration, `period` at 0 (one channel: 186 uA) | at most 330 uA | @DITT@ uA | tt |
+| Movement of B's trip point while A's `sense` toggles 20 mV either side of its line at 1 MHz | at most 0.2 mV | @XTMAX@ uV | @XTCORNER@ |
+| Pair mode, latency of a 10 mV step to `out_a` at any cycle of A's slot | at most 40 ns | @PLMAX@ ns | @PLCORNER@ |
+| Pair mode, time with `valid_a` or `valid_b` low after `done` | none | none | every corner |
+| Clock cycles with both channels blanked, logic testbench, k = 2 to 15 | none | none | RTL |
 | Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 298 / 336 / 177 mV | slow_cold / fast_hot / slow_cold |
 | DC gain to the gain node | at least 55 dB | 60.5 dB | slow_cold |
 | Output wrong at the first clock after `done` | none | none | 4 samples at tt |
@@ -89,10 +97,11 @@ The project's own rows, from the design reviews, are met in the same runs, extra
 | Drawn trim DAC bounding box, own check | at most 6,000 um2 | 4,251 um2 | |
 | Frontend systematic offset, nominal devices (`frontend`) | within 0.5 mV | -0.24 mV | fast_hot |
 | Trim DAC output difference within a quarter unit after the MSB step, outputs held (`trim_dac`) | at most 300 ns | 3.25 ns | slow_cold |
-| DAC units' current within 1% of final after the supply ramp (`bias_mirror`) | at most 1 us | 617 ns | fast_hot |
+| DAC units' current within 1% of final after the supply ramp, the slower of both references (`bias_mirror`) | at most 1 us | 644 ns | fast_hot |
+| Second DAC reference against the first, 10 mismatch samples a corner (`bias_mirror`) | within 3% | -1.35% | slow_cold |
 | `inp` within 0.1 mV of `sense` after `cal` falls, follower gate load (`input_mux`) | at most 200 ns | 10.2 ns | fast_hot |
 
-Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,299 um2 (frontend), 4,251 um2 (trim DAC), 2,382 um2 (bias mirror) and 292 um2 (input switches), each its bounding box as `layout/rules.py` measures it. With the placed logic's 5,804 um2 of cell area they sum to 18,028 um2, a labelled sum that leaves out the wiring between blocks. The trim DAC took 24,356 um2 before it was redrawn with its group nets over the array. Seven planted faults are caught: two in the DAC's generator by the channel's rows, two in the calibration logic (the decision inverted, and `hold` released together with `cal`) by the logic testbench, and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
+Each block's configuration finds no DRC violation in the kit's deck and an LVS match (frontend 41 devices, trim DAC 59 after merging, input switches 20). The drawn blocks cover 5,299 um2 (frontend), 4,251 um2 (trim DAC), 2,812 um2 (bias mirror, with the second DAC reference) and 292 um2 (input switches), each its bounding box as `layout/rules.py` measures it. With the one-channel logic's 5,804 um2 of cell area (placed on revision 668e33a) they sum to 18,458 um2, a labelled sum that leaves out the wiring between blocks. The two-channel macro, with two of each channel block, one bias mirror and the two-channel logic's 10,317 um2, sums to 32,813 um2. The trim DAC took 24,356 um2 before it was redrawn with its group nets over the array. Eight planted faults are caught: two in the DAC's generator by the channel's rows, three in the calibration logic (the decision inverted and `hold` released together with `cal`, both caught by the logic testbench, and B's slot due at the same count as A's, caught by `dual_slots_apart`), and one in each of the frontend, the DAC and the bias mirror layouts by LVS.
 
 The kit's NW.b1 check (1.8 um between n-wells of different nets) does not guard our layouts. With the follower wells (nets `fp` and `fn`) moved to 1.0 um apart on a copy of the frontend, the kit's DRC deck ran and flagged nothing. Our own rule script `layout/rules.py` therefore stands in for it on every drawn block. It takes each well's net from its ties through contacts and metal, with the labels giving names, and the `nwell_spacing` row holds the number of different-net wells closer than 1.8 um at zero. Its tests build that 1.0 um copy of the frontend, which gives two violations, while the frontend as drawn keeps its follower wells 2.0 um apart.
 
@@ -100,7 +109,7 @@ The design holds the bench current `ibias` within 15% of its 17 uA. `signoff sim
 
 The block benches were also run once at the crossings of supply, temperature, threshold line, resistor corner and process skew (fs and sf at both ends of supply and temperature) that the three corners do not hold, and `doc/crossings.rst` records them (revision 9912554, every block extracted, every row met). The pair keeps 154 mV of Vds at fs, 1.08 V and -20 C with the bench current 15% high, against the 150 mV of its own row. Everything still open is listed in `signoff/pending`.
 
-The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature, a die heating from -20 C to 105 C with and without background slots, and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The calibration logic goes through the kit's stock OpenROAD flow (`flow/`) and places as 380 cells on 5,804 um2 of cell area. The background slots took it from 92 cells, mostly in the 19-bit slot interval counter and the slot's registers (55 flip-flops in all). `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
+The model (`model/autotrim_model.py`) gives the trip point at every trim code from block simulations at the corner. The `model` bench compares it with the whole channel on transistors at all 64 codes, and the shorter `model_blocks` bench prints the model's own figures and judges the drawn DAC's and replica pair's matching under a threshold gradient, from the positions that the layout scripts place. Its records too long for CI (the residual over 10,000 mismatch draws with decision noise, the drift over temperature, a die heating from -20 C to 105 C with and without background slots, and the full trim linearity) are in `doc/model_records.rst`. The logic testbench takes its comparator from the model's curve at each corner. The kit's stock OpenROAD flow (`flow/`) places the two-channel logic `autotrim_dual_cal`, 715 cells on 10,317 um2 of cell area. The one-channel logic placed as 380 cells on 5,804 um2 on revision 668e33a, and its search and slot sequence now sit in a channel module that both tops use (a yosys equivalence check of the one-channel module against the former one matched on all 74 points, run once outside CI). `doc/datasheet.rst` gives every figure with its minimum, typical and maximum over the corners, the area and the plots.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench takes the integrated rms output noise at the gain node (`onoise_total`, which ngspice gives in volts) from 1 Hz to 10 GHz at the calibrated trip point and divides it by the DC gain, with the bench's own resistors made noiseless. The band starts at 1 Hz because a tile watches its rail for about a second after calibration. The bench also prints the parts above and below 1 kHz (34 to 36 uV and 21 to 24 uV) and the flicker noise over one decade (12 to 14 uV from 1 to 10 Hz), read from the spectrum that the same run writes, so an integrator can extend the band to its own watching time. Before revision 85045fa the bench took the square root of `onoise_total` as if it were in squared volts and started at 1 kHz, and printed 169 to 187 uV, about four times the true figure. The model's decision noise took the same error, and its residual record has been rerun (`doc/model_records.rst`).
 
@@ -120,7 +129,7 @@ Run the tests (measurement code, generated netlists, the logic testbench and the
 
     make test
 
-`make signoff` runs every check of the channel at every corner. CI runs `signoff run` on all five configurations (`signoff/records.toml` only adds the slot delay sweep's bench for `make slot-delay`, outside CI): `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift`, `make model-heating` and `make model-linearity` renew the model records. `make slot-delay` reruns the small-overdrive delay sweep that sizes the background slot's waits (`doc/slot_waits.rst`, outside CI). `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
+`make signoff` runs every check of the channel and of the two-channel macro at every corner, and `make dual` runs the two-channel macro alone at typical (both codes, the trip errors and the supply current). CI runs `signoff run` on all five configurations (`signoff/records.toml` only adds the slot delay sweep's bench for `make slot-delay`, outside CI): `signoff/autotrim.toml` (the channel, with every analog block extracted from its layout) and one configuration of kind analog for each drawn block (`frontend`, `trim_dac`, `bias_mirror` and `input_mux`), which checks that block alone with the kit's DRC and LVS decks, extracts it and runs its own row. `make layout` draws the four blocks into `build/layout/` and `make layout-plot` renews their picture. `make flow` takes the calibration logic through the stock flow into `build/flow` and prints its slack and routing figures. `make model-curves` writes the model's trip points against code for the logic testbench, and `make model-residual`, `make model-dnl-mismatch`, `make model-drift`, `make model-heating` and `make model-linearity` renew the model records. `make slot-delay` reruns the small-overdrive delay sweep that sizes the background slot's waits (`doc/slot_waits.rst`, outside CI). `make plots` reruns the runs behind the datasheet's plots and draws them into `doc/plots/`. `make blocks` runs the block characterisation decks at tt, and `make crossings` runs the block benches at the crossings of supply, temperature, threshold line, resistor corner and process skew that the three corners do not hold (recorded in `doc/crossings.rst`, outside CI). The sweep of the bench current's arrival against reset release is recorded in `doc/bias_arrival.rst`. Runs land in `build/`.
 
 ## Ports
 
