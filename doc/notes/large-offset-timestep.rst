@@ -5,5 +5,5 @@ With the channel benches writing the solver's own points at steps of 10 ns at mo
 the large-offset run at slow_cold with the negative plant stopped at 7.76 us, in the
 falling ramp of ``sense``, with "timestep too small". The other five large-offset runs
 and all thirteen channel runs finished. The large-offset bench now steps at most 5 ns,
-which ran that case through at 59 CPU seconds, against 74 s for the runs that finished
-at 10 ns and about 100 s at the former 2 ns.
+which ran that case through in 59 CPU seconds on an idle machine (the runs that finished
+at 10 ns took 60 to 89 s with every core busy).
