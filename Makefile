@@ -277,4 +277,4 @@ signoff: all build/requirements.stamp
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/logic build/spiceinit build/layout build/flow build/model
+	rm -rf $(COSIM_DIR) build/logic build/test_logic build/spiceinit build/layout build/flow build/model

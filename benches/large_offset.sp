@@ -14,9 +14,10 @@ megsense-autotrim large-offset bench: the channel bench on a part with about 12 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option interp
 set vectors = ( v(vdd) v(rst_n) v(done) v(clk) v(out) v(sense) v(thr) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.xfront.fp) v(xdut.xfront.fn) v(plant_sign) i(vplant) )
 save $vectors
-tran 1n 8.4u 0 5n
+tran 2n 8.4u
 wrdata channel.dat $vectors
 rusage time
 .endc
