@@ -303,16 +303,19 @@ within the normal delay at any cycle of a slot. ``valid_a`` and ``valid_b`` stay
 A switch-over can glitch. Each channel trims to within half a step of the line, so the two
 trip points can differ by up to one step (about 0.7 mV). When the select changes while
 ``sense`` lies between the two trip points, the port moves from one channel's decision to
-the other's and back, a pulse of about one slot (1.5 us). With ``sense`` more than a step
+the other's and back, a pulse as long as ``hold`` (1.4 us). With ``sense`` more than a step
 from the line both channels agree and the switch-over is clean.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/autotrim.toml`` on revision 668e33a
-(2026-12-26, records in ``build/signoff/autotrim/``) and from the four block
-configurations (frontend and trim DAC on revision 6ac3769, bias mirror and input switches
-on revision 3003542, whose files are unchanged since). Every run ended SIGNOFF PASS.
+The figures come from ``.ci/run`` on a fresh clone of revision b206c09 (2026-12-26):
+``signoff run signoff/autotrim.toml`` and the four block configurations beside it. The
+four block configurations ended SIGNOFF PASS. The channel's met every row it measured,
+but one of its six large-offset runs stopped with "timestep too small"
+(``doc/notes/large-offset-timestep.rst``), so the large-offset bench went back to its
+former 2 ns steps, and its figures come from ``signoff sim signoff/autotrim.toml
+large_offset --corner tt,slow_cold,fast_hot --samples 0`` on revision bf33663.
 Every analog block is the drawn layout, extracted with its wiring capacitance. The kit's
 cells (output inverter, control buffers, the inverters inside the DAC and the switches)
 are the kit's own netlists. "Extracted" in the source column means
@@ -349,7 +352,8 @@ that netlist. The three corners are:
 
 Typ is the tt corner with nominal devices, and min and max are taken over the three
 corners, with the corner in parentheses. Rows with mismatch take min and max over every
-sample (20 per corner on the ``trim`` bench, 4 on the ``channel`` bench) and give the
+sample (20 per corner on the ``trim`` bench, 4 on the ``channel`` bench, 2 on the ``dual``
+bench) and give the
 sample standard deviation at tt as typ. The limits are the specification's, except those marked as
 the project's own rows from its design review. Stretch rows are marked and gate nothing.
 
@@ -365,16 +369,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - Limit
      - Source
    * - Residual offset after trim, at the line (``trim`` bench, mismatch)
-     - -0.43 (slow_cold)
-     - 0.22 (sigma)
+     - -0.35 (slow_cold)
+     - 0.19 (sigma)
      - 0.34 (slow_cold)
      - mV
      - within 2, stretch 1
      - extracted
    * - Offset before trim, code 32 (``trim`` bench, mismatch)
-     - -2.04 (fast_hot)
-     - 1.01 (sigma)
-     - 1.98 (slow_cold)
+     - -2.19 (fast_hot)
+     - 1.23 (sigma)
+     - 2.35 (slow_cold)
      - mV
      - within 15
      - extracted
@@ -400,7 +404,7 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - 
      - extracted
    * - Propagation delay, output rising, 10 mV overdrive into 50 fF, from 30 mV and from 0.2 V
-     - 17.4 (slow_cold)
+     - 17.3 (slow_cold)
      - 20.2
      - 26.0 (fast_hot)
      - ns
@@ -421,7 +425,7 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 1
      - extracted
    * - Threshold shift across 1.08 to 1.32 V, codes 0 and 63
-     - 0.022 (fast_hot)
+     - 0.021 (fast_hot)
      - 0.49
      - 0.75 (slow_cold)
      - mV
@@ -435,16 +439,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at least 0
      - extracted
    * - Whole channel trip error at tt alone, slow ramps of sense (``channel`` bench)
-     - -0.33 (falling)
+     - -0.37 (falling)
      - 
-     - 0.43 (rising)
+     - 0.35 (rising)
      - mV
      - within 2
      - extracted, logic cosimulated
    * - Whole channel trip error, every corner (``channel`` bench, mismatch)
-     - -0.90 (fast_hot)
-     - 0.46 (sigma)
-     - 0.68 (fast_hot)
+     - -0.74 (slow_cold)
+     - 0.40 (sigma)
+     - 0.73 (fast_hot)
      - mV
      - within 2
      - extracted, logic cosimulated
@@ -456,16 +460,16 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 6
      - extracted, logic cosimulated
    * - Supply current after calibration
-     - 182.2 (slow_cold)
+     - 184.4 (fast_hot)
      - 186.0
-     - 186.0 (tt)
+     - 186.6 (tt)
      - uA
      - at most 250 at tt
      - extracted, logic cosimulated
    * - Trip-point drift, calibrated at one end of -20 to 105 C and measured at the other (mismatch)
-     - -0.42 (fast_hot)
-     - 0.12 (sigma)
-     - 0.37 (fast_hot)
+     - -0.43 (fast_hot)
+     - 0.16 (sigma)
+     - 0.43 (fast_hot)
      - mV
      - within 1 (own row)
      - extracted
@@ -512,37 +516,37 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - at most 40 (own row)
      - extracted, logic cosimulated
    * - Two-channel macro, trip error of each channel on rising and falling ramps, nominal devices (``dual`` bench)
-     - @DFMIN@
-     - @DFTYP@
-     - @DFMAX@
+     - -0.68 (fast_hot)
+     - 0.56
+     - 0.56 (tt)
      - mV
      - within 2 (own row)
      - extracted, logic cosimulated
    * - The same, two mismatch samples at each corner
-     - @DMMIN@
-     - @DMTYP@
-     - @DMMAX@
+     - -0.50 (tt)
+     - 0.48 (sigma)
+     - 0.75 (fast_hot)
      - mV
      - within 2 (own row)
      - extracted, logic cosimulated
    * - Two-channel supply current after calibration, ``period`` at 0
-     - @DIMIN@
-     - @DITYP@
-     - @DIMAX@
+     - 317.0 (fast_hot)
+     - 321.0
+     - 323.5 (slow_cold)
      - uA
      - at most 330 at tt (own row)
      - extracted, logic cosimulated
    * - Movement of B's trip point while A's ``sense`` toggles 20 mV either side of its line at 1 MHz (``crosstalk`` bench)
-     - @XTMIN@
-     - @XTTYP@
-     - @XTMAX@
+     - 1.10 (tt)
+     - 1.10
+     - 1.48 (slow_cold)
      - uV
      - at most 200 (own row)
      - extracted
    * - Pair mode, latency of a 10 mV step on ``sense`` to ``out_a`` at any cycle of A's slot (``pair`` bench)
-     - @PLMIN@
-     - @PLTYP@
-     - @PLMAX@
+     - 21.5 (slow_cold)
+     - 22.7
+     - 29.6 (fast_hot)
      - ns
      - at most 40 (own row)
      - extracted, logic cosimulated
@@ -658,17 +662,17 @@ the project's own rows from its design review. Stretch rows are marked and gate 
      - mV
      - within 2, stretch 1
      - model, schematic blocks
-   * - Calibration logic, setup slack with 5% derate (``flow`` bench)
-     - 8.25 (slow library)
+   * - Two-channel calibration logic, setup slack with 5% derate (``flow`` bench)
+     - 7.90 (slow library)
      -
-     - 9.29 (fast library)
+     - 9.15 (fast library)
      - ns
      - at least 0
      - routed logic, extracted RC
-   * - Calibration logic, hold slack with 5% derate (``flow`` bench)
-     - 0.13 (fast library)
+   * - Two-channel calibration logic, hold slack with 5% derate (``flow`` bench)
+     - 0.125 (fast library)
      -
-     - 0.39 (slow library)
+     - 0.368 (slow library)
      - ns
      - at least 0
      - routed logic, extracted RC
@@ -729,30 +733,33 @@ The ``dual`` bench runs the two-channel macro with ``autotrim_dual_cal`` cosimul
 behind one d_cosim instance: the supply ramp, one reset release, both searches at once,
 then ramps of ``sense_a`` and ``sense_b`` at 4 mV/us across their lines and back, in
 opposite directions. It runs on nominal devices and two mismatch samples at every corner.
-Both searches took @CAL@ us and ended together, and every output was right at the first
-clock after ``done``. The two channels draw @DITT@ uA at tt with ``period`` at 0, against
+Both searches took 3.97 us and ended together, and every output was right at the first
+clock after ``done``. The two channels draw 321.0 uA at tt with ``period`` at 0, against
 186 uA for the one-channel tile, because they share the bias mirror. A DC operating point
 of the schematic at tt, each block on a supply of its own (outside CI), puts 65 uA in the
 bias mirror (the 17 uA of ``ibias``, its 17 uA copy into ``vbn``, the replica and the two
 DAC references of 5.1 uA each) and 125 to 130 uA in each frontend with its DAC units.
-That leaves about @MARGIN@ uA of the 330 uA row.
+That leaves 9 uA of the 330 uA row at tt, and 6.5 uA on the highest of the mismatch
+samples (323.5 uA at slow_cold).
 
 The ``crosstalk`` bench sets both codes by a DC search, finds B's trip point and the
-slope of B's gain node there with a DC sweep of ``sense_b`` in 5 uV steps, then holds
-``sense_b`` at that trip point for 4 us while A's ``sense`` toggles 20 mV either side of
-A's line at 1 MHz with 1 ns edges. A deviation dV of the gain node flips B's decision
-exactly when ``sense_b`` lies within dV over the slope of its trip point, so that ratio is
-the trip point's movement while the node stays on the linear part of the sweep, which the
-bench checks. A's edges kick B's gain node by @XTEXC@ mV at most, which moves B's trip
-point by @XTMAX@ uV at most (@XTCORNER@). Part of the kick comes through the open pair
-switches: A's edges move ``sense_b`` by about 1 mV for a nanosecond at tt, behind its
-10 kOhm source, and the figure includes that.
+slope of B's gain node with a DC sweep of ``sense_b`` in 5 uV steps, then holds
+``sense_b`` 20 uV below that trip point for 4 us while A's ``sense`` toggles 20 mV either
+side of A's line at 1 MHz with 1 ns edges. A deviation dV of the gain node flips B's
+decision exactly when ``sense_b`` lies within dV over the slope of its trip point, so that
+ratio is the trip point's movement while the node stays on the linear part of the sweep,
+which the bench checks. The 20 uV keep B's output off its threshold, where it chattered
+on every edge of A at fast_hot and took four times as long, and change the slope by about
+a percent. A's edges kick B's gain node by at most 1.96 mV (fast_hot), which moves B's
+trip point by at most 1.48 uV (slow_cold), under a hundredth of the 0.2 mV row. A's edges
+also reach ``sense_b`` itself, about 1 mV for a nanosecond at tt behind its 10 kOhm
+source, and the figure includes that.
 
 The ``pair`` bench runs the macro with ``pair`` high and ``period`` at 2, ``sense`` and
 ``thr`` driven on the A side only. From the cycle before ``hold_a`` rises to cycle 16,
 ``sense`` steps 80 ns into every cycle, alternately from 30 mV above the line to 10 mV
 below it and from 30 mV below to 10 mV above. ``out_a`` shows channel B throughout A's
-slot and answered every step within @PLMAX@ ns (@PLCORNER@), the normal delay of an open
+slot and answered every step within 29.6 ns (fast_hot), the normal delay of an open
 channel, and ``valid_a`` and ``valid_b`` never fell after ``done``. The bench steps around
 A's slot only, because every decision edge of the two channels rings the bench rail for
 a few nanoseconds at 10 ps steps and a second window would double its run time. B's
@@ -803,14 +810,14 @@ output multiplexers and the pair switches.
      - labelled sum, no wiring between blocks
    * - Two-channel logic (both searches, one slot counter), placed and routed
      - 10,317 um2 of cell area (715 cells, fill cells not counted)
-     - ``flow`` bench on revision @REV@, stock flow at 50% core utilisation
+     - ``flow`` bench on revision b206c09, stock flow at 50% core utilisation
    * - Two-channel macro: two frontends, two trim DACs, two input switches, one bias mirror and the two-channel logic
      - 32,813 um2
      - labelled sum, no wiring between blocks
 
 The bounding boxes are the ``area_um2`` figures of ``signoff run`` on each block's own
 configuration (frontend and trim DAC on revision 6ac3769, 2026-12-26, the input switches
-on revision 3003542, the bias mirror with its second reference on revision @REV@), and
+on revision 3003542, the bias mirror with its second reference on revision b206c09), and
 ``layout/rules.py`` prints the same figures. The stock flow now places the two-channel
 logic. The one-channel figure is from revision 668e33a. Since then the channel's search
 and slot sequence have moved into a module that both tops use, and a yosys equivalence
@@ -931,7 +938,7 @@ Pair mode at tt
 Run ``signoff sim signoff/autotrim.toml pair --corner tt --samples 0 --out
 build/plots/pair`` (part of ``make plots-transistors``). The plot was drawn by
 ``python3 benches/datasheet_plots.py pair`` from the ``pair`` run at tt of the CI's
-``signoff run`` on revision @REV@.
+``signoff run`` on revision b206c09.
 
 Heating with background slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -195,7 +195,7 @@ The plan's part beyond the specification (every block drawn, background recalibr
      - The hold latch blinds ``out`` during a slot, and a slot that decided on the held port would keep every up test with ``sense`` 10 mV above the line and climb to code 63.
      - major
      - The inverter's output feeds the synchroniser and the latch, the latch feeds only ``out``, and ``valid`` rises one cycle after the latch opens.
-     - The logic reads ``decision`` (the output inverter), and a kit latch between ``decision`` and ``out`` holds only ``out``. ``recal_latency`` steps ``sense`` from 30 mV on one side to 10 mV on the other at every cycle from the one before ``hold`` rises to cycle 25, one step a slot: worst 80 ns inside the blanking of 1.5 us (the step 20 ns before ``hold`` rises), at every corner (revision 668e33a). In the two-channel macro with ``pair`` high, ``pair_latency`` steps ``sense`` at every cycle from the one before ``hold_a`` rises to cycle 16, and ``out_a``, which shows channel B during A's slot, answered within @PLMAX@ ns (@PLCORNER@), with ``valid_a`` and ``valid_b`` high throughout (revision @REV@).
+     - The logic reads ``decision`` (the output inverter), and a kit latch between ``decision`` and ``out`` holds only ``out``. ``recal_latency`` steps ``sense`` from 30 mV on one side to 10 mV on the other at every cycle from the one before ``hold`` rises to cycle 25, one step a slot: worst 80 ns inside the blanking of 1.5 us (the step 20 ns before ``hold`` rises), at every corner (revision 668e33a). In the two-channel macro with ``pair`` high, ``pair_latency`` steps ``sense`` at every cycle from the one before ``hold_a`` rises to cycle 16, and ``out_a``, which shows channel B during A's slot, answered within 29.6 ns (fast_hot), with ``valid_a`` and ``valid_b`` high throughout (revision b206c09).
    * - R22
      - Once the DAC has a layout key, the benches simulate the extracted GDS, which a patch of ``cells/trim_dac.py`` does not touch, so both planted DAC faults would crash in LVS rather than be caught.
      - major
@@ -209,8 +209,8 @@ The plan's part beyond the specification (every block drawn, background recalibr
    * - R24
      - The CI budget left out its own run counts, so the recalibration and dual-channel rows would have taken CI to 31 or 32 minutes before extraction slowed anything.
      - major
-     - The DC benches change sources with ``alter`` instead of ``alterparam`` and ``reset``, start each sweep where the trip point is known, and go straight to gmin stepping. The trim bench fell from 38 to 45 CPU seconds a run to 15 to 17, the supply bench from 36 to 52 to 20 to 24, with every nominal trip point within 0.01 uV of the former bench's. The 64-code model run takes about 85 CPU seconds where the former deck took 300 on the same netlists, and the block figures where the model fault lands run apart from it in about 30 s. For the second channel, the channel, large-offset and recalibration benches feed the clock and reset to the logic as digital signals, which took a channel run at tt from 219 to 78 CPU seconds, and the channel benches ramp 3 mV either side of the line and step at most 10 ns (78 to 50 s). That paid for the two-channel rows (about @DUALCPU@ CPU seconds for nine ``dual`` runs, three ``crosstalk`` and three ``pair`` runs). The ``pair`` bench steps only around A's slot, because every decision edge rings the bench rail and a second window doubled its run. Runs start in the order of their rows, so the longest own benches' rows come first.
-     - CI's wall and CPU time, reported with every landing (@CIWALL@ and @CICPU@ CPU minutes on revision @REV@, 8 cores).
+     - The DC benches change sources with ``alter`` instead of ``alterparam`` and ``reset``, start each sweep where the trip point is known, and go straight to gmin stepping. The trim bench fell from 38 to 45 CPU seconds a run to 15 to 17, the supply bench from 36 to 52 to 20 to 24, with every nominal trip point within 0.01 uV of the former bench's. The 64-code model run takes about 85 CPU seconds where the former deck took 300 on the same netlists, and the block figures where the model fault lands run apart from it in about 30 s. For the second channel, the channel, large-offset and recalibration benches feed the clock and reset to the logic as digital signals, which took a channel run at tt from 219 to 78 CPU seconds, and the channel benches ramp 3 mV either side of the line and step at most 10 ns (78 to 50 s, 5 ns for the large-offset bench, see its note). The delay and ripple benches step at most 50 ps instead of 20 ps, which halved them and moved the delays by 0.02 ns at most at fast_hot. That paid for the two-channel rows (about 2,480 CPU seconds for nine ``dual`` runs, three ``crosstalk`` and three ``pair`` runs). The ``pair`` bench steps only around A's slot, because every decision edge rings the bench rail and a second window doubled its run. Runs start in the order of their rows, so the longest own benches' rows come first.
+     - CI's wall and CPU time, reported with every landing (26 min 17 s and 193 CPU minutes on revision b206c09, 8 cores, the tests beside the sign-off).
 
 Review of every analog block drawn
 ----------------------------------

@@ -45,32 +45,32 @@ The input stage lifts both inputs by one gate-source voltage through matched PMO
 
 ## Results
 
-Every figure below comes from `signoff run signoff/autotrim.toml` on revision 668e33a (2026-12-26, 8 cores), which ended SIGNOFF PASS, and from the four block configurations, each ending SIGNOFF PASS (the frontend and the trim DAC on revision 6ac3769, the bias mirror and the input switches on revision 3003542, whose files are unchanged since). Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
+Every figure below comes from `.ci/run` on a fresh clone of revision b206c09 (2026-12-26, 8 cores): `signoff run signoff/autotrim.toml` and the four block configurations beside it, each of which ended SIGNOFF PASS but the channel's, where one of six large-offset runs stopped with "timestep too small" and every row measured was met. The large-offset bench went back to its former 2 ns steps (`doc/notes/large-offset-timestep.rst`), and its figures come from `signoff sim signoff/autotrim.toml large_offset --corner tt,slow_cold,fast_hot --samples 0` on revision bf33663. Every analog block (frontend, trim DAC, bias mirror, input switches) is the drawn layout, extracted with its wiring capacitance. The kit's cells (the output inverter, the control buffers and the inverters inside the DAC and the switches) are the kit's own netlists, which is why signoff marks the channel rows "met on the schematic". The model rows compare the model with the whole channel on transistors, and the slack rows come from the routed logic with extracted RC. Worst is the worst value over the corners tt, slow_cold and fast_hot and, where the row asks for it, the fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.43 mV | slow_cold sample 4, 60 samples | met, extracted |
+| Residual offset after trim | within 2 mV (stretch 1 mV) | -0.35 mV | slow_cold sample 19, 60 samples | met, extracted |
 | Trim range, low / high | beyond -15 / +15 mV | -22.4 / +21.1 mV | fast_hot | met, extracted |
 | Propagation delay, rise / fall, 10 mV into 50 fF, steps from 30 mV and from the input range's far end | at most 40 ns | 26.0 / 30.6 ns | fast_hot, fall from 0.3 V | met, extracted |
 | Threshold shift, 1.08 to 1.32 V | at most 1 mV | 0.75 mV | slow_cold, code 0 | met, extracted |
 | Ripple, 60 mVpp at 250 MHz, 5 mV input | output never wrong | 525 mV margin | slow_cold | met, extracted |
-| Whole channel trip error, typical | within 2 mV | 0.43 mV | tt | met, extracted with the logic |
-| Whole channel trip error, every corner | within 2 mV | -0.90 mV | fast_hot sample 3, 12 samples | met, extracted with the logic |
+| Whole channel trip error, typical | within 2 mV | -0.37 mV | tt | met, extracted with the logic |
+| Whole channel trip error, every corner | within 2 mV | -0.74 mV | slow_cold sample 4, 12 samples | met, extracted with the logic |
 | Calibration time | at most 6 us | 3.97 us | every run | met, extracted with the logic |
 | Supply current after calibration | at most 250 uA | 186 uA | tt | met, extracted |
 | Input-referred noise, 1 Hz to 10 GHz, estimate from `.noise` | stretch 200 uV | 43.5 uV | fast_hot | met, extracted |
 | Model against transistors, worst of 64 codes | 0.4 mV | 0.029 mV | slow_cold | met, model against extracted |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | met |
-| Setup / hold slack of the two-channel calibration logic, 5% derate | at least 0 | @SETUP@ / @HOLD@ ns | slow / fast library | met, routed with extracted RC |
+| Setup / hold slack of the two-channel calibration logic, 5% derate | at least 0 | 7.90 / 0.125 ns | slow / fast library | met, routed with extracted RC |
 | Violations after routing | none | none | | met |
 
 The project's own rows, from the design reviews, are met in the same runs, extracted:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | -0.42 mV | fast_hot sample 7, 20 samples |
-| Offset before trim, code 32 | within 15 mV | -2.04 mV | fast_hot sample 6, 20 samples |
-| Whole channel with about 12 mV of planted offset of either sign, bench current reaching its value 0.8 us after reset release | within 2 mV | 0.73 mV | slow_cold, positive plant |
+| Drift after calibrating at one end of -20 to 105 C and measuring at the other | within 1 mV | 0.43 mV | fast_hot sample 19, 20 samples |
+| Offset before trim, code 32 | within 15 mV | 2.35 mV | slow_cold sample 4, 20 samples |
+| Whole channel with about 12 mV of planted offset of either sign, bench current reaching its value 0.8 us after reset release | within 2 mV | 0.74 mV | slow_cold, positive plant |
 | Offset planted by the large-offset bench, either sign | 11 to 14 mV | 12.00 mV | every corner and sign |
 | Trip error at 105 C of a 12 mV part calibrated at -20 C, after sixteen slot decisions at DC (without slots: -1.68 mV) | within 0.5 mV | -0.36 mV | slow_cold, negative plant |
 | Background slot blanking, `hold` rising to `valid` rising, k = 2 | at most 2.5 us | 1.5 us | every slot, case and corner |
@@ -78,12 +78,12 @@ The project's own rows, from the design reviews, are met in the same runs, extra
 | Trip error twelve slots after a 3 mV offset step | within 1 mV | -0.20 mV | slow_cold |
 | Latency of a 10 mV step on `sense` at any cycle of a slot, beyond the blanking | at most 40 ns | -80 ns | every corner, step 20 ns before `hold` |
 | Recalibration bench's plant against the code-32 boundary | within 0.1 mV | -0.05 mV | every case and corner |
-| Two-channel macro, trip error of each channel after both calibrate from one reset, ramps both ways | within 2 mV | @DFW@ mV | @DFWHERE@ |
-| Two-channel macro, the same on mismatch samples | within 2 mV | @DMW@ mV | @DMWHERE@, 2 samples a corner |
+| Two-channel macro, trip error of each channel after both calibrate from one reset, ramps both ways | within 2 mV | -0.68 mV | fast_hot, nominal |
+| Two-channel macro, the same on mismatch samples | within 2 mV | 0.75 mV | fast_hot sample 1, 2 samples a corner |
 | Two-channel macro, outputs wrong at the first clock after `done` | none | none | 2 samples a corner |
-| Two-channel supply current after calibration, `period` at 0 (one channel: 186 uA) | at most 330 uA | @DITT@ uA | tt |
-| Movement of B's trip point while A's `sense` toggles 20 mV either side of its line at 1 MHz | at most 0.2 mV | @XTMAX@ uV | @XTCORNER@ |
-| Pair mode, latency of a 10 mV step to `out_a` at any cycle of A's slot | at most 40 ns | @PLMAX@ ns | @PLCORNER@ |
+| Two-channel supply current after calibration, `period` at 0 (one channel: 186 uA) | at most 330 uA | 321.0 uA | tt |
+| Movement of B's trip point while A's `sense` toggles 20 mV either side of its line at 1 MHz | at most 0.2 mV | 1.48 uV | slow_cold |
+| Pair mode, latency of a 10 mV step to `out_a` at any cycle of A's slot | at most 40 ns | 29.6 ns | fast_hot |
 | Pair mode, time with `valid_a` or `valid_b` low after `done` | none | none | every corner |
 | Clock cycles with both channels blanked, logic testbench, k = 2 to 15 | none | none | RTL |
 | Follower, tail and pair headroom, inputs 30 mV either side of the line | at least 150 mV | 298 / 336 / 177 mV | slow_cold / fast_hot / slow_cold |
