@@ -3,7 +3,7 @@ Bench current arrival
 
 The search reads its first decision about 1.3 us after ``rst_n`` is released: eight
 cycles of wait, five cycles for the MSB trial, and the two-flop synchroniser. Every
-current in the channel, the DAC reference included, comes from the 17 uA that the tile
+current in the channel, the DAC reference included, comes from the 17 uA that the bench
 sinks from ``ibias``, so the bench current must have reached its value, and the frontend
 and the DAC reference must have followed it, before that decision. A chip's bias
 generator may well start after its power-on reset, so the port table states how late the

@@ -13,7 +13,7 @@ PMOS copy of one master and an NMOS mirror copy of the other sum into a high-gai
 kit inverter turns that node into a logic level. A 6-bit current DAC sinks trim current
 from either master, and a successive-approximation search in SystemVerilog
 (``autotrim_cal``) finds the code at start-up while transmission gates tie both inputs to
-the line. The bias comes from 17 uA that the tile sinks from ``ibias``.
+the line. The bias comes from 17 uA that the bench sinks from ``ibias``.
 
 ::
 
@@ -58,7 +58,7 @@ Ports
      - threshold line
    * - ibias
      - in
-     - 17 uA within 15%, sunk by the tile
+     - 17 uA within 15%, drawn from the pin and sunk by the bench
      - PMOS diode at the pin, must reach its value no later than 0.8 us after rst_n rises
    * - clk
      - in
@@ -770,7 +770,7 @@ Stability and start-up
 
 No row for either applies. The IP contains no feedback amplifier, so there is no loop
 whose phase margin could be shown. No block biases itself. Every current, the DAC
-reference included, is derived from the 17 uA that the tile sinks from ``ibias``, so there is no
+reference included, is derived from the 17 uA that the bench sinks from ``ibias``, so there is no
 second operating point to start from. The ``channel`` bench ramps ``ibias`` with the supply,
 and the calibration plot below shows the channel coming up and calibrating from that ramp.
 
